@@ -1,0 +1,36 @@
+# Jinvo -- make targets. The benches run through signoff's simulator (signoff sim), which supplies the
+# kit's models for the corner, the cells (schematic now, extracted once drawn) and the parameters.
+#   make tb [CORNER=typ] [TEMP=..] [CODE=16] [VSG=0.8]   the whole macro: frequency, swing, phase spacing
+#   make ac [CORNER=typ]                                   the small-signal check of the delay cells
+#   make band [CORNER=typ]                                 band sweep, start-up search and tuning range
+#   make test                                              the project's own tests (tests/)
+#   make signoff                                           signoff run on every configuration in signoff/
+CONFIG  := signoff/jinvo.toml
+CORNER  ?= typ
+CODE    ?= 16
+VSG     ?= 0.8
+TEMP    ?=
+AT      := code=$(CODE) --at vsg=$(VSG)$(if $(TEMP), --at temp=$(TEMP))
+
+.PHONY: tb ac band test signoff clean
+
+tb:
+	mkdir -p build
+	signoff sim $(CONFIG) tb_vco --corner $(CORNER) --samples 0 --at $(AT) | tee build/tb.log
+	@python3 benches/tb_summary.py build/tb.log
+
+ac:
+	signoff sim $(CONFIG) ac_cell --corner $(CORNER)
+
+band:
+	signoff sim $(CONFIG) band --corner $(CORNER)
+
+test:
+	tests/band_pick.sh
+	tests/held_off.sh
+
+signoff:
+	for c in signoff/*.toml; do case $$c in *.limits.toml) ;; *) signoff run $$c -j $$(nproc) || exit 1 ;; esac; done
+
+clean:
+	rm -rf build

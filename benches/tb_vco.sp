@@ -1,0 +1,20 @@
+tb_vco -- the whole Jinvo macro with its loads, started from its DC operating point
+* The macro (cells/vco.spice: bias, ring with banks, four d2s buffers, prescaler, phase dummies) runs
+* from the DC point with no initial condition; en rises at 2 ns with 100 ps edges. The run lasts
+* en + 20 ns + max(12 periods, 2 div8 periods) at the slowest frequency expected at this point, with
+* fslow a deliberately low bound (1.0 GHz at code 0 falling as 1/(1 + 0.035 code), 0.8x at vsg 0.6 V).
+* benches/tb_vco_post.py reads tb_vco.dat and prints swing, phase error, start-up, current and div_ratio.
+.param code=16 vsg=0.8
+.param fslow={1.0e9/(1 + 0.035*code)*(vsg < 0.7 ? 0.8 : 1.0)}
+.param tstop={2.1e-9 + 20e-9 + 16/fslow}
+.csparam tstop={tstop}
+.option method=gear reltol=1e-4
+
+* Enable: 100 ps edge at 2 ns, through two kit inverters.
+ven enx 0 pwl 0 0 2n 0 2.1n {vdd}
+xen1 enb enx vdd 0 sg13g2_inv_1
+xen2 en enb vdd 0 sg13g2_inv_1
+.include benches/macro_bench.inc
+
+.include benches/tb_vco.ctl
+.end

@@ -1,0 +1,107 @@
+"""Figures of tb_vco, read from tb_vco.dat in $SIGNOFF_DIR (or the folder given as the first argument).
+
+Prints, as "name = number":
+  start_ns        en's 50% crossing to the start of the settled ring (c4's differential output, DR-4)
+  swing_min_mv    least differential peak-to-peak of the four ring outputs, over the last 10 periods
+  phase_err_deg   largest |spacing - 45 deg| of ph0..ph7 rising VDD/2 crossings, last 10 periods
+  idd_ma          average supply current over the last 10 periods
+  div_ratio       ph0's frequency over div8's, over the last whole div8 period
+  f_ghz           c4's settled frequency
+and the running tail margins and common mode. A figure the run cannot give is not printed; the reason
+is, and the script exits non-zero, so the row fails.
+"""
+import os
+import sys
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import wave  # noqa: E402
+
+run_dir = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+missing = []
+
+
+def say(name, value):
+    print(wave.fmt(name, value))
+
+
+w = wave.read_wrdata(os.path.join(run_dir, "tb_vco.dat"))
+t = w["time"]
+# en's 50% crossing; where en never rises (the held-off case of DR-4) the record is judged from t = 0,
+# so the settle criterion alone decides, and a held ring gives no value.
+t_en = wave.crossings(t, w["v(en)"], vdd / 2, True)
+if t_en.size == 0:
+    print("en never rose: the record is judged from t = 0")
+    t_en = 0.0
+else:
+    t_en = t_en[0]
+
+# Start-up and the settled window, from c4's differential output.
+try:
+    s = wave.settle(t, w["d4"], t_en)
+    say("start_ns", (s["start"] - t_en) * 1e9)
+    say("f_ghz", 1e-9 / s["period"])
+    print(f"settled_cycles = {s['n_settled']}")
+    t0, t1 = s["last_start"], s["end"]
+    t_settled = s["start"]
+except wave.NoValue as e:
+    print(f"start_ns: no value ({e})")
+    missing.append("start_ns")
+    t0, t1 = t[-1] - 10e-9, t[-1]
+    t_settled = t0
+
+win = (t >= t0) & (t <= t1)
+
+# Swing: least per-cycle peak-to-peak of each output over its last 10 whole cycles (all of them after
+# the ring settled), least of the four.
+try:
+    worst = None
+    for k in range(1, 5):
+        cyc = [c for c in wave.cycles(t, w[f"d{k}"]) if c[0] >= t_settled]
+        if len(cyc) < 10:
+            raise wave.NoValue(f"output {k}: only {len(cyc)} settled cycles")
+        m = min(c[2] for c in cyc[-10:])
+        worst = m if worst is None else min(worst, m)
+    say("swing_min_mv", worst * 1e3)
+except wave.NoValue as e:
+    print(f"swing_min_mv: no value ({e})")
+    missing.append("swing_min_mv")
+
+# Phase spacing at the buffer outputs.
+try:
+    ph = [w[f"v(ph{k})"] for k in range(8)]
+    say("phase_err_deg", wave.phase_error_deg(t, ph, vdd / 2, t_settled))
+except wave.NoValue as e:
+    print(f"phase_err_deg: no value ({e})")
+    missing.append("phase_err_deg")
+
+# Supply current, averaged over the window (trapezoidal, time-weighted).
+if "start_ns" not in missing:
+    tw, iw = t[win], w["idd"][win]
+    say("idd_ma", float(np.sum((iw[1:] + iw[:-1]) / 2 * np.diff(tw))) / (tw[-1] - tw[0]) * 1e3)
+    print(f"running_ring_cm_v = {np.mean(w['cm'][win]):.4f}")
+    for k in range(1, 5):
+        print(f"running_tail{k}_vds_minus_vdsat_min_v = {np.min(w[f'm{k}'][win]):.4f}")
+else:
+    missing.append("idd_ma")
+
+# Division ratio: the last whole div8 period against ph0's mean period inside it.
+e8 = wave.crossings(t, w["v(div8)"], vdd / 2, True)
+e0 = wave.crossings(t, w["v(ph0)"], vdd / 2, True)
+if e8.size >= 2:
+    a, b = e8[-2], e8[-1]
+    inside = e0[(e0 >= a) & (e0 <= b)]
+    if inside.size >= 2:
+        p0 = (inside[-1] - inside[0]) / (inside.size - 1)
+        say("div_ratio", (b - a) / p0)
+    else:
+        print("div_ratio: no value (ph0 has no edges inside the last div8 period)")
+        missing.append("div_ratio")
+else:
+    print(f"div_ratio: no value (div8 rose {e8.size} times)")
+    missing.append("div_ratio")
+
+if missing:
+    print("no value for: " + " ".join(missing))
+    sys.exit(1)

@@ -1,0 +1,62 @@
+* ring -- the Jinvo core: four delay cells in a differential ring, a cap_bank on each of the eight
+* outputs, the enable hold-down, and vctl decoupled to vdd (first cut; schematic).
+*
+* Stage k reads stage k-1; stage 4 is crossed back into stage 1 (p4 -> inn of c1, n4 -> inp of c1), the
+* inversion that a differential ring of an even number of stages needs. Each stage gives 45 degrees at
+* the oscillation frequency, so p1..p4 and n1..n4 are eight phases 45 degrees apart.
+* Enable: while en is low an NMOS holds n1 low, so c2..c4 steer fully and the ring starts from a known
+* state when en rises. Each of the other seven outputs carries an identical NMOS held off, so all eight
+* nodes see the same capacitance.
+*
+* ring_core is the ring with the first cell's inputs (ip, in) brought out, so that the small-signal
+* bench can insert its source between c4 and c1 with every cell loaded exactly as in the ring; ring
+* closes it.
+*
+* Ports of ring: vdd vss vctl biasn en b0 b1 b2 b3 b4 p1 n1 p2 n2 p3 n3 p4 n4
+.include delay_cell.spice
+.include cap_bank.spice
+.subckt ring vdd vss vctl biasn en b0 b1 b2 b3 b4 p1 n1 p2 n2 p3 n3 p4 n4
+* c4 crossed back into c1: p4 drives c1's inn, n4 its inp.
+xcore vdd vss vctl biasn enb b0 b1 b2 b3 b4 n4 p4 p1 n1 p2 n2 p3 n3 p4 n4 ring_core
+* Enable inverter, enb = not en: a 2:1 inverter at minimum length; it drives one small gate.
+xie enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
+xiep enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
+* vctl decoupled to vdd: VDD ripple moves vctl with it, so vsg holds; 1 pF against the bench's 1 kOhm
+* source and the eight PMOS gates (about 0.2 pF).
+xcv vdd vctl cap_cmim w=26u l=26u
+.ends ring
+
+.subckt ring_core vdd vss vctl biasn enb b0 b1 b2 b3 b4 ip in p1 n1 p2 n2 p3 n3 p4 n4
+xc1 vdd vss ip in p1 n1 vctl biasn delay_cell
+xc2 vdd vss p1 n1 p2 n2 vctl biasn delay_cell
+xc3 vdd vss p2 n2 p3 n3 vctl biasn delay_cell
+xc4 vdd vss p3 n3 p4 n4 vctl biasn delay_cell
+xb1p p1 vss b0 b1 b2 b3 b4 cap_bank
+xb1n n1 vss b0 b1 b2 b3 b4 cap_bank
+xb2p p2 vss b0 b1 b2 b3 b4 cap_bank
+xb2n n2 vss b0 b1 b2 b3 b4 cap_bank
+xb3p p3 vss b0 b1 b2 b3 b4 cap_bank
+xb3n n3 vss b0 b1 b2 b3 b4 cap_bank
+xb4p p4 vss b0 b1 b2 b3 b4 cap_bank
+xb4n n4 vss b0 b1 b2 b3 b4 cap_bank
+* Enable hold-down on n1, gate enb: it must pull n1 well below p1 against the 0.72 kOhm load:
+* W = 4 um at L = 0.13 um sinks about 0.8 mA at 1.08 V.
+xh1n n1 enb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+* Identical hold devices, always off, on the other seven outputs: equal node capacitance.
+xh1p p1 vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xh2p p2 vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xh2n n2 vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xh3p p3 vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xh3n n3 vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xh4p p4 vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xh4n n4 vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+* Estimated wire loads until the layout replaces them: about 10 fF on each ring node.
+xw1p p1 vss cparasitic c=10f
+xw1n n1 vss cparasitic c=10f
+xw2p p2 vss cparasitic c=10f
+xw2n n2 vss cparasitic c=10f
+xw3p p3 vss cparasitic c=10f
+xw3n n3 vss cparasitic c=10f
+xw4p p4 vss cparasitic c=10f
+xw4n n4 vss cparasitic c=10f
+.ends ring_core

@@ -26,8 +26,7 @@ band:
 	signoff sim $(CONFIG) band --corner $(CORNER)
 
 test:
-	tests/band_pick.sh
-	tests/held_off.sh
+	tests/run_all.sh
 
 signoff:
 	for c in signoff/*.toml; do case $$c in *.limits.toml) ;; *) signoff run $$c -j $$(nproc) || exit 1 ;; esac; done

@@ -17,20 +17,18 @@
 * after the ramp at typical. The start-up time is set by (R + 1/gm of the diode) times C, so C is kept large
 * (against the tails' gate kick) and R small.
 *
-* Figures (schematic), measured on the first sketch with a one-finger W=1.6 um diode and W=16 um tails (the
-* same current density, so the same biasn); this version's biasn is printed by tb_vco (dc_biasn_v):
-*   biasn, and the current of a W=16 um ng=10 L=0.5 um tail on biasn at drain 0.35 V / 0.6 V (bias_dc):
-*     typ        600.6 mV   461.8 uA / 499.9 uA
-*     slow       663.3 mV   454.2 uA / 492.8 uA
-*     slow_cold  651.6 mV   455.8 uA / 493.5 uA
-*     fast       544.9 mV   468.2 uA / 507.7 uA
-*   start-up (bias_tr: vdd 0 to VDD in 100 ns, iref ramping with vdd, 4 ring tails and 8 estimated d2s tails
-*   on biasn): biasn within 0.1% of its final value 49 ns (fast) to 87 ns (slow) after the ramp ends; with
-*   iref switched on only at the ramp's end, within 1% after 62 to 91 ns and within 0.1% after 93 to 136 ns.
+* Figures (schematic):
+*   biasn of this version, printed by tb_vco as dc_biasn_v (signoff run signoff/jinvo.toml): 0.506 V typ,
+*   0.552 V slow, 0.566 V slow_cold, 0.463 V fast.
+*   Block-level design runs (decks not kept in the project), on the first sketch with a one-finger
+*   W=1.6 um diode (twice this version's current density): filter corner 14-19 MHz; start-up after a 100 ns
+*   supply ramp with iref ramping too, biasn within 0.1% of its final value 49 ns (fast) to 87 ns (slow)
+*   after the ramp; with iref switched on only at the ramp's end, within 1% after 62 to 91 ns.
 *
 .subckt bias vdd vss iref biasn
 * reference diode: two fingers of 1.6 um x 0.5 um, the same finger as the tails, so each tail finger
-* pair mirrors it 1:1; two fingers (not one) halve the tails' Vdsat for the headroom at slow_cold
+* pair mirrors it 1:1; two fingers (not one) halve the current density, lowering the tails' Vdsat for the
+* headroom at slow_cold
 * (failures.md); L=0.5 um as in the tails, for output resistance and matching (short L shows reverse
 * short-channel Vt)
 xm1 iref iref vss vss sg13_lv_nmos w=3.2u l=0.5u ng=2

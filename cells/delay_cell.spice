@@ -2,12 +2,12 @@
 *
 * NMOS input pair over an NMOS tail on biasn; each load is a kit rppd in parallel with a triode PMOS
 * whose gate is vctl. vctl = VDD - vsg is made from VDD, so vsg (the tuning drive) does not move with
-* supply. The rppd carries about two thirds of the load conductance at vsg 0.8 V, so the load keeps
-* carrying the tail current when the PMOS saturates at vsg 0.6 V (design review DR-1), and R moves only
-* about +20/-13% over vsg 0.6-1.0 V, so the DC gain stays above sqrt(2) at the top (DR-2).
-* Operating point, typical, vsg 0.8 V: tail 0.47 mA, load R about 0.72 kOhm, output common mode
-* VDD - 0.19 V, DC gain 2.6; DC gain 2.06 at vsg 1.0 V at fast, 1.91 there at 85 C (DC sweeps of a
-* cell loaded by the next cell, first cut).
+* supply. The rppd carries about half of the load current at vsg 0.8 V, so the load keeps carrying the
+* tail current when the PMOS saturates at vsg 0.6 V (design review DR-1), and R moves only about
+* +40/-22% over vsg 0.6-1.0 V, so the DC gain stays above sqrt(2) at the top (DR-2).
+* Figures (schematic, from signoff run signoff/jinvo.toml, benches ac_cell and tb_vco): DC gain 2.84 at
+* vsg 0.8 V typical and 1.98 at vsg 1.0 V fast (1.92 at fast_hot); gain at the 45-degree point at least
+* 1.29 (fast_hot, vsg 1.0 V); ring common mode 0.97 V while running at typical (tb_vco, code 0).
 *
 * Ports: vdd vss inp inn outp outn vctl biasn. outp rises when inp rises (inverting pair, outputs crossed).
 .subckt delay_cell vdd vss inp inn outp outn vctl biasn
@@ -17,8 +17,8 @@
 xm1 outn inp tail vss sg13_lv_nmos w=40u l=0.13u ng=8
 xm2 outp inn tail vss sg13_lv_nmos w=40u l=0.13u ng=8
 * Tail: eleven times the bias diode (22 fingers of 1.6 um x 0.5 um), about 0.52 mA from 50 uA; L = 0.5 um
-* for output resistance and matching; the width (twice the first sketch's) keeps Vds - Vdsat above
-* 50 mV at slow_cold (failures.md).
+* for output resistance and matching; the width (twice the first sketch's) keeps Vds - Vdsat at 65 mV at
+* slow_cold, vsg 0.8 V (tb_vco's running margin; failures.md F4).
 xm3 tail biasn vss vss sg13_lv_nmos w=35.2u l=0.5u ng=22
 * Tuning loads: W/L = 20 carries about half of the load current at vsg 0.8 V (partly saturated at the
 * 0.2-0.3 V drop), so R moves about +40/-22% over vsg 0.6-1.0 V for a tuning range near +-12% (a third

@@ -9,7 +9,7 @@
 * the previous stage's Q_N, so the Q outputs count up from 000 and div8 first rises on the 4th clk rise after
 * en rises, then every 8th. RESET_B is en itself (asynchronous clear, all stages at once).
 *
-* Figures (schematic; bench build/h_bias/pre_tr.sp: clk from a pulse with 30 ps edges through a kit
+* Figures (schematic; block-level design runs, decks not kept in the project: clk from a pulse with 30 ps edges through a kit
 * sg13g2_inv_2 with 50 fF on clk, en through two kit inverters from a 100 ps edge, div8 loaded by a kit
 * inv_1 and 5 fF; 8 clk rises counted between every pair of div8 rises over 21 div8 periods; 2 ps max step):
 *   typ 2.0 GHz, fast 2.6 GHz, slow 1.6 GHz, slow_cold 1.6 GHz: divides by exactly 8.

@@ -2,7 +2,7 @@
 
 Usage: python3 tools/results_table.py [build/signoff/jinvo]
 Each cell is the row's figure at that corner: one value, or least..greatest over the row's points
-(codes, vsg, mismatch samples). Every figure here is what that run simulated (its netlist column says
+(codes, vsg, mismatch samples); "-" where the row does not run at that corner. Every figure here is what that run simulated (its netlist column says
 schematic or extracted); the band bench's calibrated code is read from its command log.
 """
 import csv
@@ -30,7 +30,7 @@ def fmt(values):
 print("| row | unit | " + " | ".join(corners) + " | netlist |")
 print("|---|---|" + "---|" * len(corners) + "---|")
 for name, per in rows.items():
-    cells = [fmt(per[c]) if c in per else "not run" for c in corners]
+    cells = [fmt(per[c]) if c in per else "-" for c in corners]
     print(f"| {name} | {units[name]} | " + " | ".join(cells) + f" | {', '.join(sorted(nets[name]))} |")
 codes = []
 for c in corners:

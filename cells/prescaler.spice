@@ -25,7 +25,8 @@
 *   slow / slow_cold. Supply current 77 uA at 1.0 GHz and 153 uA at 2.0 GHz (typ), 228 uA at 2.6 GHz (fast).
 *
 .subckt prescaler vdd vss en clk div8
-* stage 1: the kit's smallest reset flop is fast enough (limit above); clocked by clk, toggles on Q_N to D
+* stage 1: the kit's smallest reset flop, fast enough for the band search at vsg 0.8 V (limits above);
+* clocked by clk, toggles on Q_N to D
 xf1 q1 q1n clk q1n en vdd vss sg13g2_dfrbp_1
 * stage 2: clocked by stage 1's Q_N (rises as Q1 falls), so the three stages count up and div8 starts at 4
 xf2 q2 q2n q1n q2n en vdd vss sg13g2_dfrbp_1

@@ -39,7 +39,7 @@ xb3p p3 vss b0 b1 b2 b3 b4 cap_bank
 xb3n n3 vss b0 b1 b2 b3 b4 cap_bank
 xb4p p4 vss b0 b1 b2 b3 b4 cap_bank
 xb4n n4 vss b0 b1 b2 b3 b4 cap_bank
-* Enable hold-down on n1, gate enb: it must pull n1 well below p1 against the 0.72 kOhm load:
+* Enable hold-down on n1, gate enb: it must pull n1 well below p1 against the load (about 0.65 kOhm at vsg 0.8 V):
 * W = 4 um at L = 0.13 um sinks about 0.8 mA at 1.08 V.
 xh1n n1 enb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 * Identical hold devices, always off, on the other seven outputs: equal node capacitance.

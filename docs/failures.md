@@ -9,7 +9,7 @@ at the corner named, from the runs named.
 | F2 | Tuning range only -7% / +11% at code 0, typical (tb_vco, vsg 0.6 and 1.0 V). | The triode PMOS carried a third of the load conductance; at its 0.2-0.3 V drop it is partly saturated, so R moved less than its small-signal conductance promised. | PMOS W/L 20 and a 10 um rppd: the PMOS carries about half; now -13% / +21% at code 0 and -15% / +24% at the calibrated code (band, typical). | fixed |
 | F3 | With the buffers on the ring nodes the band sat low: 1.16 GHz at code 0 (tb_vco, typical), later 1.28 GHz. | The buffers' inputs (about 8-20 fF) and the bank's off-state parasitics (31 switches of W = 2 um) took too much of C0. | Bank switch W = 1 um (off capacitance halved, R_on*C about 7 ps), unit 2 x 2 um, fixed MIM 3.6 x 3.6 um, load current 0.52 mA: code 0 at 1.36 GHz and 1.00 GHz at code 11 at typical; the slow corner's top (1.18 GHz) and the fast corner's bottom (0.82 GHz) clear 1.00 GHz by 18% (band, signoff run). | fixed |
 | F4 | Tail Vds - Vdsat fell to 15 mV at slow_cold (vsg 0.8 V, running minimum, tb_vco). | At slow_cold the ring's common mode is low (about 0.85 V) and the L = 0.13 um pair's threshold is high; the tail's Vdsat (about 0.2 V) took the rest. | Tail and bias diode widened twice (same current): 65 mV at slow_cold, 39 mV at slow (vsg 0.8 V). At vsg 0.6 V it is still -6 mV (slow_cold) and -23 mV (slow): the large swing there pushes the tail into triode at the crossings; the ring still oscillates with full swing. | open (design target 50 mV, no row) |
-| F5 | Phase spacing error 5.3 to 9.6 degrees with mismatch (10 samples, typical, code 0; tb_vco); 0.7 degrees without. Row limit 6. | The first-cut buffer's delay sigma is about 8 ps (its pair, first inverter and mirror each give 3-6 ps); a spacing is the difference of two buffers' delays. | Second-cut buffer: longer pair (0.25 um), mirror (0.3 um) and first-inverter NMOS (0.23 um), mirror output side 11% wider, tail current 92 uA: 3.7 to 5.9 degrees over the same 10 samples (signoff run, typical, code 0). Met with little margin; the target of 3 degrees is not reached yet. | fixed (margin thin) |
+| F5 | Phase spacing error 5.3 to 9.6 degrees with mismatch (10 samples, typical, code 0; tb_vco); 0.7 degrees without. Row limit 6. | The first-cut buffer's delay sigma is about 8 ps (its pair, first inverter and mirror each give 3-6 ps); a spacing is the difference of two buffers' delays. | Second cut (longer pair, mirror and first-inverter NMOS, 92 uA tail): 3.7 to 5.9 degrees, but its outputs lost full swing at 2 GHz with 0.6 V input (block bench). Third cut (pair 3.1/0.14 um in 4 fingers at about 11 fF an input, mirror 3.8/4.4 um at 0.31 um, tail 11.8/1.6 um, first inverter N 1.2/0.35 um and P 4.5/0.13 um, output PMOS at 0.18 um): 2.2 to 4.7 degrees over the same 10 samples, rail to rail to 2 GHz (CI run on a clean clone, typical, code 0). The 3-degree target needs about twice the pair's area (twice its input capacitance) or a steeper ring swing. | fixed (target 3 degrees not reached) |
 | F6 | The prescaler stops dividing by eight at 1.60 GHz at slow_cold (code 0, vsg 1.0 V; div_ratio 12, tb_vco). | The kit's sg13g2_dfrbp_1 first stage misses edges above about 1.63 GHz at slow_cold with ph0's edge (its own bench: limit 1.625 GHz with an inv_2 clock driver, 1.75 GHz with inv_8). | Not needed by the band search, which runs at vsg 0.8 V (at most 1.24 GHz at slow_cold, code 0); stated as a limit in the README. A stronger ph0 driver or a faster first stage would lift it. | open (no row) |
 | F7 | The small-signal bench could not open the ring between c4 and c1. | signoff supplies only cells that a deck instantiates by name, so a deck built on an inner subcircuit of the ring gets no ring. | ac_cell keeps the ring closed and injects a differential AC current at one node pair; a cell whose output is not that pair shows exactly its own transfer function, so two AC runs give all four cells. | fixed |
 | F8 | tb_vco's post script stopped: numpy has no trapz. | numpy 2 removed trapz. | Trapezoidal mean written out with numpy.diff. | fixed |

@@ -18,4 +18,4 @@ runs it, and its figures are in build/signoff/jinvo/report.json after the run.
 | DR-8: CI would not fit in 30 minutes | Bank bits written with m = 2^k; phase dummies are kit inverter inputs; band sweep in two ngspice processes a corner at 5 ps steps; mismatch only at code 0. | The README's table of runs and seconds, measured in signoff run. | handled; see the README |
 | DR-9: the buffers were budgeted at 1.6 GHz | Buffers rail to rail up to 2.2 GHz (their own bench); the macro's current is counted at code 0, typical. | Row function at fast, code 0 (1.6 GHz) and function_typ at typical, code 0, vsg 1.0 V (1.68 GHz); row current at code 0. | handled on the schematic |
 | DR-10: a dead ring could pass the tuning rows | Every frequency comes from wave.settle: at least 10 settled cycles, or no value and the run fails. | band prints settled_codeNN for each sweep point and settled_vsg0p6 / settled_vsg1p0 for the tuning runs. | handled |
-| Second review, case 1: no corner pairs low load resistance with heat, where the ring's gain is least | The case held for the plan (a DC gain of 1.5 at fast, cold, falling about 11% with heat, would end under sqrt(2)). In this design the cell's DC gain at vsg 1.0 V is 1.98 at fast (-20 C) and 1.92 at ff, 1.32 V, 85 C, bcs; its gain at the 45-degree point 1.33 and 1.29: the rppd holds R, and the weakly inverted pair loses little gm with heat. The case stays as the project's own corner fast_hot in signoff/jinvo.toml, where every row runs. | signoff run of 2026-12-25 at fast_hot: ac_cell (cell_dc_gain 1.92, cell_gain_45 1.29 at vsg 1.0 V), tb_vco (swing at least 687 mV, start-up at most 2.3 ns, divides by 8), band (0.994 GHz calibrated at code 18, band 0.79-1.52 GHz, steps at most 2.9%, tuning -15% / +19%). | handled |
+| Second review, case 1: no corner pairs low load resistance with heat, where the ring's gain is least | The case held for the plan (a DC gain of 1.5 at fast, cold, falling about 11% with heat, would end under sqrt(2)). In this design the cell's DC gain at vsg 1.0 V is 1.98 at fast (-20 C) and 1.92 at ff, 1.32 V, 85 C, bcs; its gain at the 45-degree point 1.33 and 1.29: the rppd holds R, and the weakly inverted pair loses little gm with heat. The case stays as the project's own corner fast_hot in signoff/jinvo.toml, where every row runs. | CI run of 2026-12-25 (clean clone) at fast_hot: ac_cell (cell_dc_gain 1.92, cell_gain_45 1.29 at vsg 1.0 V), tb_vco (swing at least 700 mV, start-up at most 7.4 ns, divides by 8), band (0.996 GHz calibrated at code 18, band 0.79-1.53 GHz, steps at most 2.9%, tuning -15% / +19%). | handled |

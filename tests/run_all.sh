@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# run_all.sh: the project's own tests (make test). Runs each tests/*.sh test script from the project
+# run_all.sh: the project's own tests (make test). Runs tests/band_pick.sh and tests/held_off.sh from the project
 # root, sums their closing "N passed, N failed" lines and prints the total as its last line; exits
 # non-zero if any test failed or a script gave no closing line.
 set -u

@@ -3,6 +3,8 @@
 #   make tb [CORNER=typ] [TEMP=..] [CODE=16] [VSG=0.8]   the whole macro: frequency, swing, phase spacing
 #   make ac [CORNER=typ]                                   the small-signal check of the delay cells
 #   make band [CORNER=typ]                                 band sweep, start-up search and tuning range
+#   make layout                                            draws the core (layout/ring.py), then LVS and extraction
+#   make gds                                               draws the core only: build/layout/ring.gds
 #   make test                                              the project's own tests (tests/)
 #   make signoff                                           signoff run on every configuration in signoff/
 CONFIG  := signoff/jinvo.toml
@@ -12,7 +14,7 @@ VSG     ?= 0.8
 TEMP    ?=
 AT      := code=$(CODE) --at vsg=$(VSG)$(if $(TEMP), --at temp=$(TEMP))
 
-.PHONY: tb ac band test signoff clean
+.PHONY: tb ac band gds layout test signoff clean
 
 tb:
 	mkdir -p build
@@ -24,6 +26,15 @@ ac:
 
 band:
 	signoff sim $(CONFIG) band --corner $(CORNER)
+
+# The core's layout: KLayout runs layout/ring.py on the kit's PCells (library SG13_dev).
+gds:
+	mkdir -p build/layout
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ring.py -rd out=build/layout/ring.gds
+
+# LVS (Magic and netgen through signoff) and the extracted netlist build/extracted/ring.spice.
+layout: gds
+	signoff extract signoff/ring.toml ring
 
 test:
 	tests/run_all.sh

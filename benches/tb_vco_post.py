@@ -7,7 +7,7 @@ Prints, as "name = number":
   idd_ma          average supply current over the last 10 periods
   div_ratio       ph0's frequency over div8's, over the last whole div8 period
   f_ghz           c4's settled frequency
-and the running tail margins and common mode. A figure the run cannot give is not printed; the reason
+and the running common mode, the swing's drift and biasn's settling (design review RV-1). A figure the run cannot give is not printed; the reason
 is, and the script exits non-zero, so the row fails.
 """
 import os
@@ -56,14 +56,7 @@ win = (t >= t0) & (t <= t1)
 # Swing: least per-cycle peak-to-peak of each output over its last 10 whole cycles (all of them after
 # the ring settled), least of the four.
 try:
-    worst = None
-    for k in range(1, 5):
-        cyc = [c for c in wave.cycles(t, w[f"d{k}"]) if c[0] >= t_settled]
-        if len(cyc) < 10:
-            raise wave.NoValue(f"output {k}: only {len(cyc)} settled cycles")
-        m = min(c[2] for c in cyc[-10:])
-        worst = m if worst is None else min(worst, m)
-    say("swing_min_mv", worst * 1e3)
+    say("swing_min_mv", wave.least_swing(t, [w[f"d{k}"] for k in range(1, 5)], t_settled) * 1e3)
 except wave.NoValue as e:
     print(f"swing_min_mv: no value ({e})")
     missing.append("swing_min_mv")
@@ -81,10 +74,21 @@ if "start_ns" not in missing:
     tw, iw = t[win], w["idd"][win]
     say("idd_ma", float(np.sum((iw[1:] + iw[:-1]) / 2 * np.diff(tw))) / (tw[-1] - tw[0]) * 1e3)
     print(f"running_ring_cm_v = {np.mean(w['cm'][win]):.4f}")
-    for k in range(1, 5):
-        print(f"running_tail{k}_vds_minus_vdsat_min_v = {np.min(w[f'm{k}'][win]):.4f}")
 else:
     missing.append("idd_ma")
+
+# Design review RV-1: the swing's drift over the last 10 periods (c4's last settled cycle's peak-to-peak
+# over its tenth-last, in percent; a ring still relaxing shows it), and biasn's settling: the time from en
+# until biasn stays within 1% of its running value (its mean over the last 10 periods).
+if "start_ns" not in missing:
+    cyc = [c for c in wave.cycles(t, w["d4"]) if c[0] >= t_settled]
+    if len(cyc) >= 10:
+        print(f"swing_drift_pct = {(cyc[-1][2] / cyc[-10][2] - 1) * 100:.3f}")
+    b_run = float(np.mean(w["biasn"][win]))
+    out = np.nonzero(np.abs(w["biasn"] - b_run) > 0.01 * b_run)[0]
+    t_out = t[out[-1] + 1] if out.size else t[0]
+    print(f"biasn_running_v = {b_run:.5f}")
+    print(f"biasn_settle_ns = {(max(t_out, t_en) - t_en) * 1e9:.3f}")
 
 # Division ratio: the last whole div8 period against ph0's mean period inside it.
 e8 = wave.crossings(t, w["v(div8)"], vdd / 2, True)

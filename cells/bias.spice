@@ -1,40 +1,40 @@
-* bias: the tail-current mirror reference of the Jinvo ring VCO (first cut; schematic)
+* bias: the tail-current mirror reference of the Jinvo ring VCO (schematic; second cut)
 *
 * Ports: vdd vss iref biasn
 *   iref   the bench reference current, 50 uA into this pin (a current source from vdd)
-*   biasn  gate line of every NMOS tail (ring cells, d2s buffers); its DC level is the diode's VGS
-*   vdd    not used by a device here; kept so every analog block has the same supply pins
+*   biasn  gate line of every NMOS tail (four ring cells, eight d2s paths); its DC level is the VGS of
+*          an NMOS at the tails' current density
+*   vdd    supply of the PMOS mirror
 *
-* Function: a diode-connected sg13_lv_nmos (W=3.2 um in two 1.6 um fingers, L=0.5 um) takes iref; a ring
-* tail of eleven such diodes (W=35.2 um, ng=22) then mirrors about 0.52 mA. biasn is the diode's gate voltage through an
-* RC low-pass (kit rppd + kit cap_cmim) so that the tails' gate kick and supply noise do not reach the diode.
-* No DC current flows in the filter resistor, so biasn equals the diode's VGS.
+* Function: iref's diode M1 is mirrored 1:1 by M2 into the PMOS diode P1; P2 (three times P1) drives
+* 150 uA into the biasn diode M4, which has the density of the old 50 uA diode and of the ring tails, so
+* every tail mirrors it as before (a ring tail, W = 35.2 um, about 0.52 mA).
 *
-* Filter: R = 5.0 kOhm (typical; 4.5 to 5.5 kOhm over the res corners), C = 1.5 pF plus the tails' gate
-* capacitance. Corner 14 to 19 MHz (AC, biasn over the diode node, gate loads on biasn): five to seven times
-* below 100 MHz, 16 dB down at 100 MHz and 42 dB down at 2 GHz (typical). A lower corner was tried
-* (10 kOhm: about 9 MHz) and settled too slowly: after a 100 ns supply ramp biasn was within 0.1% only 120 ns
-* after the ramp at typical. The start-up time is set by (R + 1/gm of the diode) times C, so C is kept large
-* (against the tails' gate kick) and R small.
-*
-* Figures (schematic):
-*   biasn of this version, printed by tb_vco as dc_biasn_v (signoff run signoff/jinvo.toml): 0.506 V typ,
-*   0.552 V slow, 0.566 V slow_cold, 0.463 V fast.
-*   Block-level design runs (decks not kept in the project), on the first sketch with a one-finger
-*   W=1.6 um diode (twice this version's current density): filter corner 14-19 MHz; start-up after a 100 ns
-*   supply ramp with iref ramping too, biasn within 0.1% of its final value 49 ns (fast) to 87 ns (slow)
-*   after the ramp; with iref switched on only at the ramp's end, within 1% after 62 to 91 ns.
+* Why (design review RV-1): when en rises, the hold-down lets go, the ring's common mode rises by about
+* 0.12 V, and the tails' drain-gate capacitance kicks biasn by about 16 mV (fast). The first cut filtered
+* biasn through 5 kOhm and 1.5 pF from a 50 uA diode, so the kick relaxed over 20-25 ns and the swing and
+* start-up figures moved with the record's length. Now biasn sits on a diode of three times the current
+* (three times its gm) with no series resistor and no extra capacitance: the tails' own gates (about
+* 2.2 pF) are the line's capacitance, so the kick decays with about 1.2 ns. Scratch runs of the whole
+* macro at fast, code 0, vsg 0.8 V (tb_vco, schematic): biasn within 1% of its running value 14.7 ns
+* after en in the first cut; 7.4 ns with the 50 uA diode alone on biasn; 3.8 ns with a 100 uA diode;
+* this cut's figures at every corner are in the README (biasn_settle_ns). Cost: 200 uA more supply current.
 *
 .subckt bias vdd vss iref biasn
-* reference diode: two fingers of 1.6 um x 0.5 um, the same finger as the tails, so each tail finger
-* pair mirrors it 1:1; two fingers (not one) halve the current density, lowering the tails' Vdsat for the
-* headroom at slow_cold
-* (failures.md); L=0.5 um as in the tails, for output resistance and matching (short L shows reverse
-* short-channel Vt)
+* reference diode: two fingers of 1.6 um x 0.5 um (the tails' finger), 15.6 uA/um; L = 0.5 um as in the
+* tails, for output resistance and matching
 xm1 iref iref vss vss sg13_lv_nmos w=3.2u l=0.5u ng=2
-* filter R: 5 kOhm, carries no DC current; narrow (0.5 um) to stay short; with C sets the 14-19 MHz corner
-xr1 iref biasn vss rppd w=0.5u l=9.5u
-* filter C: 1.5 pF MIM to vss, about four times the tails' gate capacitance, so one tail's kick divides down;
-* top plate on biasn
-xc1 biasn vss cap_cmim w=31.6u l=31.6u
+* 1:1 copy of the reference into the PMOS mirror; its drain sits near vdd - 0.6 V, close to M1's VGS, so
+* the copy is accurate without a cascode
+xm2 pd iref vss vss sg13_lv_nmos w=3.2u l=0.5u ng=2
+* PMOS mirror 1:3 (same finger, 2 um x 0.5 um): 50 uA in, 150 uA out; L = 0.5 um for matching and output
+* resistance; P2's source-drain (vdd - biasn, 0.5 to 0.85 V) stays well above its Vdsat at 1.08 V
+xp1 pd pd vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
+xp2 biasn pd vdd vdd sg13_lv_pmos w=12u l=0.5u ng=6
+* biasn diode: six fingers of 1.6 um x 0.5 um at 150 uA, the density of M1 and of the tails; its gm
+* (about 2 mS) is the bias line's low impedance
+xm4 biasn biasn vss vss sg13_lv_nmos w=9.6u l=0.5u ng=6
+* estimated wire load of the biasn line (kit cparasitic; the block stays schematic, design review RV-3):
+* about 200 um of Metal2 along the ring's four tails and the four buffers, about 0.12 fF/um
+xw1 biasn vss cparasitic c=25f
 .ends bias

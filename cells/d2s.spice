@@ -78,4 +78,23 @@ xm7b yb ob vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=2
 xm8b outb yb vss vss sg13_lv_nmos w=1.7u l=0.13u ng=2
 xm9b outb yb vdd vdd sg13_lv_pmos w=4.3u l=0.18u ng=2
 
+* ---- estimated wire loads (kit cparasitic; d2s stays schematic in this release, design review RV-3) ----
+* inputs: the route from the ring's node pins to the buffer beside the core, about 25 um of Metal2
+* (about 0.12 fF/um with its neighbours): 3 fF each
+xwi1 inp vss cparasitic c=3f
+xwi2 inn vss cparasitic c=3f
+* inner nets of a compact buffer (a few um of Metal1 each, plus the gate and contact landings): 1 fF
+xwa1 da vss cparasitic c=1f
+xwa2 oa vss cparasitic c=1f
+xwa3 sa vss cparasitic c=1f
+xwa4 ya vss cparasitic c=1f
+xwb1 db vss cparasitic c=1f
+xwb2 ob vss cparasitic c=1f
+xwb3 sb vss cparasitic c=1f
+xwb4 yb vss cparasitic c=1f
+* outputs: the buffer sits at its phase pins; about 15 um of Metal2 to the pin: 2 fF each (the user's
+* 50 fF lies beyond the pin)
+xwo1 out vss cparasitic c=2f
+xwo2 outb vss cparasitic c=2f
+
 .ends d2s

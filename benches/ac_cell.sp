@@ -89,12 +89,20 @@ let f45g = f45/1e9
 echo "f45_ghz = $&f45g"
 tran 2p 30n
 let d4 = v(p4) - v(n4)
+* A ring whose cells lack the gain does not oscillate: the two crossings are then not found (the bench's
+* may_fail), the transient frequency has no value and the AC figures above still stand.
+let tr1 = -1
+let tr2 = -1
 meas tran tr1 when d4=0 rise=3 td=12n
 meas tran tr2 when d4=0 rise=11 td=12n
-let ftran = 8/(tr2 - tr1)
-let ftrang = ftran/1e9
-echo "f_tran_ghz = $&ftrang"
-let ratio = ac2.f45/ftran
-echo "f45_over_ftran = $&ratio"
+if tr1 > 0 & tr2 > tr1
+  let ftran = 8/(tr2 - tr1)
+  let ftrang = ftran/1e9
+  echo "f_tran_ghz = $&ftrang"
+  let ratio = ac2.f45/ftran
+  echo "f45_over_ftran = $&ratio"
+else
+  echo "f_tran_ghz: no value (the ring did not oscillate)"
+end
 .endc
 .end

@@ -19,93 +19,98 @@ import wave  # noqa: E402
 
 run_dir = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
 vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-missing = []
 
 
 def say(name, value):
     print(wave.fmt(name, value))
 
 
-w = wave.read_wrdata(os.path.join(run_dir, "tb_vco.dat"))
-t = w["time"]
-# en's 50% crossing; where en never rises (the held-off case of DR-4) the record is judged from t = 0,
-# so the settle criterion alone decides, and a held ring gives no value.
-t_en = wave.crossings(t, w["v(en)"], vdd / 2, True)
-if t_en.size == 0:
-    print("en never rose: the record is judged from t = 0")
-    t_en = 0.0
-else:
-    t_en = t_en[0]
+def main():
+    """Prints the figures; returns the names that have no value (any: the script exits non-zero)."""
+    w = wave.read_wrdata(os.path.join(run_dir, "tb_vco.dat"))
+    t = w["time"]
+    # en's 50% crossing; where en never rises (the held-off case of DR-4) the record is judged from t = 0,
+    # so the settle criterion alone decides, and a held ring gives no value.
+    t_en = wave.crossings(t, w["v(en)"], vdd / 2, True)
+    if t_en.size == 0:
+        print("en never rose: the record is judged from t = 0")
+        t_en = 0.0
+    else:
+        t_en = t_en[0]
 
-# Start-up and the settled window, from c4's differential output.
-try:
-    s = wave.settle(t, w["d4"], t_en)
+    # Start-up and the settled window, from c4's differential output. A ring that never settles gives no
+    # figure at all: swing, phase, current and division read on an unsettled record would mean nothing.
+    try:
+        s = wave.settle(t, w["d4"], t_en)
+    except wave.NoValue as e:
+        print(f"start_ns: no value ({e})")
+        return ["start_ns", "swing_min_mv", "phase_err_deg", "idd_ma", "div_ratio"]
     say("start_ns", (s["start"] - t_en) * 1e9)
     say("f_ghz", 1e-9 / s["period"])
     print(f"settled_cycles = {s['n_settled']}")
-    t0, t1 = s["last_start"], s["end"]
-    t_settled = s["start"]
-except wave.NoValue as e:
-    print(f"start_ns: no value ({e})")
-    missing.append("start_ns")
-    t0, t1 = t[-1] - 10e-9, t[-1]
-    t_settled = t0
+    t0, t1, t_settled = s["last_start"], s["end"], s["start"]
+    win = (t >= t0) & (t <= t1)
+    missing = []
 
-win = (t >= t0) & (t <= t1)
+    # Swing: least per-cycle peak-to-peak of each output over its last 10 whole cycles (all of them after
+    # the ring settled), least of the four.
+    try:
+        say("swing_min_mv", wave.least_swing(t, [w[f"d{k}"] for k in range(1, 5)], t_settled) * 1e3)
+    except wave.NoValue as e:
+        print(f"swing_min_mv: no value ({e})")
+        missing.append("swing_min_mv")
 
-# Swing: least per-cycle peak-to-peak of each output over its last 10 whole cycles (all of them after
-# the ring settled), least of the four.
-try:
-    say("swing_min_mv", wave.least_swing(t, [w[f"d{k}"] for k in range(1, 5)], t_settled) * 1e3)
-except wave.NoValue as e:
-    print(f"swing_min_mv: no value ({e})")
-    missing.append("swing_min_mv")
+    # Phase spacing at the buffer outputs.
+    try:
+        ph = [w[f"v(ph{k})"] for k in range(8)]
+        say("phase_err_deg", wave.phase_error_deg(t, ph, vdd / 2, t_settled))
+    except wave.NoValue as e:
+        print(f"phase_err_deg: no value ({e})")
+        missing.append("phase_err_deg")
 
-# Phase spacing at the buffer outputs.
-try:
-    ph = [w[f"v(ph{k})"] for k in range(8)]
-    say("phase_err_deg", wave.phase_error_deg(t, ph, vdd / 2, t_settled))
-except wave.NoValue as e:
-    print(f"phase_err_deg: no value ({e})")
-    missing.append("phase_err_deg")
-
-# Supply current, averaged over the window (trapezoidal, time-weighted).
-if "start_ns" not in missing:
+    # Supply current, averaged over the window (trapezoidal, time-weighted).
     tw, iw = t[win], w["idd"][win]
     say("idd_ma", float(np.sum((iw[1:] + iw[:-1]) / 2 * np.diff(tw))) / (tw[-1] - tw[0]) * 1e3)
     print(f"running_ring_cm_v = {np.mean(w['cm'][win]):.4f}")
-else:
-    missing.append("idd_ma")
 
-# Design review RV-1: the swing's drift over the last 10 periods (c4's last settled cycle's peak-to-peak
-# over its tenth-last, in percent; a ring still relaxing shows it), and biasn's settling: the time from en
-# until biasn stays within 1% of its running value (its mean over the last 10 periods).
-if "start_ns" not in missing:
+    # Design review RV-1: the swing's drift over the last 10 periods (c4's last settled cycle's
+    # peak-to-peak over its tenth-last, in percent; a ring still relaxing shows it), and biasn's settling:
+    # the time from en until biasn stays within 1% of its running value (its mean over the last 10 periods).
     cyc = [c for c in wave.cycles(t, w["d4"]) if c[0] >= t_settled]
-    if len(cyc) >= 10:
-        print(f"swing_drift_pct = {(cyc[-1][2] / cyc[-10][2] - 1) * 100:.3f}")
+    print(f"swing_drift_pct = {(cyc[-1][2] / cyc[-10][2] - 1) * 100:.3f}")
     b_run = float(np.mean(w["biasn"][win]))
     out = np.nonzero(np.abs(w["biasn"] - b_run) > 0.01 * b_run)[0]
-    t_out = t[out[-1] + 1] if out.size else t[0]
     print(f"biasn_running_v = {b_run:.5f}")
-    print(f"biasn_settle_ns = {(max(t_out, t_en) - t_en) * 1e9:.3f}")
-
-# Division ratio: the last whole div8 period against ph0's mean period inside it.
-e8 = wave.crossings(t, w["v(div8)"], vdd / 2, True)
-e0 = wave.crossings(t, w["v(ph0)"], vdd / 2, True)
-if e8.size >= 2:
-    a, b = e8[-2], e8[-1]
-    inside = e0[(e0 >= a) & (e0 <= b)]
-    if inside.size >= 2:
-        p0 = (inside[-1] - inside[0]) / (inside.size - 1)
-        say("div_ratio", (b - a) / p0)
+    if out.size and out[-1] + 1 >= t.size:
+        # RV-1: a bias line still moving at the end means no figure of this record has settled.
+        print("biasn_settle_ns: no value (biasn is still outside 1% at the end of the record)")
+        missing.append("biasn_settle_ns")
     else:
-        print("div_ratio: no value (ph0 has no edges inside the last div8 period)")
-        missing.append("div_ratio")
-else:
-    print(f"div_ratio: no value (div8 rose {e8.size} times)")
-    missing.append("div_ratio")
+        t_out = t[out[-1] + 1] if out.size else t[0]
+        print(f"biasn_settle_ns = {(max(t_out, t_en) - t_en) * 1e9:.3f}")
 
+    # Division ratio: the last whole div8 period against ph0's mean period inside it.
+    e8 = wave.crossings(t, w["v(div8)"], vdd / 2, True)
+    e0 = wave.crossings(t, w["v(ph0)"], vdd / 2, True)
+    if e8.size >= 2:
+        a, b = e8[-2], e8[-1]
+        inside = e0[(e0 >= a) & (e0 <= b)]
+        if inside.size >= 2:
+            say("div_ratio", (b - a) / ((inside[-1] - inside[0]) / (inside.size - 1)))
+        else:
+            print("div_ratio: no value (ph0 has no edges inside the last div8 period)")
+            missing.append("div_ratio")
+    else:
+        print(f"div_ratio: no value (div8 rose {e8.size} times)")
+        missing.append("div_ratio")
+    return missing
+
+
+try:
+    missing = main()
+except (wave.NoValue, OSError, ValueError, KeyError, IndexError) as e:
+    print(f"no value: the record cannot be read ({type(e).__name__}: {e})")
+    missing = ["all"]
 if missing:
     print("no value for: " + " ".join(missing))
     sys.exit(1)

@@ -18,3 +18,5 @@ at the corner named, from the runs named.
 | F11 | Scratch decks: parameters named ln and pwr failed to parse; band code bits did not follow the code parameter. | ln and pwr are ngspice functions; a later .param line overrode the code set by the runner. | Parameter names that are no function; a deck's defaults come first and the run's values last (signoff does the same). | fixed |
 | F12 | Icarus 13's $isunknown on a concatenation returned 1 with every bit known (band pick harness). | A simulator fault with concatenations. | The harness checks a named vector. | worked round |
 | F13 | The band sweep at 2 ps steps took about 35 minutes a corner on one core. | 32 runs of 15-30 ns of the whole macro. | 5 ps steps (f within 0.07% of 2 ps at codes 0, 16 and 31, typical) and two ngspice processes a corner: about 8 minutes. | fixed |
+| F14 | start_ns at fast, code 0, vsg 0.8 V moved with the record's length: 7.4 ns on the row's record, 12.5 ns on 60 ns, 15.0 ns on 80 ns (design review RV-1); biasn left 1% of its running value for 14.7 ns after en (tb_vco's biasn_settle_ns, schematic). | When en rises the ring's common mode rises by about 0.12 V; tail 2, in triode while the ring is held (diag tail_margin: -0.13 V held at slow_cold), takes the step through its drain-gate capacitance and kicks biasn up by 16 mV; the first cut's 5 kOhm / 1.5 pF filter from a 50 uA diode relaxed it over 20-25 ns, and the swing drifted with it. | biasn now sits directly on a diode of 150 uA (a 1:1 NMOS copy of iref into a 1:3 PMOS mirror), no series resistor and no MIM: the tails' own gates are the line's capacitance. Scratch runs at fast, code 0: 7.4 ns with the 50 uA diode alone on biasn, 3.8 ns at 100 uA, 2.5 ns at 150 uA; start_ns 1.70 ns on the row's record and on twice its length (tb_vco, --at reclen=2). Cost: about 0.2 mA of bias current (typical, code 0: 4.31 mA, limit 4.6). | fixed |
+| F15 | The bank strip's first drawings moved the code steps from 0.63 to 1.40 of their mean (extracted strip alone, small-signal C at 1 GHz). | Metal5 bottom plates of different bits 0.3 um apart coupled side to side (about 3.8 fF between b3 and b4), and neighbouring banks' node sheets coupled 1.6 fF. Grounded TopMetal1 shields between banks fixed the second but added 5.9 fF to vss on every node. | Two units abreast, one bit to a group of rows with 1.5 um between groups, a Metal5 vss fence between banks; the node sheets 8.6 um apart. Steps 0.86 to 1.04 of the mean, the eight nodes within 0.02 fF (extracted strip, typ). | fixed |

@@ -36,9 +36,12 @@ gds:
 	mkdir -p build/layout
 	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ring.py -rd out=build/layout/ring.gds
 
-# LVS (Magic and netgen through signoff) and the extracted netlist build/extracted/ring.spice.
+# LVS (Magic and netgen through signoff) and the extracted netlist build/extracted/ring.spice; then the
+# same netlist with parallel fingers and bank units merged (tools/merge_parallel.py), which the benches
+# of signoff/jinvo.toml simulate.
 layout: gds
 	signoff extract signoff/ring.toml ring
+	python3 tools/merge_parallel.py build/extracted/ring.spice build/extracted/ring_merged.spice
 
 test:
 	tests/run_all.sh

@@ -1,5 +1,5 @@
 * ring -- the Jinvo core: four delay cells in a differential ring, a cap_bank on each of the eight
-* outputs, the enable hold-down, and vctl decoupled to vdd (first cut; schematic).
+* outputs, the enable hold-down, and vctl decoupled to vdd. Drawn by layout/ring.py (make layout).
 *
 * Stage k reads stage k-1; stage 4 is crossed back into stage 1 (p4 -> inn of c1, n4 -> inp of c1), the
 * inversion that a differential ring of an even number of stages needs. Each stage gives 45 degrees at
@@ -50,13 +50,5 @@ xh3p p3 vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xh3n n3 vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xh4p p4 vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xh4n n4 vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-* Estimated wire loads until the layout replaces them: about 10 fF on each ring node.
-xw1p p1 vss cparasitic c=10f
-xw1n n1 vss cparasitic c=10f
-xw2p p2 vss cparasitic c=10f
-xw2n n2 vss cparasitic c=10f
-xw3p p3 vss cparasitic c=10f
-xw3n n3 vss cparasitic c=10f
-xw4p p4 vss cparasitic c=10f
-xw4n n4 vss cparasitic c=10f
+* No estimated wire loads: the core is drawn (layout/ring.py) and its wiring comes from the extraction.
 .ends ring_core

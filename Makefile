@@ -3,6 +3,7 @@
 #   make tb [CORNER=typ] [TEMP=..] [CODE=16] [VSG=0.8]   the whole macro: frequency, swing, phase spacing
 #   make ac [CORNER=typ]                                   the small-signal check of the delay cells
 #   make band [CORNER=typ]                                 band sweep, start-up search and tuning range
+#   make bandshift                                         the band on the first cut's schematic and extracted
 #   make margins [CORNER=typ] [VSG=0.8]                    diagnostic: the ring tails' Vds - Vdsat (schematic)
 #   make layout                                            draws the core (layout/ring.py), then LVS and extraction
 #   make gds                                               draws the core only: build/layout/ring.gds
@@ -15,7 +16,7 @@ VSG     ?= 0.8
 TEMP    ?=
 AT      := code=$(CODE) --at vsg=$(VSG)$(if $(TEMP), --at temp=$(TEMP))
 
-.PHONY: tb ac band margins gds layout test signoff clean
+.PHONY: tb ac band bandshift margins gds layout test signoff clean
 
 tb:
 	mkdir -p build
@@ -27,6 +28,9 @@ ac:
 
 band:
 	signoff sim $(CONFIG) band --corner $(CORNER)
+
+bandshift:
+	tools/bandshift.sh
 
 margins:
 	signoff sim benches/diag.toml tail_margin --corner $(CORNER) --schematic --at vsg=$(VSG)

@@ -6,23 +6,16 @@ ac_cell -- small-signal check of the four delay cells, each loaded as in the rin
 * output is not the injected pair then shows exactly its own transfer function, whatever the rest of
 * the loop does. Run A injects at p1/n1 (for c3), run B at p3/n3 (for c1, c2 and c4).
 * The same netlist then runs as a closed ring in a transient, kicked by an initial condition, for the
-* transient frequency.
+* transient frequency: 40 ns, so that the eleventh rising crossing after 12 ns falls inside it down to about 0.4 GHz.
 * Prints: dc_gain (least of the four, at 1 MHz), gain_at_45 (least of the four |G| where each cell's
 * phase reaches -45 degrees), f45_ghz (their mean), f_tran_ghz, f45_over_ftran.
 .param code=16 vsg=0.8
 .option method=gear reltol=1e-4
-.include benches/supplies.inc
-.include benches/code_bits.inc
-.include cells/vco.spice
+.include benches/ring_loads.inc
 * en high through two kit inverters: the hold-down is off.
 ven enx 0 {vdd}
 xen1 enb enx vdd 0 sg13g2_inv_1
 xen2 en enb vdd 0 sg13g2_inv_1
-xbias vdd 0 iref biasn bias
-xring vdd 0 vctl biasn en b0 b1 b2 b3 b4 p1 n1 p2 n2 p3 n3 p4 n4 ring
-xout vdd 0 biasn en p1 n1 p2 n2 p3 n3 p4 n4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div8 vco_outputs
-.include benches/phase_loads.inc
-xld dl div8 vdd 0 sg13g2_inv_1
 * Differential AC injection (no DC): into p1 and out of n1, or into p3 and out of n3.
 iap 0 p1 dc 0 ac 1u
 ian n1 0 dc 0 ac 1u
@@ -87,7 +80,7 @@ echo "dc_gain = $&dcg"
 echo "gain_at_45 = $&g45"
 let f45g = f45/1e9
 echo "f45_ghz = $&f45g"
-tran 2p 30n
+tran 2p 40n
 let d4 = v(p4) - v(n4)
 * A ring whose cells lack the gain does not oscillate: the two crossings are then not found (the bench's
 * may_fail), the transient frequency has no value and the AC figures above still stand.

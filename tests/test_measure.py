@@ -526,19 +526,24 @@ def macro(path, swings=(0.70, 0.72, 0.74, 0.76), pp_of=None, late=None, div=8, e
     write_wrdata(path, [(nm, cols[nm]) for nm in NAMES if nm != drop])
 
 
-def post(folder):
-    """Runs tb_vco_post.py on folder: (exit code, {name: value} of its "name = number" lines, output)."""
-    done = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "tb_vco_post.py"), folder],
-                          capture_output=True, text=True, env=dict(os.environ, SIGNOFF_VDD=str(VDD)), cwd=ROOT)
+def figures(text):
+    """{name: value} of a script's "name = number" lines."""
     figs = {}
-    for line in done.stdout.splitlines():
+    for line in text.splitlines():
         parts = line.split(" = ")
         if len(parts) == 2:
             try:
                 figs[parts[0]] = float(parts[1])
             except ValueError:
                 pass
-    return done.returncode, figs, done.stdout + done.stderr
+    return figs
+
+
+def post(folder):
+    """Runs tb_vco_post.py on folder: (exit code, {name: value} of its "name = number" lines, output)."""
+    done = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "tb_vco_post.py"), folder],
+                          capture_output=True, text=True, env=dict(os.environ, SIGNOFF_VDD=str(VDD)), cwd=ROOT)
+    return done.returncode, figures(done.stdout), done.stdout + done.stderr
 
 
 def run_dir(name):
@@ -728,15 +733,7 @@ def band(name, f, tune, pick, omit=(), cut=()):
                SIGNOFF_CORNER="typ")
     done = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "band.py")], capture_output=True,
                           text=True, env=env, cwd=ROOT)
-    figs = {}
-    for line in done.stdout.splitlines():
-        parts = line.split(" = ")
-        if len(parts) == 2:
-            try:
-                figs[parts[0]] = float(parts[1])
-            except ValueError:
-                pass
-    return done.returncode, figs, done.stdout + done.stderr
+    return done.returncode, figures(done.stdout), done.stdout + done.stderr
 
 
 def test_band_script():

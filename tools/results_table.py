@@ -37,4 +37,4 @@ for c in corners:
     log = os.path.join(run, "spec", "band", c, "command.log")
     m = re.search(r"(?m)^cal_code = (\d+)", open(log).read()) if os.path.exists(log) else None
     codes.append(m.group(1) if m else "not run")
-print("| band code picked (band) | code | " + " | ".join(codes) + " | schematic |")
+print("| band code picked (band) | code | " + " | ".join(codes) + f" | {', '.join(sorted(nets.get('cal_freq', {'not run'})))} |")

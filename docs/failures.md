@@ -8,7 +8,7 @@ at the corner named, from the runs named.
 | F1 | First ring (input pair W = 10 um) did not oscillate at typical: every node settled at 1.06 V (scratch ring transient, code 16). | The pair's differential gain was 1.3, under sqrt(2): a DC sweep had been read as gain 2.6 because the swept variable was half the differential input. | Measured gain as differential output over differential input; pair widened to 40 um (gm/Id about 13) and the load raised, so the DC gain is 2.5 at typical and at least 2.0 at vsg 1.0 V at the fast corner (cell DC sweeps). | fixed |
 | F2 | Tuning range only -7% / +11% at code 0, typical (tb_vco, vsg 0.6 and 1.0 V). | The triode PMOS carried a third of the load conductance; at its 0.2-0.3 V drop it is partly saturated, so R moved less than its small-signal conductance promised. | PMOS W/L 20 and a 10 um rppd: the PMOS carries about half; now -13% / +21% at code 0 and -15% / +24% at the calibrated code (band, typical). | fixed |
 | F3 | With the buffers on the ring nodes the band sat low: 1.16 GHz at code 0 (tb_vco, typical), later 1.28 GHz. | The buffers' inputs (about 8-20 fF) and the bank's off-state parasitics (31 switches of W = 2 um) took too much of C0. | Bank switch W = 1 um (off capacitance halved, R_on*C about 7 ps), unit 2 x 2 um, fixed MIM 3.6 x 3.6 um, load current 0.52 mA: code 0 at 1.36 GHz and 1.00 GHz at code 11 at typical; the slow corner's top (1.18 GHz) and the fast corner's bottom (0.82 GHz) clear 1.00 GHz by 18% (band, signoff run). | fixed |
-| F4 | Tail Vds - Vdsat fell to 15 mV at slow_cold (vsg 0.8 V, running minimum, tb_vco). | At slow_cold the ring's common mode is low (about 0.85 V) and the L = 0.13 um pair's threshold is high; the tail's Vdsat (about 0.2 V) took the rest. | Tail and bias diode widened twice (same current): 65 mV at slow_cold, 39 mV at slow (vsg 0.8 V). At vsg 0.6 V it is still -6 mV (slow_cold) and -23 mV (slow): the large swing there pushes the tail into triode at the crossings; the ring still oscillates with full swing. | open (design target 50 mV, no row) |
+| F4 | Tail Vds - Vdsat fell to 15 mV at slow_cold (vsg 0.8 V, running minimum, tb_vco). | At slow_cold the ring's common mode is low (about 0.85 V) and the L = 0.13 um pair's threshold is high; the tail's Vdsat (about 0.2 V) took the rest. | Tail and bias diode widened twice (same current): 65 mV at slow_cold, 39 mV at slow (vsg 0.8 V). At vsg 0.6 V it is still -6 mV (slow_cold) and -23 mV (slow): the large swing there pushes the tail into triode at the crossings; the ring still oscillates with full swing. | open (design target 50 mV, no row). With the second-cut bias (F14) the schematic diagnostic (benches/tail_margin.sp, `make margins`, code 16, least over the last 8 ns of 30) gives +28 mV at slow and +44 mV at slow_cold at vsg 0.6 V, +115 mV at slow_cold at vsg 0.8 V; while the ring is held, tail 2 sits in triode (-0.13 to -0.21 V), which is the held state, not a running one. |
 | F5 | Phase spacing error 5.3 to 9.6 degrees with mismatch (10 samples, typical, code 0; tb_vco); 0.7 degrees without. Row limit 6. | The first-cut buffer's delay sigma is about 8 ps (its pair, first inverter and mirror each give 3-6 ps); a spacing is the difference of two buffers' delays. | Second cut (longer pair, mirror and first-inverter NMOS, 92 uA tail): 3.7 to 5.9 degrees, but its outputs lost full swing at 2 GHz with 0.6 V input (block bench). Third cut (pair 3.1/0.14 um in 4 fingers at about 11 fF an input, mirror 3.8/4.4 um at 0.31 um, tail 11.8/1.6 um, first inverter N 1.2/0.35 um and P 4.5/0.13 um, output PMOS at 0.18 um): 2.2 to 4.7 degrees over the same 10 samples, rail to rail to 2 GHz (CI run on a clean clone, typical, code 0). The 3-degree target needs about twice the pair's area (twice its input capacitance) or a steeper ring swing. | fixed (target 3 degrees not reached) |
 | F6 | The prescaler stops dividing by eight at 1.60 GHz at slow_cold (code 0, vsg 1.0 V; div_ratio 12, tb_vco). | The kit's sg13g2_dfrbp_1 first stage misses edges above about 1.63 GHz at slow_cold with ph0's edge (its own bench: limit 1.625 GHz with an inv_2 clock driver, 1.75 GHz with inv_8). | Not needed by the band search, which runs at vsg 0.8 V (at most 1.24 GHz at slow_cold, code 0); stated as a limit in the README. A stronger ph0 driver or a faster first stage would lift it. | open (no row) |
 | F7 | The small-signal bench could not open the ring between c4 and c1. | signoff supplies only cells that a deck instantiates by name, so a deck built on an inner subcircuit of the ring gets no ring. | ac_cell keeps the ring closed and injects a differential AC current at one node pair; a cell whose output is not that pair shows exactly its own transfer function, so two AC runs give all four cells. | fixed |
@@ -20,3 +20,4 @@ at the corner named, from the runs named.
 | F13 | The band sweep at 2 ps steps took about 35 minutes a corner on one core. | 32 runs of 15-30 ns of the whole macro. | 5 ps steps (f within 0.07% of 2 ps at codes 0, 16 and 31, typical) and two ngspice processes a corner: about 8 minutes. | fixed |
 | F14 | start_ns at fast, code 0, vsg 0.8 V moved with the record's length: 7.4 ns on the row's record, 12.5 ns on 60 ns, 15.0 ns on 80 ns (design review RV-1); biasn left 1% of its running value for 14.7 ns after en (tb_vco's biasn_settle_ns, schematic). | When en rises the ring's common mode rises by about 0.12 V; tail 2, in triode while the ring is held (diag tail_margin: -0.13 V held at slow_cold), takes the step through its drain-gate capacitance and kicks biasn up by 16 mV; the first cut's 5 kOhm / 1.5 pF filter from a 50 uA diode relaxed it over 20-25 ns, and the swing drifted with it. | biasn now sits directly on a diode of 150 uA (a 1:1 NMOS copy of iref into a 1:3 PMOS mirror), no series resistor and no MIM: the tails' own gates are the line's capacitance. Scratch runs at fast, code 0: 7.4 ns with the 50 uA diode alone on biasn, 3.8 ns at 100 uA, 2.5 ns at 150 uA; start_ns 1.70 ns on the row's record and on twice its length (tb_vco, --at reclen=2). Cost: about 0.2 mA of bias current (typical, code 0: 4.31 mA, limit 4.6). | fixed |
 | F15 | The bank strip's first drawings moved the code steps from 0.63 to 1.40 of their mean (extracted strip alone, small-signal C at 1 GHz). | Metal5 bottom plates of different bits 0.3 um apart coupled side to side (about 3.8 fF between b3 and b4), and neighbouring banks' node sheets coupled 1.6 fF. Grounded TopMetal1 shields between banks fixed the second but added 5.9 fF to vss on every node. | Two units abreast, one bit to a group of rows with 1.5 um between groups, a Metal5 vss fence between banks; the node sheets 8.6 um apart. Steps 0.86 to 1.04 of the mean, the eight nodes within 0.02 fF (extracted strip, typ). | fixed |
+| F16 | The drawn core ran 15.5% slow at code 0: 1.136 GHz against 1.345 GHz on the schematic (tb_vco, typical, vsg 0.8 V; the first cut's core with its 10 fF wire estimates and 3.6 um fixed MIM, against the extracted core with the same MIM); 6.9% slow at code 31. From the periods, C0 was about 29 fF a node above the schematic's. | The drawn wiring is about 32 fF a node (sum of the extracted capacitors on each node, spread 0.85 fF): the bank's node sheet and pad stack and its coupling to the units' bottom plates (11 fF), the bus tracks and stubs to vss (7 fF), the pair's drain strips beside their source strips (4.5 fF), the complementary node on the next bus track and the drain straps (4.1 fF, which counts about double as the two swing opposite), the rest to other nets. The bus tracks are 49 um long because two of the four links between cells span two cell widths in a one-row placement. The fingers Magic extracts one by one also carry about 3 fF more drain capacitance on a 40 um pair than the schematic's 8-finger device (a single-device test at typical). | The fixed MIM trimmed to the smallest the bank drawing keeps, 1.6 um (about 4 fF, from 20 fF; cells/cap_bank.spice and layout/ring.py): f at code 0 is 1.241 GHz typical (-7.7%), and every band row is met at every corner on the extracted core (largest step 3.34% at slow_cold, the band's top 1.076 GHz at slow). C0 is not held, as RV-7 asks: a placement of the four cells in a 2 x 2 block (every link one cell apart), a bus ordered by phase (neighbours 45 degrees apart, not 180) and a smaller node sheet would bring it back. | open (C0 about 13 fF above the schematic's; no row missed) |

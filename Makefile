@@ -7,6 +7,7 @@
 #   make margins [CORNER=typ] [VSG=0.8]                    diagnostic: the ring tails' Vds - Vdsat (schematic)
 #   make layout                                            draws the core (layout/ring.py), then LVS and extraction
 #   make gds                                               draws the core only: build/layout/ring.gds
+#   make png                                               docs/ring_layout.png, the README's picture of the core
 #   make test                                              the project's own tests (tests/)
 #   make signoff                                           signoff run on every configuration in signoff/
 CONFIG  := signoff/jinvo.toml
@@ -16,7 +17,7 @@ VSG     ?= 0.8
 TEMP    ?=
 AT      := code=$(CODE) --at vsg=$(VSG)$(if $(TEMP), --at temp=$(TEMP))
 
-.PHONY: tb ac band bandshift margins gds layout test signoff clean
+.PHONY: tb ac band bandshift margins gds layout png test signoff clean
 
 tb:
 	mkdir -p build
@@ -46,6 +47,10 @@ gds:
 layout: gds
 	signoff extract signoff/ring.toml ring
 	python3 tools/merge_parallel.py build/extracted/ring.spice build/extracted/ring_merged.spice
+
+# The README's picture of the drawn core (committed, with this generator).
+png: gds
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r tools/layout_png.py -rd gds=build/layout/ring.gds -rd png=docs/ring_layout.png
 
 test:
 	tests/run_all.sh

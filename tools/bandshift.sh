@@ -17,6 +17,10 @@ t = re.sub(r'(?ms)^\[\[cell\]\]\nname = "ring"\n.*?(?=^\[)', "", t)
 print(t.replace('schematic = "cells/{cell}.spice"', 'schematic = "build/bandshift/cells/{cell}.spice"'))
 PY
 pts=(--corner typ,slow,slow_cold,fast,fast_hot --samples 0 --at code=0,16,31 --at vsg=0.8 -j "$j")
-signoff sim build/bandshift/first_cut.toml tb_vco "${pts[@]}" --out build/bandshift/schematic > build/bandshift/schematic.log
-signoff sim signoff/jinvo.toml tb_vco "${pts[@]}" --out build/bandshift/extracted > build/bandshift/extracted.log
+# signoff sim exits non-zero where a row misses at a corner that these runs reach but the row does not bind
+# (current, at the fast corners); band_shift.py then fails on any run that printed no frequency.
+for run in schematic:build/bandshift/first_cut.toml extracted:signoff/jinvo.toml; do
+  signoff sim "${run#*:}" tb_vco "${pts[@]}" --out "build/bandshift/${run%%:*}" > "build/bandshift/${run%%:*}.log" ||
+    echo "bandshift: signoff sim ${run#*:} exited non-zero; see build/bandshift/${run%%:*}.log"
+done
 python3 tools/band_shift.py build/bandshift/schematic build/bandshift/extracted

@@ -45,7 +45,7 @@ gds:
 # same netlist with parallel fingers and bank units merged (tools/merge_parallel.py), which the benches
 # of signoff/jinvo.toml simulate.
 layout: gds
-	signoff extract signoff/ring.toml ring
+	signoff extract layout/extract.toml ring
 	python3 tools/merge_parallel.py build/extracted/ring.spice build/extracted/ring_merged.spice
 
 # The README's picture of the drawn core (committed, with this generator).

@@ -15,10 +15,11 @@
 * biasn through 5 kOhm and 1.5 pF from a 50 uA diode, so the kick relaxed over 20-25 ns and the swing and
 * start-up figures moved with the record's length. Now biasn sits on a diode of three times the current
 * (three times its gm) with no series resistor and no extra capacitance: the tails' own gates (about
-* 2.2 pF) are the line's capacitance, so the kick decays with about 1.2 ns. Scratch runs of the whole
-* macro at fast, code 0, vsg 0.8 V (tb_vco, schematic): biasn within 1% of its running value 14.7 ns
-* after en in the first cut; 7.4 ns with the 50 uA diode alone on biasn; 3.8 ns with a 100 uA diode;
-* this cut's figures at every corner are in the README (biasn_settle_ns). Cost: 200 uA more supply current.
+* 2.2 pF, an estimate) are the line's capacitance, so the kick decays in about 1 ns (2.2 pF over about
+* 2 mS, an estimate). Scratch runs of the whole macro at fast, code 0, vsg 0.8 V (tb_vco, schematic):
+* biasn within 1% of its running value 14.7 ns after en in the first cut; 7.4 ns with the 50 uA diode
+* alone on biasn; 3.8 ns with a 100 uA diode; 2.5 ns with this cut. On the extracted core at every
+* corner: 2.4 to 3.8 ns (docs/design-review.md, RV-1). Cost: 200 uA more supply current.
 *
 .subckt bias vdd vss iref biasn
 * reference diode: two fingers of 1.6 um x 0.5 um (the tails' finger), 15.6 uA/um; L = 0.5 um as in the

@@ -2,13 +2,19 @@
 
 Usage: python3 tools/results_table.py [build/signoff/jinvo]
 Each cell is the row's figure at that corner: one value, or least..greatest over the row's points
-(codes, vsg, mismatch samples); "-" where the row does not run at that corner. Every figure here is what that run simulated (its netlist column says
-schematic or extracted); the band bench's calibrated code is read from its command log.
+(codes, vsg, mismatch samples); "-" where the row does not run at that corner. The netlist column says
+what the row's runs simulated, read from the cells.spice that signoff wrote into each run's folder:
+"extracted core" where every run of the row's bench held the ring as extracted (signoff's header line
+"ring, extracted by ..."), the other blocks being schematics; else signoff's own word from values.csv
+(which reads "schematic" wherever any block of a run is a schematic). The band bench's calibrated code is
+read from its command log.
 """
 import csv
+import glob
 import os
 import re
 import sys
+import tomllib
 
 run = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/jinvo"
 corners = ["typ", "slow", "slow_cold", "fast", "fast_hot"]
@@ -21,6 +27,17 @@ with open(os.path.join(run, "spec", "values.csv")) as f:
         nets.setdefault(r["row"], set()).add(r["netlist"])
 
 
+limits = tomllib.load(open("signoff/jinvo.limits.toml", "rb"))
+bench_of = {r["name"]: r["figure"].split(".")[0] for r in limits["spec"]}
+
+
+def netlist(row):
+    cells = glob.glob(os.path.join(run, "spec", bench_of.get(row, "?"), "*", "cells.spice"))
+    if cells and all(re.search(r"(?m)^\* ring, extracted by", open(c).read()) for c in cells):
+        return "extracted core"
+    return ", ".join(sorted(nets[row]))
+
+
 def fmt(values):
     lo, hi = min(values), max(values)
     g = lambda v: f"{v:.4g}"
@@ -31,10 +48,10 @@ print("| row | unit | " + " | ".join(corners) + " | netlist |")
 print("|---|---|" + "---|" * len(corners) + "---|")
 for name, per in rows.items():
     cells = [fmt(per[c]) if c in per else "-" for c in corners]
-    print(f"| {name} | {units[name]} | " + " | ".join(cells) + f" | {', '.join(sorted(nets[name]))} |")
+    print(f"| {name} | {units[name]} | " + " | ".join(cells) + f" | {netlist(name)} |")
 codes = []
 for c in corners:
     log = os.path.join(run, "spec", "band", c, "command.log")
     m = re.search(r"(?m)^cal_code = (\d+)", open(log).read()) if os.path.exists(log) else None
     codes.append(m.group(1) if m else "not run")
-print("| band code picked (band) | code | " + " | ".join(codes) + f" | {', '.join(sorted(nets.get('cal_freq', {'not run'})))} |")
+print("| band code picked (band) | code | " + " | ".join(codes) + f" | {netlist('cal_freq')} |")

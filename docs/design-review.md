@@ -22,10 +22,10 @@ build/signoff/NAME/report.json after the run.
 | DR-9: the buffers were budgeted at 1.6 GHz | Buffers rail to rail up to 2.2 GHz (their own bench); the macro's current is counted at code 0, typical. | Row function at fast, code 0 (1.6 GHz) and function_typ at typical, code 0, vsg 1.0 V (1.68 GHz); row current at code 0. | handled on the schematic |
 | DR-10: a dead ring could pass the tuning rows | Every frequency comes from wave.settle: at least 10 settled cycles, or no value and the run fails. | band prints settled_codeNN for each sweep point and settled_vsg0p6 / settled_vsg1p0 for the tuning runs. | handled |
 | Second review, case 1: no corner pairs low load resistance with heat, where the ring's gain is least | The case held for the plan (a DC gain of 1.5 at fast, cold, falling about 11% with heat, would end under sqrt(2)). In this design the cell's DC gain at vsg 1.0 V is 1.98 at fast (-20 C) and 1.92 at ff, 1.32 V, 85 C, bcs; its gain at the 45-degree point 1.33 and 1.29: the rppd holds R, and the weakly inverted pair loses little gm with heat. The case stays as the project's own corner fast_hot in signoff/jinvo.toml, where every row runs. | CI run of 2026-12-25 (clean clone) at fast_hot: ac_cell (cell_dc_gain 1.92, cell_gain_45 1.29 at vsg 1.0 V), tb_vco (swing at least 700 mV, start-up at most 7.4 ns, divides by 8), band (0.996 GHz calibrated at code 18, band 0.79-1.53 GHz, steps at most 2.9%, tuning -15% / +19%). | handled |
-| RV-1: start-up was judged against a swing that had not settled (biasn kicked by the tails when en rises, relaxing over 20-25 ns through the bias filter) | Bias second cut (cells/bias.spice): biasn sits on a 150 uA diode fed by a 1:1 NMOS copy of iref and a 1:3 PMOS mirror, with no series resistor and no MIM; the tails' gates are the line's capacitance (failures.md F14). tb_vco prints biasn_settle_ns (en to biasn within 1% of its running value) and swing_drift_pct (the swing over the last 10 periods). | Schematic, tb_vco at fast, code 0, vsg 0.8 V (`signoff sim signoff/jinvo.toml tb_vco --corner fast --samples 0 --at code=0 --at vsg=0.8`, with `--at reclen=2` for twice the record): start_ns 1.70 ns on both records (first cut: 7.4, 12.5 and 15.0 ns on 38, 60 and 80 ns), biasn_settle_ns 2.53 ns (first cut 14.7), swing_drift_pct -0.003 and 0.000. Extracted core, signoff run: biasn_settle_ns 2.5 to 3.8 ns and start_ns at most 2.6 ns over every corner and both band ends (README). | handled |
+| RV-1: start-up was judged against a swing that had not settled (biasn kicked by the tails when en rises, relaxing over 20-25 ns through the bias filter) | Bias second cut (cells/bias.spice): biasn sits on a 150 uA diode fed by a 1:1 NMOS copy of iref and a 1:3 PMOS mirror, with no series resistor and no MIM; the tails' gates are the line's capacitance (failures.md F14). tb_vco prints biasn_settle_ns (en to biasn within 1% of its running value) and swing_drift_pct (the swing over the last 10 periods). | Schematic, tb_vco at fast, code 0, vsg 0.8 V (`signoff sim signoff/jinvo.toml tb_vco --corner fast --samples 0 --at code=0 --at vsg=0.8`, with `--at reclen=2` for twice the record): start_ns 1.70 ns on both records (first cut: 7.4, 12.5 and 15.0 ns on 38, 60 and 80 ns), biasn_settle_ns 2.53 ns (first cut 14.7), swing_drift_pct -0.003 and 0.000. Extracted core, the CI run of commit b1d54ca (clean clone): biasn_settle_ns 2.4 to 3.8 ns and start_ns 0.9 to 3.2 ns over every tb_vco point at every corner (README). | handled |
 | RV-2: the measurement code had no tests | tests/test_measure.py (make test): wave.py, tb_vco_post.py and band.py's figures on synthetic records with known answers: a factor of 2 in period or swing, a swapped phase, a phase moved by 10 degrees, every worst-pick in both orders, missing, empty, cut and garbled records. It found five faults, all fixed: settle gave a value for a ring that ran and then died; phase_error_deg skipped a cycle with a missed edge (read 0 degrees); read_wrdata took a line cut mid-number, nan values and a header short of a name; fmt printed nan for float32; tb_vco_post.py printed swing, phase and division figures from a record that never settled. band.py's figures moved into wave.band_figures and wave.tuning_pct, output unchanged. | `make test`: tests/test_measure.py 131 passed, 0 failed (with band_pick.sh and held_off.sh in the total). The tests were also run against 22 slips planted in scratch copies of the measurement code, each caught (a one-off check while they were written; its scripts are not kept). | handled |
-| RV-3: blocks that stay schematic carried no wire loads | Estimated wire loads (kit cparasitic) with their reasons beside them: d2s inputs 3 fF each (the route from the ring's pins), its inner nets 1 fF each, its outputs 2 fF each; biasn 25 fF (about 200 um of Metal2). | The phase row again, on the extracted core: see the row "phase" in the README and RV-3's note in failures.md F17. | handled (wire loads in); the phase row's result is in the README |
+| RV-3: blocks that stay schematic carried no wire loads | Estimated wire loads (kit cparasitic) with their reasons beside them: d2s inputs 3 fF each (the route from the ring's pins), its inner nets 1 fF each, its outputs 2 fF each; biasn 25 fF (about 200 um of Metal2). | The phase row again, on the extracted core (signoff run, typical, code 0, ten samples): missed, worst sample 9.13 degrees against 6 (failures.md F17; the wire loads themselves cost about 5% of the buffers' delay sigma and 2% of frequency, in paired schematic runs with and without them). The fourth-cut buffer restores the full-swing margin that the wire loads took. | wire loads in; the phase row missed and pending after three recorded attempts (F17) |
 | RV-4: probes that an extracted netlist cannot answer | tb_vco.ctl probes nets only (biasn, the ring nodes, the phases, en, div8, the supply current). The tails' Vds - Vdsat moved to a schematic diagnostic, benches/tail_margin.sp, in its own configuration benches/diag.toml (no rows), run by `make margins CORNER=... VSG=...` with --schematic. | Every tb_vco run of the signoff run on the extracted core (no probe fails); `signoff sim benches/diag.toml tail_margin --corner slow_cold --schematic --at vsg=0.6`: running tail margins +44 mV (slow_cold), +28 mV (slow) at vsg 0.6 V. | handled |
-| RV-5: a circuit fault written into the schematic of a drawn block never reaches the benches | The circuit fault lies in a block that stays schematic: tests/faults/bias_diode_fingers.patch draws the biasn diode with twice its fingers, so the tails mirror half their current; [[fault]] in signoff/jinvo.toml, fails spec:cell_dc_gain (ac_cell). The layout fault (tests/faults/ring_crossing_straight.patch, [[fault]] in signoff/ring.toml, build make gds) draws the c4-to-c1 crossing straight in layout/ring.py. | Scratch run of ac_cell with the bias patch applied (typical and fast_hot): DC gain 1.32 and 1.29 at vsg 1.0 V (limit 1.414; the ring stops there, and ac_cell's transient then gives no value while its AC figures stand). signoff run signoff/ring.toml: the layout fault "caught by lvs:ring: devices wired differently" (c1's pair on p4/n4). The circuit fault's catch is in the CI run's faults check. | handled |
-| RV-6: CI's 30 minutes would not hold with the extracted core | Magic extracts every finger and bank unit as a device (434 transistors in the ring); whole-macro runs took 2.7 times as long as on the schematic. tools/merge_parallel.py (make layout) merges exactly identical parallel devices with m (131 devices): the same circuit, same figures to every printed digit (tb_vco at typical, codes 0, 16 and 31: f 1.2414, 0.83778, 0.64096 GHz either way), in about half the time; signoff/jinvo.toml and signoff/ring.toml simulate it (`extracted`), DRC and LVS read the GDS. The two configurations run one after the other. | The README's runs x seconds table from the CI run. | see the README |
+| RV-5: a circuit fault written into the schematic of a drawn block never reaches the benches | The circuit fault lies in a block that stays schematic: tests/faults/bias_diode_fingers.patch draws the biasn diode with twice its fingers, so the tails mirror half their current; [[fault]] in signoff/jinvo.toml, fails spec:cell_dc_gain (ac_cell). The layout fault (tests/faults/ring_crossing_straight.patch, [[fault]] in signoff/ring.toml, build make gds) draws the c4-to-c1 crossing straight in layout/ring.py. | Scratch run of ac_cell with the bias patch applied (typical and fast_hot): DC gain 1.32 and 1.29 at vsg 1.0 V (limit 1.414; the ring stops there, and ac_cell's transient then gives no value while its AC figures stand). signoff run signoff/ring.toml: the layout fault "caught by lvs:ring: devices wired differently" (c1's pair on p4/n4). CI run of commit b1d54ca: the circuit fault "caught by spec:cell_dc_gain: 1.29 (at least 1.4142) at fast_hot vsg=1.0" (5 of 15 points under the limit); the layout fault caught by LVS, as above. | handled |
+| RV-6: CI's 30 minutes would not hold with the extracted core | Magic extracts every finger and bank unit as a device (434 transistors in the ring); whole-macro runs took 2.7 times as long as on the schematic. tools/merge_parallel.py (make layout) merges exactly identical parallel devices with m (131 devices): the same circuit, same figures to every printed digit (tb_vco at typical, codes 0, 16 and 31: f 1.2414, 0.83778, 0.64096 GHz either way), in about half the time; signoff/jinvo.toml and signoff/ring.toml simulate it (`extracted`), DRC and LVS read the GDS. The two configurations run one after the other. | The README's runs x seconds table: the CI run of commit b1d54ca on a clean clone took 22 minutes on 8 cores (signoff/jinvo.toml spec 988 s, its fault 162 s; signoff/ring.toml spec 104 s). | handled (22 of 30 minutes, before the next issue's model bench) |
 | RV-7: re-centring the band after extraction would push the slow_cold step over 4% | The fixed MIM is trimmed, never enlarged to re-centre; but the drawn wiring is about 32 fF a node against the schematic's 10 fF estimate, so even the smallest fixed MIM the bank keeps (1.6 um, about 4 fF, down from 20 fF) leaves C0 about 13 fF above the schematic's (failures.md F16). The band moved down: 1.00 GHz now lies near the band's top at slow (code 2 of 31). | make bandshift (the band at codes 0, 16 and 31 on the first cut's schematic and on the extracted core, every corner) and the band bench in the signoff run: the table in the README. Largest step at most 3.34% (slow_cold), the band's top clears 1.00 GHz by 7.6% at slow. | handled in part: C0 not held (F16); every band row met |

@@ -86,7 +86,8 @@ xm2a oa inn sa vss sg13_lv_nmos w=3.1u l=0.14u ng=4
 xm3a da da vdd vdd sg13_lv_pmos w=3.8u l=0.31u ng=2
 xm4a oa da vdd vdd sg13_lv_pmos w=4.24u l=0.31u ng=2
 * tail: 19 um2 of gate for a small current spread; about 90 uA typ (85 slow, 103 slow_cold, 94 fast,
-* 79 fast_hot: its length differs from the bias diode's, so the ratio moves with corner).
+* 79 fast_hot, with the first-cut bias: its length differs from the bias diode's, so the ratio moves
+* with corner).
 xm5a sa biasn vss vss sg13_lv_nmos w=11.8u l=1.6u ng=4
 * first inverter: threshold near the middle of oa's swing, where oa is steepest. The NMOS pulls ya
 * down on the critical edge: long, for a small and L-insensitive threshold spread; 1.54u (third cut

@@ -28,6 +28,8 @@ def main(src, dst):
     out, groups, order = [], {}, []
     for ln in lines:
         tok = ln.split()
+        if tok and tok[0].startswith("+"):
+            raise ValueError(f"a continued line, which this script does not read: {ln}")
         if not tok or not tok[0].upper().startswith("X"):
             out.append(ln)
             continue
@@ -45,6 +47,8 @@ def main(src, dst):
                 raise ValueError(f"an extracted device with m already: {ln}")
             key = (model, d, g, s, b, tuple(sorted(params.items())))
         elif model == "cap_cmim":
+            if set(params) != {"w", "l"}:
+                raise ValueError(f"a MIM with parameters other than w and l: {ln}")
             key = (model, words[0], words[1], params["w"], params["l"])
         else:
             out.append(ln)

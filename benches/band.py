@@ -1,8 +1,9 @@
 """band -- the band sweep and the start-up search, at one corner (signoff command bench).
 
-1. Two ngspice processes step the 32 band codes at vsg 0.8 V (alterparam), the macro with its loads, each
-   run kicked from an initial condition on n1/p1 with en high; every frequency comes from c4's settled
-   oscillation (at least 10 settled cycles, design review DR-10).
+1. Two ngspice processes step the 32 band codes at vsg 0.8 V (benches/kicked.py: alterparam, each run
+   kicked from an initial condition on n1/p1 with en high), the oscillator with its loads
+   (benches/core_bench.inc); every frequency comes from c4's settled oscillation (at least 10 settled
+   cycles, design review DR-10).
 2. band_search (rtl/band_search.sv) runs in Icarus on the measured table (benches/band_pick_tb.sv) and
    picks a code.
 3. vsg 0.6 V and 1.0 V at the picked code, each from the DC point with en rising.
@@ -18,87 +19,31 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kicked  # noqa: E402
 import wave  # noqa: E402
 
 ROOT = os.getcwd()
 RUN = os.environ["SIGNOFF_DIR"]
-HEADER = os.environ["SIGNOFF_HEADER"]
-NETLIST = os.environ["SIGNOFF_NETLIST"]
 VDD = float(os.environ["SIGNOFF_VDD"])
+TEMP = float(os.environ["SIGNOFF_TEMP"])
 CODES = range(32)
-
-# A deliberately low bound on the frequency at each point (the same as tb_vco's), for run lengths:
-# each sweep run lasts T_KICK plus N_CYCLES periods of it, enough for 10 settled cycles after the kick.
-FSLOW = "1.0e9/(1 + 0.035*code)*(vsg < 0.7 ? 0.8 : 1.0)"
-T_KICK = "3e-9"
-N_CYCLES = 13
-# Time step: 5 ps moved f by 0.07% against 2 ps at codes 0, 16 and 31 (typical), far below the 1.8-4%
-# band steps, and runs 2.4 times faster (failures.md).
-STEP = "5p"
-
-COMMON = f"""* {{title}}
-.include {HEADER}
-.include {NETLIST}
-.param vdd={VDD}
-.include {ROOT}/benches/macro_bench.inc
-.option method=gear reltol=1e-4
-"""
-
-
-def ngspice(name, text):
-    deck = os.path.join(RUN, name + ".sp")
-    with open(deck, "w") as f:
-        f.write(text)
-    log = os.path.join(RUN, name + ".log")
-    with open(log, "w") as f:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=RUN, stdout=f, stderr=subprocess.STDOUT)
-    text = open(log).read()
-    bad = re.findall(r"(?im)^.*(error|timestep too small|singular matrix).*$", text)
-    if done.returncode != 0 or bad:
-        print(f"ngspice failed in {name}: {bad[:2] if bad else 'exit ' + str(done.returncode)}; see {log}", flush=True)
-        sys.exit(1)
-    return text
-
-
-def sweep_deck(name, codes):
-    """One ngspice process that steps the given codes at vsg 0.8 V."""
-    lines = [COMMON.format(title=f"band sweep: codes {codes[0]}..{codes[-1]} at vsg 0.8 V, kicked from an initial condition"),
-             ".param code=0 vsg=0.8",
-             "* en held high through two kit inverters; the ring is kicked by an initial condition on n1/p1.",
-             "ven enx 0 {vdd}",
-             "xen1 enb enx vdd 0 sg13g2_inv_1",
-             "xen2 en enb vdd 0 sg13g2_inv_1",
-             ".ic v(xvco.p1)={vdd-0.05} v(xvco.n1)={vdd-0.45}",
-             ".control",
-             "set wr_singlescale",
-             "set wr_vecnames",
-             "save v(xvco.p4) v(xvco.n4)"]
-    for c in codes:
-        lines += [f"alterparam code={c}", "reset",
-                  f"let ts = {T_KICK} + {N_CYCLES}*(1 + 0.035*{c})/1.0e9",
-                  f"tran {STEP} $&ts",
-                  "let d4 = v(xvco.p4) - v(xvco.n4)",
-                  f"wrdata band_{c:02d}.dat d4",
-                  "destroy all"]
-    lines += [".endc", ".end"]
-    return name, "\n".join(lines) + "\n"
 
 
 def sweep():
     """f(code) at vsg 0.8 V: two ngspice processes of 16 codes each (even and odd codes, so both take
     about as long), run side by side."""
-    decks = [sweep_deck("band_sweep_even", list(CODES)[0::2]), sweep_deck("band_sweep_odd", list(CODES)[1::2])]
+    halves = {"band_sweep_even": list(CODES)[0::2], "band_sweep_odd": list(CODES)[1::2]}
+
+    def one(name):
+        codes = halves[name]
+        return kicked.sweep(RUN, name, f"band sweep: codes {codes[0]}..{codes[-1]} at vsg 0.8 V, kicked",
+                            [dict(code=c, vsg=0.8) for c in codes], VDD, TEMP)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        list(pool.map(lambda d: ngspice(*d), decks))
+        got = dict(zip(halves, pool.map(one, halves)))
     table = {}
-    for c in CODES:
-        w = wave.read_wrdata(os.path.join(RUN, f"band_{c:02d}.dat"))
-        try:
-            s = wave.settle(w["time"], w["d4"], 0.0)
-        except wave.NoValue as e:
-            print(f"code {c}: no frequency ({e})")
-            sys.exit(1)
-        table[c] = (1e-9 / s["period"], s["n_settled"], s["pp"])
+    for name, codes in halves.items():
+        for c, m in zip(codes, got[name]):
+            table[c] = m
     return table
 
 
@@ -127,21 +72,21 @@ def tuning(code):
     for vsg in (0.6, 1.0):
         name = f"tune_{vsg:.1f}".replace(".", "p")
         decks[vsg] = (name, "\n".join([
-            COMMON.format(title=f"tuning run at code {code}, vsg {vsg} V, from the DC point"),
+            kicked.header(f"tuning run at code {code}, vsg {vsg} V, from the DC point", VDD),
             f".param code={code} vsg={vsg}",
-            f".param tstop={{2.1e-9 + 20e-9 + 14/({FSLOW})}}",
+            f".param tstop={2.1e-9 + 20e-9 + 14 / kicked.f_bound(code, vsg):.4g}",
             ".csparam tstop={tstop}",
             "ven enx 0 pwl 0 0 2n 0 2.1n {vdd}",
             "xen1 enb enx vdd 0 sg13g2_inv_1",
             "xen2 en enb vdd 0 sg13g2_inv_1",
             ".control", "set wr_singlescale", "set wr_vecnames",
             "save v(xvco.p4) v(xvco.n4) v(en)",
-            f"tran {STEP} $&tstop",
+            f"tran {kicked.STEP} $&tstop",
             "let d4 = v(xvco.p4) - v(xvco.n4)",
             f"wrdata {name}.dat d4 v(en)",
             ".endc", ".end"]) + "\n")
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        list(pool.map(lambda d: ngspice(*d), decks.values()))
+        list(pool.map(lambda d: kicked.ngspice(RUN, *d), decks.values()))
     out = {}
     for vsg, (name, _) in decks.items():
         w = wave.read_wrdata(os.path.join(RUN, f"{name}.dat"))

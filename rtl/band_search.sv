@@ -20,7 +20,8 @@
 //   A window counting under target/4 (target*16 for the long windows) means the ring does not
 //   oscillate: done stays low, fail rises and the search starts again from the MSB
 //   (Jinvo - design review of the plan, DR-5). fail stays high until a search finishes or
-//   en falls.
+//   en falls. The first window after a dead one that counts at least target/4 is counted again
+//   before it decides anything: a ring that starts while a window is open gives it a short count.
 //
 // Why 64 windows for the final compare (design review, DR-6): over 4 W each count is
 // 640 +- 1, so the compare is known to +-0.31%; against band steps of 1.8-3.7% that keeps the
@@ -29,7 +30,7 @@
 //
 // Duration: a step is settle 2 + open 1 + window + still 2 + decide 1 clk_ref cycles: five of
 // 38 and two of 2054, plus 2 for the en synchroniser, 4300 cycles = 172 us from en (2246 when
-// c = 31, which needs no c+1 count).
+// c = 31, which needs no c+1 count). A recount after a dead window adds one step of 38.
 //
 // Clock crossing (design review, DR-7): the window enable crosses clk_ref -> div8 through two
 // flops. The count crosses div8 -> clk_ref as a registered Gray-coded bus, read only while it
@@ -124,6 +125,7 @@ module band_search (
   logic [CW-1:0] n_c;                    // long count at code c
   logic [4:0]    code_q;
   logic          done_q, fail_q;
+  logic          recount;                // the last window counted dead: count the next live one again
 
   // Gray to binary: bit i is the parity of Gray bits i and above
   logic [CW-1:0] snap_bin;
@@ -171,6 +173,7 @@ module band_search (
       code_q <= CODE_MID;
       done_q <= 1'b0;
       fail_q <= 1'b0;
+      recount <= 1'b0;
     end else if (!en_s) begin
       // held in reset while en is low; the first trial (MSB set) is code 16 as well
       state  <= S_SETTLE;
@@ -182,6 +185,7 @@ module band_search (
       code_q <= CODE_MID;
       done_q <= 1'b0;
       fail_q <= 1'b0;
+      recount <= 1'b0;
     end else begin
       case (state)
         S_SETTLE:
@@ -216,10 +220,17 @@ module band_search (
           if (lng ? dead_l : dead_s) begin
             // no oscillation: flag it and start again from the MSB
             fail_q <= 1'b1;
+            recount <= 1'b1;
             lng    <= 1'b0;
             sel1   <= 1'b0;
             bitk   <= 3'd4;
             code_q <= CODE_MID;
+          end else if (recount) begin
+            // Fix (logic bench, case revive): a ring that starts while a window of the restarted
+            // search is open gives that window a short count, above target/4 but below target, and
+            // the trial bit was dropped on it: aiming at code 24's frequency, the search ended at
+            // code 16 with fail low. The same trial is counted again, now over a whole window.
+            recount <= 1'b0;
           end else if (!lng) begin
             if (bitk == 3'd0) begin      // approximation done: c = kept
               c_q    <= kept;

@@ -678,8 +678,9 @@ import numpy as np
 deck = open(sys.argv[-1]).read()
 cfg = json.load(open(os.environ["FAKE_BAND"]))
 os.chdir(os.path.dirname(os.path.abspath(sys.argv[-1])))
-def record(name, f, t_end, en):
-    if name in cfg.get("omit", []):
+def record(name, f, t_end, en, key=None):
+    key = key or name
+    if key in cfg.get("omit", []):
         return
     t = 5e-12 * np.arange(int(t_end / 5e-12) + 1)
     t_on = 2.3e-9 if en else 0.0
@@ -692,7 +693,7 @@ def record(name, f, t_end, en):
     with open(name, "w") as fh:
         fh.write("".join(f" {n:<15}" for n in names) + "\n")
         np.savetxt(fh, np.column_stack(cols), fmt="% .8e", delimiter=" ", newline=" \n")
-    if name in cfg.get("cut", []):
+    if key in cfg.get("cut", []):
         text = open(name).read()
         open(name, "w").write(text[:-9])
 code = None
@@ -700,12 +701,12 @@ for line in deck.splitlines():
     m = re.match(r"alterparam code=(\d+)", line)
     if m:
         code = int(m.group(1))
-    m = re.match(r"let ts = (.*)", line)
+    m = re.match(r"tran \S+ ([0-9.eE+-]+)$", line)
     if m:
-        ts = eval(m.group(1))
-    m = re.match(r"wrdata (band_\d+\.dat) d4", line)
-    if m:
-        record(m.group(1), cfg["band"][code], ts, False)
+        ts = float(m.group(1))
+    m = re.match(r"wrdata (band_sweep_\w+_\d+\.dat) d4", line)
+    if m:   # a sweep point's record; omit and cut name it by its code, as band_CC.dat
+        record(m.group(1), cfg["band"][code], ts, False, key=f"band_{code:02d}.dat")
     m = re.match(r"wrdata (tune_(\dp\d)\.dat) d4 v\(en\)", line)
     if m:
         record(m.group(1), cfg["tune"][m.group(2)], 40e-9, True)
@@ -730,7 +731,7 @@ def band(name, f, tune, pick, omit=(), cut=()):
     json.dump({"band": f, "tune": tune, "omit": list(omit), "cut": list(cut)}, open(cfg, "w"))
     env = dict(os.environ, PATH=bindir + os.pathsep + os.environ["PATH"], FAKE_BAND=cfg, FAKE_PICK=str(pick),
                SIGNOFF_DIR=run, SIGNOFF_HEADER="header.inc", SIGNOFF_NETLIST="netlist.spice", SIGNOFF_VDD=str(VDD),
-               SIGNOFF_CORNER="typ")
+               SIGNOFF_CORNER="typ", SIGNOFF_TEMP="27", SIGNOFF_PROCESS="tt")
     done = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "band.py")], capture_output=True,
                           text=True, env=env, cwd=ROOT)
     return done.returncode, figures(done.stdout), done.stdout + done.stderr

@@ -5,9 +5,14 @@
 #   make band [CORNER=typ]                                 band sweep, start-up search and tuning range
 #   make bandshift                                         the band on the first cut's schematic and extracted
 #   make margins [CORNER=typ] [VSG=0.8]                    diagnostic: the ring tails' Vds - Vdsat (schematic)
+#   make model [CORNER=typ]                                the model bench; its fit to tests/cases/model_CORNER.txt
+#   make cal [CORNER=typ]                                  the start-up search in Icarus around that corner's model
 #   make layout                                            draws the core (layout/ring.py), then LVS and extraction
 #   make gds                                               draws the core only: build/layout/ring.gds
 #   make png                                               docs/ring_layout.png, the README's picture of the core
+#   make kvco [CORNER=typ]                                 record: f over 32 codes x vsg 0.6..1.0 V, docs/kvco/CORNER.md
+#   make plots                                             docs/plots/*.png from docs/kvco/*.md and a tb_vco run at typ
+#   make flow                                              band_search through the stock OpenROAD flow, into build/flow/
 #   make test                                              the project's own tests (tests/)
 #   make signoff                                           signoff run on every configuration in signoff/
 CONFIG  := signoff/jinvo.toml
@@ -17,7 +22,7 @@ VSG     ?= 0.8
 TEMP    ?=
 AT      := code=$(CODE) --at vsg=$(VSG)$(if $(TEMP), --at temp=$(TEMP))
 
-.PHONY: tb ac band bandshift margins gds layout png test signoff clean
+.PHONY: tb ac band bandshift margins model cal gds layout png kvco plots flow test signoff clean
 
 tb:
 	mkdir -p build
@@ -36,6 +41,19 @@ bandshift:
 margins:
 	signoff sim benches/diag.toml tail_margin --corner $(CORNER) --schematic --at vsg=$(VSG)
 
+# The model bench at one corner (benches/model.py: 27 kicked runs, the fit, the check at codes 4 and 28,
+# the search around the model); then its coefficients, with the run named, to tests/cases/.
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
+	python3 tools/save_model.py $(CORNER)
+
+# The whole start-up search in Icarus around the model of one corner (tests/cases/model_CORNER.txt), from
+# en rising to done, at vsg 0.8 V and the fit's supply and temperature.
+cal:
+	mkdir -p build/cal
+	iverilog -g2012 -o build/cal/cal_tb.vvp model/vco_model.sv rtl/band_search.sv benches/cal_tb.sv
+	vvp -n build/cal/cal_tb.vvp +coeffs=tests/cases/model_$(CORNER).txt
+
 # The core's layout: KLayout runs layout/ring.py on the kit's PCells (library SG13_dev).
 gds:
 	mkdir -p build/layout
@@ -51,6 +69,32 @@ layout: gds
 # The README's picture of the drawn core (committed, with this generator).
 png: gds
 	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r tools/layout_png.py -rd gds=build/layout/ring.gds -rd png=docs/ring_layout.png
+
+# Records, not sign-off (benches/records.toml). kvco: the tuning plane at one corner on the extracted core
+# (make layout first, only if it was never run: it rewrites what other runs read); each corner keeps its
+# own run folder. plots: the datasheet's figures from the kvco tables and one tb_vco run at typ (code 16,
+# vsg 0.8 V), which is run here if its folder has no record.
+KVCO_RUN = build/signoff/records.kvco.$(CORNER)
+TB_PLOT  ?= build/signoff/plots.tb_vco
+TB_PLOT_DAT = $(TB_PLOT)/spec/tb_vco/typ_code_16.0_vsg_0.8/tb_vco.dat
+
+build/extracted/ring_merged.spice:
+	$(MAKE) layout
+
+kvco: | build/extracted/ring_merged.spice
+	mkdir -p docs/kvco
+	signoff sim benches/records.toml kvco --corner $(CORNER) --out $(KVCO_RUN)
+	python3 benches/kvco.py --table $(KVCO_RUN)/spec/kvco/$(CORNER) "make kvco CORNER=$(CORNER)" docs/kvco/$(CORNER).md
+
+plots:
+	test -f $(TB_PLOT_DAT) || signoff sim $(CONFIG) tb_vco --corner typ --samples 0 --at code=16 --at vsg=0.8 --out $(TB_PLOT)
+	mkdir -p docs/plots
+	python3 tools/plots.py --out docs/plots --tb $(dir $(TB_PLOT_DAT)) docs/kvco/*.md
+
+# band_search through the stock OpenROAD flow to the routed block (flow/config.mk, flow/constraint.sdc);
+# everything it writes stays under build/flow/. The flow bench (benches/flow.py) runs the same.
+flow:
+	$(MAKE) -f $$FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk WORK_HOME=$(CURDIR)/build/flow
 
 test:
 	tests/run_all.sh

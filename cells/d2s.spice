@@ -33,41 +33,11 @@
 * The fourth cut keeps the third cut's sigma and recovers the full-swing margin that the estimated
 * wire loads took: a stronger output inverter (the 50 fF + 2 fF load's edges), a stronger first-
 * inverter NMOS (the critical ya fall), and the mirror ratio set anew for the largest least swing
-* margin over the six checks below.
+* margin over six full-swing checks (0.6 V pk-pk input at typ 0.55 and 2.2 GHz, fast 2.0, slow 1.5,
+* slow_cold and fast_hot 1.7 GHz; the datasheet gives the runs).
 *
-* Figures (fourth cut, schematic, with the wire loads below; design runs whose decks and scripts were
-* scratch and are not kept in the project; run names are those runs' folders):
-*   whole macro, schematic ring with its estimated wire loads (as of the brief), signoff sim of
-*   tb_vco at typ, 10 mismatch samples at code 0, vsg 0.8 V (run_a):
-*   phase_err_deg 4.96 5.06 3.25 7.64 4.24 2.85 4.26 6.53 3.75 3.98 (samples 1 - 10; limit 6,
-*   target 3), nominal 0.50; f 1.346 GHz; idd 4.375 mA at code 0 nominal (third cut 4.312, a
-*   scratch run); path delay sigma over the 10 samples 3.87 ps with each sample's common
-*   shift (biasn) removed (third cut on the same draws 3.72 ps)
-*   same bench, third cut without its wire loads (run_nowl): phase_err_deg 2.97 .. 6.75, path delay
-*   sigma 3.54 ps, f 1.369 GHz: the wire loads cost about 5 % of sigma and 2 % of frequency
-*   whole macro with the extracted ring (the drawn core's merged extraction),
-*   typ, 10 samples, code 0 (run_ax): phase_err_deg 4.42 4.04 4.55 4.40 3.17 9.13 2.90 4.97 3.74
-*   3.73, nominal 0.38, f 1.242 GHz, idd 4.277 mA, path delay sigma 4.03 ps; the third cut on the
-*   same draws (run_bx): 4.47 3.97 4.81 4.12 3.16 9.27 2.77 4.95 3.64 3.70, nominal 0.38, idd
-*   4.219 mA, 4.01 ps
-*   same, extracted ring, code 0, vsg 1.0 V, no mismatch (run_ax_corners): fast 1.739 GHz, phases
-*   -0.004 .. 1.344 V; fast_hot 1.603 GHz, 0.012 .. 1.336 V; slow 1.299 GHz, -0.012 .. 1.062 V;
-*   slow_cold 1.435 GHz, -0.016 .. 1.075 V; prescaler divides by 8 at all four
-*   schematic ring with its estimated loads (as of the brief), code 0, vsg 1.0 V (run_a_corners): fast
-*   1.879 GHz, phases 0.022 .. 1.344 V; fast_hot 1.748 GHz, 0.074 .. 1.336 V; slow 1.396 GHz,
-*   -0.012 .. 0.996 V; slow_cold 1.531 GHz, -0.015 .. 1.021 V; prescaler divides by 8 (8.0000 -
-*   8.0003) at all four; phase_err_deg 0.51 - 0.81
-*   one buffer, block bench (600 Ohm sources, own bias block on 50 uA, 50 fF kit MIM + kit inverter
-*   on each output; the block run had the mirror output at 4.233u, this file 4.24u), typ 1.35 GHz,
-*   0.75 V pk-pk: 467 uA (load CV^2f included; third cut 451), input capacitance 13.8 fF with the
-*   3 fF wire (third cut 13.9), delay 306 ps rising (third cut 314), path delay sigma 3.12 ps
-*   linear (third cut 3.14; third cut with the kit's mismatch models, 60 copies each on seeds 1
-*   and 2, spread of (A - B)/sqrt(2), which takes out each copy's own bias: 2.97 and 3.64 ps)
-*   full swing (within 10 % of the rails, both outputs) at 0.6 V pk-pk input, least margin over
-*   typ 0.55 and 2.2 GHz, fast 2.0, slow 1.5, slow_cold and fast_hot 1.7 GHz: +9 mV (typ 2.2 GHz
-*   low 0.066 V, slow 1.5 GHz high 0.981 V); the third cut with its wire loads misses by 72 mV
-*   (slow 1.5 GHz high 0.900 V against 0.972 V; typ 2.2 GHz low 0.150 V against 0.120 V), and
-*   without them sits at the limit (0.972 V at slow 1.5 GHz).
+* Figures of the design runs behind these sizes (block bench, whole macro, mismatch samples): the
+* datasheet (docs/datasheet.md, "Design runs behind the sizes"), with the runs that made them.
 .subckt d2s vdd vss inp inn biasn out outb
 
 * ---- path A: out high while inp > inn ----

@@ -5,9 +5,7 @@
 * supply. The rppd carries about half of the load current at vsg 0.8 V, so the load keeps carrying the
 * tail current when the PMOS saturates at vsg 0.6 V (design review DR-1), and R moves only about
 * +40/-22% over vsg 0.6-1.0 V, so the DC gain stays above sqrt(2) at the top (DR-2).
-* Figures (schematic, from signoff run signoff/jinvo.toml, benches ac_cell and tb_vco): DC gain 2.84 at
-* vsg 0.8 V typical and 1.98 at vsg 1.0 V fast (1.92 at fast_hot); gain at the 45-degree point at least
-* 1.29 (fast_hot, vsg 1.0 V); ring common mode 0.97 V while running at typical (tb_vco, code 0).
+* Figures: the datasheet (docs/datasheet.md), each with the run that made it.
 *
 * Ports: vdd vss inp inn outp outn vctl biasn. outp rises when inp rises (inverting pair, outputs crossed).
 .subckt delay_cell vdd vss inp inn outp outn vctl biasn

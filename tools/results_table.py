@@ -6,8 +6,8 @@ Each cell is the row's figure at that corner: one value, or least..greatest over
 what the row's runs simulated, read from the cells.spice that signoff wrote into each run's folder:
 "extracted core" where every run of the row's bench held the ring as extracted (signoff's header line
 "ring, extracted by ..."), the other blocks being schematics; else signoff's own word from values.csv
-(which reads "schematic" wherever any block of a run is a schematic). The band bench's calibrated code is
-read from its command log.
+(which reads "schematic" wherever any block of a run is a schematic); the model, logic and flow rows say
+what they judge. The band bench's calibrated code is read from its command log.
 """
 import csv
 import glob
@@ -31,7 +31,20 @@ limits = tomllib.load(open("signoff/jinvo.limits.toml", "rb"))
 bench_of = {r["name"]: r["figure"].split(".")[0] for r in limits["spec"]}
 
 
+# Rows whose figure is not a transistor run's: what they judge.
+NOT_SPICE = {"logic": "RTL around the model (Icarus)", "flow": "routed band_search (OpenROAD)"}
+
+
 def netlist(row):
+    bench = bench_of.get(row, "?")
+    if bench in NOT_SPICE:
+        return NOT_SPICE[bench]
+    if row == "search":
+        return "model fitted to the extracted core (Icarus)"
+    if row == "model_vsg":
+        cells = glob.glob(os.path.join(run, "spec", bench, "*", "cells.spice"))
+        ext = cells and all(re.search(r"(?m)^\* ring, extracted by", open(c).read()) for c in cells)
+        return "model against the extracted core" if ext else "model against " + ", ".join(sorted(nets[row]))
     cells = glob.glob(os.path.join(run, "spec", bench_of.get(row, "?"), "*", "cells.spice"))
     if cells and all(re.search(r"(?m)^\* ring, extracted by", open(c).read()) for c in cells):
         return "extracted core"

@@ -14,8 +14,19 @@ and keeping the nearer, so the calibrated error is half a band step, not a whole
 State: the core (the ring with its eight capacitor banks) is drawn in KLayout Python from the kit's
 PCells (layout/ring.py), passes the kit's DRC with zero errors and LVS (Magic and netgen), and every
 bench simulates its extraction; bias, the buffers and the prescaler stay schematic, with estimated wire
-loads. The model, the logic's bench and flow, make kvco and the datasheet come with the next issue. What
-is not met or not built is listed in `signoff/pending`.
+loads. The real-number model (model/vco_model.sv) is fitted to the extracted core at every corner; the
+band search's logic has its self-checking bench around that model, a reset test and a run through the
+kit's stock OpenROAD flow. The datasheet is docs/datasheet.md. What is not met or not built is listed in
+`signoff/pending`.
+
+No feedback amplifier and no self-biased block is in this release. The tuning drive vsg is taken from
+VDD and decoupled to it inside the core, and the tails take a supply-independent current mirrored from the
+user's 50 uA iref, so supply moves neither the loads' drive nor the band; the rppd loads hold the load
+resistance within about +40/-22% over the tuning range; and the band search calibrates the process and
+temperature spread at every start-up. A replica-bias loop would add an amplifier whose offset, stability
+and start-up must hold at every corner, and a self-biased reference a start-up circuit and a spread of its
+own, for a gain that the calibration already gives; both are later work (architecture, "Supply and
+tuning").
 
 ## Block diagram
 
@@ -137,16 +148,18 @@ tools/band_shift.py, 2026-12-25, both runs with the fourth-cut buffer):
 
 ## Set-up
 
-Two commands, on a machine with the tools below:
+On a machine with the tools below:
 
     apt-get install -y make python3-numpy      # or: python3 -m pip install numpy
     export PDK_ROOT=/opt/pdk                     # the kit ihp-sg13g2 0.3.0 lies under it
+    export FLOW_HOME=/opt/orfs/flow              # the stock OpenROAD flow (make flow, the flow bench)
+    python3 -m pip install matplotlib            # make plots only; CI does not plot
 
 Needed tools: ngspice 45, Icarus Verilog 13, KLayout (with the kit's PCells under
-$PDK_ROOT/ihp-sg13g2/libs.tech/klayout), Magic and Netgen (LVS and extraction, through signoff), Python 3
-with numpy, make, and `signoff`, the project's sign-off command (`signoff help`). Only a run whose last
-line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`.
+$PDK_ROOT/ihp-sg13g2/libs.tech/klayout), Magic and Netgen (LVS and extraction, through signoff),
+OpenROAD and Yosys with OpenROAD-flow-scripts and its ihp-sg13g2 platform, Python 3 with numpy, make, and
+`signoff`, the project's sign-off command (`signoff help`). Only a run whose last line is SIGNOFF PASS is
+signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Use
 
@@ -154,6 +167,11 @@ line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fail
     make tb CORNER=slow TEMP=-20 [CODE=16] [VSG=0.8]   # the whole macro: frequency, swing, phase spacing
     make ac CORNER=typ                                  # small-signal check of the four cells
     make band CORNER=typ                                # band sweep, band search in Icarus, tuning range
+    make model CORNER=typ                               # the model's fit and check; tests/cases/model_typ.txt
+    make cal CORNER=typ                                 # the whole start-up search in Icarus around that model
+    make flow                                           # band_search through the stock OpenROAD flow (build/flow)
+    make kvco CORNER=typ                                # record: f at 32 codes x vsg 0.6..1.0 V, docs/kvco/typ.md
+    make plots                                          # docs/plots/*.png (needs matplotlib; see Set-up)
     make bandshift                                      # the band on the first cut's schematic and extracted
     make margins CORNER=slow_cold VSG=0.6               # the tails' Vds - Vdsat (schematic diagnostic)
     make test                                           # the project's own tests (CI runs this)
@@ -163,25 +181,35 @@ The test command is `make test`: tests/band_pick.sh (band_search on 17 band tabl
 and enable cases), tests/held_off.sh (design review DR-4: a ring held off gives no start-up value) and
 tests/test_measure.py (design review RV-2: the measurement code on synthetic records with known answers).
 CI is `.ci/run`: it draws the core (make layout), runs `make test`, then `signoff run` on every
-configuration in signoff/ (jinvo.toml: every row; ring.toml: the drawn core's DRC, LVS, extraction and
-its row ring_swing), then prints signoff/pending. The brief's other targets (make kvco, cal, flow, model)
-come with the next issue.
+configuration in signoff/ (jinvo.toml: every row, the model, logic and flow benches and three planted
+faults; ring.toml: the drawn core's DRC, LVS, extraction and its row ring_swing), then prints
+signoff/pending. make kvco and make plots are records, not CI: their tables and plots are committed with
+the runs that made them named.
 
 ## Benches
 
 | bench | kind | what it runs | figures |
 |---|---|---|---|
 | tb_vco | deck benches/tb_vco.sp, post benches/tb_vco_post.py | the whole macro with its loads from the DC point, en rising at 2 ns; params code, vsg, reclen (record length) | start_ns, swing_min_mv, phase_err_deg, idd_ma, div_ratio, f_ghz, biasn_settle_ns, swing_drift_pct, DC point |
-| band | command benches/band.py | 32 codes at vsg 0.8 V (two ngspice processes), band_search in Icarus on the table, vsg 0.6 and 1.0 V at the picked code from the DC point | cal_freq_ghz, max_step_pct, f_min_ghz, f_max_ghz, tune_down_pct, tune_up_pct, f of every code |
+| band | command benches/band.py | 32 codes at vsg 0.8 V (two ngspice processes of kicked runs, benches/kicked.py on benches/core_bench.inc), band_search in Icarus on the table, vsg 0.6 and 1.0 V at the picked code from the DC point | cal_freq_ghz, max_step_pct, f_min_ghz, f_max_ghz, tune_down_pct, tune_up_pct, f of every code |
 | ac_cell | deck benches/ac_cell.sp | the ring at its balanced DC point, each cell loaded as in the macro; per-cell AC gain and a transient | dc_gain, gain_at_45, f45_ghz, f_tran_ghz, f45_over_ftran |
+| model | command benches/model.py | 27 kicked runs in one ngspice process (17 for the fit, codes 4 and 28 at vsg 0.6 to 1.0 V for the check), the fit, model/vco_model.sv in Icarus at every point (benches/model_tb.sv), band_search around the model (benches/cal_tb.sv) | vsg_err_pct, missed_codes, fit_err_pct, the coefficients, cal_code |
+| logic | command benches/logic.py (no corners) | benches/logic_tb.sv: band_search around every corner's fitted model (tests/cases/model_*.txt), 14 cases a corner (start-up, en late, en toggled, rst_n mid-search, dead ring, revival, no clk_ref, target outside the band, the DR-6 sweep across a step); benches/reset_tb.sv: every output known after reset with every flop starting unknown | failures, cases, unknown_outputs, wrong_zone_pct |
+| flow | command benches/flow.py (no corners) | rtl/band_search.sv through the stock OpenROAD flow (flow/config.mk, flow/constraint.sdc, flow/flow.tcl), timed at the slow and fast Liberty corners with a 5% derate | setup_slack_ns, hold_slack_ns, route_violations, slack per clock and corner |
 | ring_alone | deck benches/ring_alone.sp, post benches/ring_alone_post.py (signoff/ring.toml) | the drawn ring alone with its schematic bias and its loads (benches/ring_loads.inc), from the DC point | swing_min_mv, start_ns, f_ghz |
+| kvco | command benches/kvco.py (benches/records.toml: a record, not sign-off) | 160 kicked runs, 32 codes x vsg 0.6, 0.7, 0.8, 0.9, 1.0 V, three ngspice processes | f at every point, tuning and kvco at every code |
 | tail_margin | deck benches/tail_margin.sp (benches/diag.toml, schematic only, no rows) | the whole macro; each tail's Vds - Vdsat held and running | held and running margins |
 
 Planted faults (each a patch to a copy, whose first lines say it is a deliberate test bug):
-tests/faults/bias_diode_fingers.patch (the biasn diode with twice its fingers: row cell_dc_gain, in
-signoff/jinvo.toml) and tests/faults/ring_crossing_straight.patch (the c4-to-c1 crossing drawn straight in
-layout/ring.py, rebuilt by make gds: LVS, in signoff/ring.toml). Both were caught in the CI run named
-under Results: the bias fault by cell_dc_gain, the layout fault by LVS ("devices wired differently").
+- tests/faults/bias_diode_fingers.patch: the biasn diode with twice its fingers (bias stays schematic);
+  row cell_dc_gain, signoff/jinvo.toml;
+- tests/faults/bank_bit2_half.patch: bank bit 2 with half its units, one patch to cells/cap_bank.spice
+  and layout/ring.py, rebuilt by make layout (LVS still matches); row model_vsg, signoff/jinvo.toml;
+- tests/faults/search_farther_code.patch: band_search's bracket compare keeps the farther code; row
+  logic_bench, signoff/jinvo.toml;
+- tests/faults/ring_crossing_straight.patch: the c4-to-c1 crossing drawn straight in layout/ring.py,
+  rebuilt by make gds; LVS, signoff/ring.toml.
+FAULTS_CAUGHT
 
 Seconds of each bench's runs in that CI run (generated by `python3 tools/run_seconds.py`; wall-clock
 seconds of one run while others shared the 8 cores; band uses two cores a run). signoff/jinvo.toml:

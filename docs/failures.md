@@ -24,3 +24,5 @@ at the corner named, from the runs named.
 | F17 | Row phase missed on the extracted core: worst spacing error 9.27 degrees in one of the ten mismatch samples (sample 6; the other nine 2.77 to 4.95), limit 6 (signoff run of signoff/jinvo.toml --only spec, typical, code 0, third-cut buffer). On the schematic core the same buffer had given 2.20 to 4.66 (first cut's draws), then 3.06 to 7.01 once the bias and the buffers' wire loads changed the order of the draws. | The buffer's input-referred offset. In sample 6 the ring's own crossings lie within 0.7 degrees of 45; buffer 4's path A (ph3) has its rising edge about 8 degrees late and its duty 0.519 against 0.55 on the others: an offset of about 38 mV over the 2.7 V/ns input slope. Per-device shares of the path delay sigma (one buffer, block runs, 3.14 ps in all): the pair 2.1 ps (5.9 mV threshold sigma over the input slope: the floor that about 11 fF an input allows), first-inverter NMOS 1.3, output PMOS 1.2, mirror 1.0 and 0.5, first-inverter PMOS 0.7, tail 0.7. A spacing is the difference of two paths (about 2.5 degrees sigma at 1.24 GHz), so the worst of 80 spacings in ten samples lands near 7 degrees: the design has no margin on this row, and each change of the netlist's device order draws new samples. | Three recorded attempts, none enough: (1) the third-cut buffer as it was, on the extracted core: 9.27 degrees (above); (2) a fourth cut resized over about 40 variants (mirror, first inverter, output inverter, tail, pair shapes at equal input capacitance), the best keeping full swing at 3.12 ps against 3.14: 9.13 degrees on the same draws (2.90 to 4.97 on the other nine); it is kept, since it restores the full-swing margin that the wire loads took (slow 1.5 GHz and typical 2.2 GHz at 0.6 V peak-to-peak input); (3) weak and medium cross-coupled inverters between the two paths' first-inverter outputs, which average the paths' offsets: 1.59 to 6.94 and 1.56 to 7.52 degrees on new draws, no gain shown. What is left: the pair's offset at the input capacitance the band allows, and the later stages' shares, which only faster internal edges (more current than the 4.6 mA limit leaves, about 0.3 mA) or another topology would cut. | open (pending: jinvo:spec:phase) |
 | F18 | The model bench, 27 kicked runs of the whole macro in one ngspice process a corner, would have taken about 1,100 s a corner, and with its planted fault rerunning it at every corner about 11,000 core-seconds of CI (estimate from the band bench's 40 s a point in the CI run of commit b1d54ca). | About two fifths of a point's time went to the prescaler's three kit flip-flops, which only divide ph0 and load no ring node. | The frequency benches (band, model, kvco) run benches/core_bench.inc: bias, ring, the four buffers, the 50 fF loads and a kit inverter's input on every phase, ph0's standing for the prescaler's clock pin (the macro's phase dummies already match it on the other seven). Codes 0, 16 and 31, typical, extracted core, one ngspice process each (scratch runs, `signoff sim` of a scratch configuration, 2026-12-25): the same f to six digits with and without the prescaler (1.23948, 0.837657, 0.641046 GHz), 29.5 s against 48.1 s. Run lengths also follow the corner's process (benches/kicked.py). The whole macro stays in tb_vco, which judges the division. | fixed |
 | F19 | The first model fit missed codes 4 and 28 by up to 1.69% at typical (row model_vsg, limit 3; architecture target 2), the error swinging +1.7% at vsg 0.7 V to -1.6% at 0.9 V at both codes; the fit itself missed code 16 by 1.67% (model bench, `signoff sim signoff/jinvo.toml model --corner typ`, 2026-12-25, extracted core). | h(vsg) was a quadratic, but the tuning curve is S-shaped: code 16 rises 7.0%, 11.7%, 13.0% and 10.7% over the four 0.1 V steps from 0.6 to 1.0 V (the PMOS loads near threshold at 0.6 V; at 1.0 V the rppd's share sets R). A quadratic cannot bend both ways. | h(vsg) = 1 + h1*x + h2*x^2 + h3*x^3 (x = vsg - 0.8 V), still with h(0.8 V) = 1 and the same fixed-plus-tuned form: the same run's points refitted gave 0.31% at codes 4 and 28 (0.24% over the fitted points); the model bench then gave vsg_err_pct 0.317 at typical and 0.217 at slow (make model, 2026-12-25). A quartic gained nothing (0.31%). | fixed |
+| F20 | band_search kept code 16 where code 24 was nearest, with done high and fail low, at every corner (logic bench, case revive: the ring dead with en high until fail rose, then starting in the middle of a window of the restarted search; first run of benches/logic_tb.sv around the fitted models, 2026-12-25). | The window in which the ring started counted short, above target/4 (so not dead) but below target, and the first trial bit was dropped on it: the search went to the wrong half of the band. | A flop recount (rtl/band_search.sv): after a dead window the next live window is counted again before anything is decided. A normal search is unchanged (4300 clk_ref cycles); a recovery costs one step of 38. The logic bench's revive case passes at every corner; tests/band_pick.sh unchanged (21 of 21). | fixed |
+| F21 | The flow's first SDC, with clk_ref and div8 in asynchronous clock groups and the Gray count bus under set_max_delay, left the bus untimed: OpenROAD's timer reported no path between the clocks at all (scratch flow run of the flow bench, 2026-12-25). | OpenSTA ranks clock groups above set_max_delay, so the groups drop the bound; and it has no -datapath_only (its form is -ignore_clock_latency). | The asynchrony is written as exceptions (flow/constraint.sdc): both crossings (the Gray bus div8 -> clk_ref, win clk_ref -> div8) bounded at 3.0 ns with -ignore_clock_latency, hold false-pathed both ways, rst_n into the div8 reset synchroniser false-pathed. The flow bench fails if either clock or the Gray bus has no timed path at a corner (design review DR-7). | fixed (DR-7 written as exceptions, not as clock groups) |

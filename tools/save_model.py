@@ -26,12 +26,15 @@ cells = open(os.path.join(run, "cells.spice")).read() if os.path.isfile(os.path.
 core = ("the ring as extracted, bias and d2s schematic" if re.search(r"(?m)^\* ring, extracted", cells)
         else "the ring's schematic: not the extracted core")
 head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout.strip()
-now = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+dirty = [line[3:] for line in subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                                             capture_output=True, text=True).stdout.splitlines()]
+# the run's own time: when its command log was last written
+now = datetime.datetime.fromtimestamp(os.path.getmtime(log), datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
 out = f"tests/cases/model_{corner}.txt"
 with open(out, "w") as f:
     f.write(f"# Generated: `make model CORNER={corner}` (benches/model.py through signoff sim; tools/save_model.py\n"
-            f"# wrote this file), {now}, commit {head}{' with uncommitted changes' if dirty else ''}.\n"
+            f"# wrote this file), run of {now}, commit {head}"
+            f"{' with uncommitted changes to ' + ', '.join(dirty) if dirty else ''}.\n"
             f"# The run: {run} ({core}). Its figures: fit_err_pct {figs['fit_err_pct']},\n"
             f"# vsg_err_pct {figs['vsg_err_pct']} (codes 4 and 28, never fitted), cal_code {figs['cal_code']}, "
             f"missed_codes {figs['missed_codes']}.\n"

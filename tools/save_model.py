@@ -26,8 +26,11 @@ cells = open(os.path.join(run, "cells.spice")).read() if os.path.isfile(os.path.
 core = ("the ring as extracted, bias and d2s schematic" if re.search(r"(?m)^\* ring, extracted", cells)
         else "the ring's schematic: not the extracted core")
 head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+# tracked files changed against the commit, but for the coefficient files themselves (make model at
+# several corners side by side writes them)
 dirty = [line[3:] for line in subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                                             capture_output=True, text=True).stdout.splitlines()]
+                                             capture_output=True, text=True).stdout.splitlines()
+         if not re.match(r"tests/cases/model_\w+\.txt$", line[3:])]
 # the run's own time: when its command log was last written
 now = datetime.datetime.fromtimestamp(os.path.getmtime(log), datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
 out = f"tests/cases/model_{corner}.txt"

@@ -6,7 +6,8 @@ ac_cell -- small-signal check of the four delay cells, each loaded as in the rin
 * output is not the injected pair then shows exactly its own transfer function, whatever the rest of
 * the loop does. Run A injects at p1/n1 (for c3), run B at p3/n3 (for c1, c2 and c4).
 * The same netlist then runs as a closed ring in a transient, kicked by an initial condition, for the
-* transient frequency: 40 ns, so that the eleventh rising crossing after 12 ns falls inside it down to about 0.4 GHz.
+* transient frequency: 40 ns, so that the eleventh rising crossing after 12 ns falls inside it down to about 0.4 GHz;
+* a 5 ps step, as the band sweep's (f within 0.07% of 2 ps there; this row is a stretch row).
 * Prints: dc_gain (least of the four, at 1 MHz), gain_at_45 (least of the four |G| where each cell's
 * phase reaches -45 degrees), f45_ghz (their mean), f_tran_ghz, f45_over_ftran.
 .param code=16 vsg=0.8
@@ -80,7 +81,7 @@ echo "dc_gain = $&dcg"
 echo "gain_at_45 = $&g45"
 let f45g = f45/1e9
 echo "f45_ghz = $&f45g"
-tran 2p 40n
+tran 5p 40n
 let d4 = v(p4) - v(n4)
 * A ring whose cells lack the gain does not oscillate: the two crossings are then not found (the bench's
 * may_fail), the transient frequency has no value and the AC figures above still stand.

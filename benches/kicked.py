@@ -50,8 +50,9 @@ def header(title, vdd):
                       ".option method=gear reltol=1e-4"])
 
 
-def deck(title, points, vdd, temp, prefix):
-    """One ngspice deck that steps the points; point i writes PREFIX_i.dat (time and d4)."""
+def deck(title, points, vdd, temp, prefix, step=STEP):
+    """One ngspice deck that steps the points at the given time step; point i writes PREFIX_i.dat (time
+    and d4)."""
     lines = [header(title, vdd),
              f".param code={points[0]['code']} vsg={points[0]['vsg']}",
              "* en held high through two kit inverters; the ring is kicked by an initial condition on n1/p1.",
@@ -69,7 +70,7 @@ def deck(title, points, vdd, temp, prefix):
                   f"alterparam vdd={p.get('vdd', vdd)}",
                   "reset",
                   f"option temp={p.get('temp', temp)}",
-                  f"tran {STEP} {run_length(p['code'], p['vsg']):.4g}",
+                  f"tran {step} {run_length(p['code'], p['vsg']):.4g}",
                   "let d4 = v(xvco.p4) - v(xvco.n4)",
                   f"wrdata {prefix}_{i:02d}.dat d4",
                   "destroy all"]
@@ -104,7 +105,7 @@ def frequency(run, prefix, i, what):
     return 1e-9 / s["period"], s["n_settled"], s["pp"]
 
 
-def sweep(run, name, title, points, vdd, temp):
+def sweep(run, name, title, points, vdd, temp, step=STEP):
     """Steps the points in one ngspice process; returns [(f_ghz, n_settled, pp)] in order."""
-    ngspice(run, name, deck(title, points, vdd, temp, name))
+    ngspice(run, name, deck(title, points, vdd, temp, name, step))
     return [frequency(run, name, i, f"{name} point {i} ({p})") for i, p in enumerate(points)]

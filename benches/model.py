@@ -1,8 +1,8 @@
 """model -- the real-number model's fit, its check against the transistors and its band search, at one
 corner (signoff command bench; Jinvo - architecture, "Model").
 
-1. One ngspice process steps 27 short kicked runs of the oscillator (benches/kicked.py, with the core as
-   signoff supplies it, extracted once drawn): 17 for the fit -- codes 0, 8, 16, 24, 31 at vsg 0.8 V;
+1. One ngspice process steps 27 short kicked runs of the oscillator (benches/kicked.py at a 10 ps step,
+   with the core as signoff supplies it, extracted once drawn): 17 for the fit -- codes 0, 8, 16, 24, 31 at vsg 0.8 V;
    codes 0 and 31 at 0.6 and 1.0 V; code 16 at 0.6, 0.7, 0.9 and 1.0 V; code 16 at vdd +-5% and at
    temperature +-20 C -- and 10 for the check: codes 4 and 28 at vsg 0.6, 0.7, 0.8, 0.9 and 1.0 V, which
    the fit never sees.
@@ -40,6 +40,11 @@ VDD = float(os.environ["SIGNOFF_VDD"])
 TEMP = float(os.environ["SIGNOFF_TEMP"])
 
 VSG_SWEEP = [0.6, 0.7, 0.8, 0.9, 1.0]
+# Time step: 10 ps, twice the band's. It moved f by -0.10 to -0.17% against 5 ps at codes 0, 16 and 31
+# (typical, extracted core; scratch runs, docs/failures.md F22), alike at every point, so the fit and the
+# check see the same offset, and it runs in about 0.6 of the time: the model bench and its planted
+# fault rerun at every corner in CI (design review RV-6).
+STEP = "10p"
 FIT = ([dict(code=c, vsg=0.8) for c in (0, 8, 16, 24, 31)]
        + [dict(code=c, vsg=v) for c in (0, 31) for v in (0.6, 1.0)]
        + [dict(code=16, vsg=v) for v in (0.6, 0.7, 0.9, 1.0)]
@@ -97,7 +102,7 @@ def icarus(name, sources, plusargs):
 
 # 1. the transistors
 meas = kicked.sweep(RUN, "model_points", f"model points at {CORNER}: 17 for the fit, 10 for the check",
-                    POINTS, VDD, TEMP)
+                    POINTS, VDD, TEMP, step=STEP)
 f_tr = [m[0] for m in meas]
 for i, (p, m) in enumerate(zip(POINTS, meas)):
     print(f"# point {i:2d}: code {p['code']:2d} vsg {p['vsg']:.1f} vdd {p.get('vdd', VDD):.4g} "

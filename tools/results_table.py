@@ -37,6 +37,8 @@ NOT_SPICE = {"logic": "RTL around the model (Icarus)", "flow": "routed band_sear
 
 def netlist(row):
     bench = bench_of.get(row, "?")
+    if row == "logic_reset":
+        return "band_search RTL alone (Icarus)"
     if bench in NOT_SPICE:
         return NOT_SPICE[bench]
     if row == "search":

@@ -2,8 +2,10 @@
 
 The project's own record of the findings against the plan: the first review's DR-1 to DR-10 (the
 design review of the plan), the cases of the second review (issue "Cases from a second review of the
-plan") and the review of the first cut, RV-1 to RV-7 (issue "Jinvo over corners and mismatch, then its
-core drawn and extracted"), each with the run that shows it handled and its status. The rows DR-1 to
+plan") and the review of the first cut, RV-1 to RV-9 (RV-1 to RV-7 in the issue "Jinvo over corners and
+mismatch, then its core drawn and extracted"; RV-5's model fault, RV-6's model bench, RV-8 and RV-9 with
+DR-5 to DR-7's runs in the issue "Jinvo's model, the rest of its logic through the OpenROAD flow, and its
+datasheet"), each with the run that shows it handled and its status. The rows DR-1 to
 DR-10 and the second review's case quote the first cut's schematic runs; RV-1 to RV-7 say of each figure
 whether it comes from the schematic or the extracted core, and name the run. "signoff run" is `signoff
 run signoff/jinvo.toml` (or signoff/ring.toml) as CI runs it; its figures are in

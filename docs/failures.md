@@ -26,3 +26,4 @@ at the corner named, from the runs named.
 | F19 | The first model fit missed codes 4 and 28 by up to 1.69% at typical (row model_vsg, limit 3; architecture target 2), the error swinging +1.7% at vsg 0.7 V to -1.6% at 0.9 V at both codes; the fit itself missed code 16 by 1.67% (model bench, `signoff sim signoff/jinvo.toml model --corner typ`, 2026-12-25, extracted core). | h(vsg) was a quadratic, but the tuning curve is S-shaped: code 16 rises 7.0%, 11.7%, 13.0% and 10.7% over the four 0.1 V steps from 0.6 to 1.0 V (the PMOS loads near threshold at 0.6 V; at 1.0 V the rppd's share sets R). A quadratic cannot bend both ways. | h(vsg) = 1 + h1*x + h2*x^2 + h3*x^3 (x = vsg - 0.8 V), still with h(0.8 V) = 1 and the same fixed-plus-tuned form: the same run's points refitted gave 0.31% at codes 4 and 28 (0.24% over the fitted points); the model bench then gave vsg_err_pct 0.317 at typical and 0.217 at slow (make model, 2026-12-25). A quartic gained nothing (0.31%). | fixed |
 | F20 | band_search kept code 16 where code 24 was nearest, with done high and fail low, at every corner (logic bench, case revive: the ring dead with en high until fail rose, then starting in the middle of a window of the restarted search; first run of benches/logic_tb.sv around the fitted models, 2026-12-25). | The window in which the ring started counted short, above target/4 (so not dead) but below target, and the first trial bit was dropped on it: the search went to the wrong half of the band. | A flop recount (rtl/band_search.sv): after a dead window the next live window is counted again before anything is decided. A normal search is unchanged (4300 clk_ref cycles); a recovery costs one step of 38. The logic bench's revive case passes at every corner; tests/band_pick.sh unchanged (21 of 21). | fixed |
 | F21 | The flow's first SDC, with clk_ref and div8 in asynchronous clock groups and the Gray count bus under set_max_delay, left the bus untimed: OpenROAD's timer reported no path between the clocks at all (scratch flow run of the flow bench, 2026-12-25). | OpenSTA ranks clock groups above set_max_delay, so the groups drop the bound; and it has no -datapath_only (its form is -ignore_clock_latency). | The asynchrony is written as exceptions (flow/constraint.sdc): both crossings (the Gray bus div8 -> clk_ref, win clk_ref -> div8) bounded at 3.0 ns with -ignore_clock_latency, hold false-pathed both ways, rst_n into the div8 reset synchroniser false-pathed. The flow bench fails if either clock or the Gray bus has no timed path at a corner (design review DR-7). | fixed (DR-7 written as exceptions, not as clock groups) |
+| F22 | CI took 36 min 42 s on 8 cores, over its 30 (.ci/run on a clean clone of ff225a4, 2026-12-25 20:24 to 21:01): signoff/jinvo.toml's spec 1126 s, its three planted faults 892 s, then signoff/ring.toml about 2 minutes. | signoff gives each planted fault a share of the cores (two of eight here): the model fault's five model runs (about 300 s each at a 5 ps step) went in three waves, 15 minutes; the bias fault's 15 ac_cell runs, each a 40 ns transient at 2 ps, took 9; and the configurations ran one after the other. | The model bench steps at 10 ps (f -0.10 to -0.17% against 5 ps at codes 0, 16 and 31, alike at every point; vsg_err_pct 0.322 against 0.317 at typical; 165 s against about 300 s a run: `signoff sim signoff/jinvo.toml model --corner typ`, 2026-12-25 21:01); ac_cell's transient steps at 5 ps (f45_vs_tran 0.9112 against 0.9110 at typical, vsg 0.6 V; the three typical runs 39 s together); .ci/run runs the configurations side by side. The coefficients in tests/cases were fitted again at 10 ps. | fixed (the CI run's time in the README) |

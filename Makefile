@@ -22,17 +22,23 @@ VSG     ?= 0.8
 TEMP    ?=
 AT      := code=$(CODE) --at vsg=$(VSG)$(if $(TEMP), --at temp=$(TEMP))
 
+.DEFAULT_GOAL := tb
 .PHONY: tb ac band bandshift margins model cal gds layout png kvco plots flow test signoff clean
 
-tb:
+# The benches simulate the extracted core: on a fresh clone it is drawn and extracted first (make
+# layout), and only then, since make layout rewrites what running benches read.
+build/extracted/ring_merged.spice:
+	$(MAKE) layout
+
+tb: | build/extracted/ring_merged.spice
 	mkdir -p build
 	signoff sim $(CONFIG) tb_vco --corner $(CORNER) --samples 0 --at $(AT) | tee build/tb.log
 	@python3 benches/tb_summary.py build/tb.log
 
-ac:
+ac: | build/extracted/ring_merged.spice
 	signoff sim $(CONFIG) ac_cell --corner $(CORNER)
 
-band:
+band: | build/extracted/ring_merged.spice
 	signoff sim $(CONFIG) band --corner $(CORNER)
 
 bandshift:
@@ -43,7 +49,7 @@ margins:
 
 # The model bench at one corner (benches/model.py: 27 kicked runs, the fit, the check at codes 4 and 28,
 # the search around the model); then its coefficients, with the run named, to tests/cases/.
-model:
+model: | build/extracted/ring_merged.spice
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
 	python3 tools/save_model.py $(CORNER)
 
@@ -78,15 +84,12 @@ KVCO_RUN = build/signoff/records.kvco.$(CORNER)
 TB_PLOT  ?= build/signoff/plots.tb_vco
 TB_PLOT_DAT = $(TB_PLOT)/spec/tb_vco/typ_code_16.0_vsg_0.8/tb_vco.dat
 
-build/extracted/ring_merged.spice:
-	$(MAKE) layout
-
 kvco: | build/extracted/ring_merged.spice
 	mkdir -p docs/kvco
 	signoff sim benches/records.toml kvco --corner $(CORNER) --out $(KVCO_RUN)
 	python3 benches/kvco.py --table $(KVCO_RUN)/spec/kvco/$(CORNER) "make kvco CORNER=$(CORNER)" docs/kvco/$(CORNER).md
 
-plots:
+plots: | build/extracted/ring_merged.spice
 	test -f $(TB_PLOT_DAT) || signoff sim $(CONFIG) tb_vco --corner typ --samples 0 --at code=16 --at vsg=0.8 --out $(TB_PLOT)
 	mkdir -p docs/plots
 	python3 tools/plots.py --out docs/plots --tb $(dir $(TB_PLOT_DAT)) docs/kvco/*.md

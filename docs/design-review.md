@@ -17,9 +17,9 @@ build/signoff/NAME/report.json after the run.
 | DR-2: with a fixed tail, tuning to vsg 1.0 V removes the loop gain | The rppd holds R within about +40/-22% over 0.6-1.0 V; pair W = 40 um for a DC gain of at least 2 at vsg 1.0 V at the fast corner. | ac_cell at vsg 0.6, 0.8 and 1.0 V at every corner: rows cell_dc_gain and cell_gain_45. | handled on the schematic |
 | DR-3: the band budget was worked at typical capacitors only | Unit of 2 x 2 um MIM with a W = 1 um switch, a fixed 3.6 x 3.6 um MIM on each node (tracks the cap corner); span about 2.1 at typical; the band's ends at slow and fast each clear 1.00 GHz by about 17%. | band at every corner prints span, max_step_pct (with the code where it falls) and code_1ghz; rows band_step, band_low, band_high. | handled on the schematic; the extracted rows wait for the layout |
 | DR-4: the start-up row could not fail | Start-up ends where every later cycle holds its period within 2% and its swing within 10% of the last 10 cycles; no value under 300 mV or with fewer than 10 settled cycles (benches/wave.py). | tests/held_off.sh: the whole macro with en held low (tests/cases/tb_vco_held_off.sp) gives no start-up value; make test. | handled |
-| DR-5: the search ignored en and a dead ring | band_search synchronises en, holds in reset while it is low and restarts on each rise; a window under target/4 raises fail and restarts; the first live window after a dead one is counted again (failures.md F20, found by the logic bench). | tests/band_pick.sh (make test): +dead, +live_at=500, +en_drop at cycles 100 and 3000. The logic bench (benches/logic.py, row logic_bench) around every corner's fitted model: cases en_late, en_toggle, rst_mid, dead, revive and no_clk (no clk_ref: the outputs hold code 16, done 0, fail 0) at all five corners, failures 0 (LOGIC_RUN). | handled |
-| DR-6: the final compare could keep the farther code | The two bracketing codes are counted over 64 windows (15-bit counter). | The logic bench's sweep: at each corner's model, 1.00 GHz placed at the places 0.1, 0.3, 0.45, 0.55, 0.7 and 0.9 of the step that brackets it and at -1.5, -0.3, +0.3 and +1.5 counts of the 64-window count from its midpoint, each a whole search: the farther code won only inside +-1.1 counts of the midpoint, the zone that the count resolution explains (widest wrong_zone_pct 0.94% of a step, at fast; LOGIC_RUN). The model bench's own search at every corner (row search, missed_codes 0; MODEL_RUN). The planted fault tests/faults/search_farther_code.patch (the compare read the wrong way round) is caught by logic_bench. | handled |
-| DR-7: two unrelated clocks, and the flow would time one | RTL: resets synchronised into each domain, the window enable through two flops, the count read as a Gray-coded bus only while it stands still. flow/constraint.sdc: clk_ref 40 ns and div8 3.0 ns; their asynchrony written as exceptions, not as set_clock_groups, because OpenSTA lets clock groups override set_max_delay and then times no crossing at all (failures.md F21): both crossings bounded at 3.0 ns with -ignore_clock_latency (OpenSTA's form of -datapath_only), hold false-pathed both ways; 5% derate, slow and fast Liberty corners. | The flow bench (benches/flow.py, rows flow_setup, flow_hold, flow_route) prints the slack of each clock at each corner and of the Gray bus, and fails when either has no timed path: FLOW_RUN. | handled (as exceptions, not clock groups) |
+| DR-5: the search ignored en and a dead ring | band_search synchronises en, holds in reset while it is low and restarts on each rise; a window under target/4 raises fail and restarts; the first live window after a dead one is counted again (failures.md F20, found by the logic bench). | tests/band_pick.sh (make test): +dead, +live_at=500, +en_drop at cycles 100 and 3000. The logic bench (benches/logic.py, row logic_bench) around every corner's fitted model: cases en_late, en_toggle, rst_mid, dead, revive and no_clk (no clk_ref: the outputs hold code 16, done 0, fail 0) at all five corners, failures 0 of 75 cases (the CI run of 2026-12-25, 21:11 to 21:37 UTC (.ci/run on a clean clone of commit 5ff4901)). | handled |
+| DR-6: the final compare could keep the farther code | The two bracketing codes are counted over 64 windows (15-bit counter). | The logic bench's sweep: at each corner's model, 1.00 GHz placed at the places 0.1, 0.3, 0.45, 0.55, 0.7 and 0.9 of the step that brackets it and at -1.5, -0.3, +0.3 and +1.5 counts of the 64-window count from its midpoint, each a whole search: the farther code won only inside +-1.1 counts of the midpoint, the zone that the count resolution explains (3 of 55 sweep searches; widest wrong_zone_pct 0.94% of a step, at fast; the CI run of 2026-12-25, 21:11 to 21:37 UTC (.ci/run on a clean clone of commit 5ff4901)). The model bench's own search at every corner (row search, missed_codes 0 at every corner; the CI run of 2026-12-25, 21:11 to 21:37 UTC (.ci/run on a clean clone of commit 5ff4901)). The planted fault tests/faults/search_farther_code.patch (the compare read the wrong way round) is caught by logic_bench. | handled |
+| DR-7: two unrelated clocks, and the flow would time one | RTL: resets synchronised into each domain, the window enable through two flops, the count read as a Gray-coded bus only while it stands still. flow/constraint.sdc: clk_ref 40 ns and div8 3.0 ns; their asynchrony written as exceptions, not as set_clock_groups, because OpenSTA lets clock groups override set_max_delay and then times no crossing at all (failures.md F21): both crossings bounded at 3.0 ns with -ignore_clock_latency (OpenSTA's form of -datapath_only), hold false-pathed both ways; 5% derate, slow and fast Liberty corners. | The flow bench (benches/flow.py, rows flow_setup, flow_hold, flow_route) prints the slack of each clock at each corner and of the Gray bus, and fails when either has no timed path. the CI run of 2026-12-25, 21:11 to 21:37 UTC (.ci/run on a clean clone of commit 5ff4901): setup slack clk_ref 2.29 / 2.72 ns and div8 0.30 / 1.87 ns (slow / fast), hold 0.20 / 0.053 ns and 0.24 / 0.071 ns, the Gray bus 2.29 / 2.72 ns inside its bound, 0 route violations; rows flow_setup, flow_hold and flow_route met. | handled (as exceptions, not clock groups) |
 | DR-8: CI would not fit in 30 minutes | Bank bits written with m = 2^k; phase dummies are kit inverter inputs; band sweep in two ngspice processes a corner at 5 ps steps; mismatch only at code 0. | The README's table of runs and seconds, measured in signoff run. | handled; see the README |
 | DR-9: the buffers were budgeted at 1.6 GHz | Buffers rail to rail up to 2.2 GHz (their own bench); the macro's current is counted at code 0, typical. | Row function at fast, code 0 (1.6 GHz) and function_typ at typical, code 0, vsg 1.0 V (1.68 GHz); row current at code 0. | handled on the schematic |
 | DR-10: a dead ring could pass the tuning rows | Every frequency comes from wave.settle: at least 10 settled cycles, or no value and the run fails. | band prints settled_codeNN for each sweep point and settled_vsg0p6 / settled_vsg1p0 for the tuning runs. | handled |
@@ -31,7 +31,7 @@ build/signoff/NAME/report.json after the run.
 | RV-5: a circuit fault written into the schematic of a drawn block never reaches the benches | The circuit fault lies in a block that stays schematic: tests/faults/bias_diode_fingers.patch draws the biasn diode with twice its fingers, so the tails mirror half their current; [[fault]] in signoff/jinvo.toml, fails spec:cell_dc_gain (ac_cell). The layout fault (tests/faults/ring_crossing_straight.patch, [[fault]] in signoff/ring.toml, build make gds) draws the c4-to-c1 crossing straight in layout/ring.py. | Scratch run of ac_cell with the bias patch applied (typical and fast_hot): DC gain 1.32 and 1.29 at vsg 1.0 V (limit 1.414; the ring stops there, and ac_cell's transient then gives no value while its AC figures stand). signoff run signoff/ring.toml: the layout fault "caught by lvs:ring: devices wired differently" (c1's pair on p4/n4). CI run of commit b1d54ca: the circuit fault "caught by spec:cell_dc_gain: 1.29 (at least 1.4142) at fast_hot vsg=1.0" (5 of 15 points under the limit); the layout fault caught by LVS, as above. | handled |
 | RV-6: CI's 30 minutes would not hold with the extracted core | Magic extracts every finger and bank unit as a device (434 transistors in the ring); whole-macro runs took 2.7 times as long as on the schematic. tools/merge_parallel.py (make layout) merges exactly identical parallel devices with m (131 devices): the same circuit, same figures to every printed digit (tb_vco at typical, codes 0, 16 and 31: f 1.2414, 0.83778, 0.64096 GHz either way), in about half the time; signoff/jinvo.toml and signoff/ring.toml simulate it (`extracted`), DRC and LVS read the GDS. The two configurations run one after the other. | The README's runs x seconds table: the CI run of commit b1d54ca on a clean clone took 22 minutes on 8 cores (signoff/jinvo.toml spec 988 s, its fault 162 s; signoff/ring.toml spec 104 s). | handled (22 of 30 minutes, before the next issue's model bench) |
 | RV-7: re-centring the band after extraction would push the slow_cold step over 4% | The fixed MIM is trimmed, never enlarged to re-centre; but the drawn wiring is about 32 fF a node against the schematic's 10 fF estimate, so even the smallest fixed MIM the bank keeps (1.6 um, about 4 fF, down from 20 fF) leaves C0 about 13 fF above the schematic's (failures.md F16). The band moved down: 1.00 GHz now lies near the band's top at slow (code 2 of 31). | make bandshift (the band at codes 0, 16 and 31 on the first cut's schematic and on the extracted core, every corner) and the band bench in the signoff run: the table in the README. Largest step at most 3.34% (slow_cold), the band's top clears 1.00 GHz by 7.6% at slow. | handled in part: C0 not held (F16); every band row met |
-| RV-5 (the model issue's part): a circuit fault that moves a model figure | tests/faults/bank_bit2_half.patch: bank bit 2 drawn and netlisted with half its units, one patch to cells/cap_bank.spice and layout/ring.py, rebuilt by make layout ([[fault]] bank_bit2_half in signoff/jinvo.toml, fails spec:model_vsg). LVS still matches, so the extraction carries it. | Scratch run on a patched copy, typical (make layout, then `signoff sim signoff/jinvo.toml model --corner typ`, 2026-12-25): vsg_err_pct 5.64 (limit 3), code 4 read 5.6% faster than the model fitted at codes 0, 8, 16, 24 and 31. CI: FAULT_RUN. | handled |
-| RV-6 (the model issue's part): CI's 30 minutes with the model bench and its fault | The model bench is one ngspice process a corner stepping 27 short kicked runs with alterparam (benches/kicked.py); the frequency benches run without the prescaler (benches/core_bench.inc: same f to six digits, 0.6 of the time, failures.md F18), which also brought the band bench from about 650 s to about 200 s a corner; run lengths follow the corner's process. | README, runs x seconds: CI_RUN. | CI_STATUS |
-| RV-8: a separable model cannot follow tuning that grows with code | model/vco_model.sv: T = (t0 + t1*(1 + r*code)*h(vsg)) times the supply and temperature factors; fitted on codes 0, 8, 16, 24, 31 at 0.8 V, codes 0 and 31 at 0.6 and 1.0 V, code 16 at 0.6 to 1.0 V; h a cubic (a quadratic missed by 1.7%, failures.md F19). | Row model_vsg at every corner, on codes 4 and 28 that the fit never sees (vsg 0.6 to 1.0 V): at most 0.48% (fast) against 3% (make model at each corner, 2026-12-25; the model bench in MODEL_RUN). | handled |
-| RV-9: the logic bench runs once and cannot see every corner's fit | make model writes each corner's coefficients to tests/cases/model_CORNER.txt (tools/save_model.py: generated, naming the command, date, commit and run); the logic bench reads them there, never from another bench's run folder, and counts a missing or unreadable file as a failure. | The logic bench prints its cases by corner (cases_typ ... cases_fast_hot, 14 each, and 5 reset cases; LOGIC_RUN); the model bench's own search is the live check at each corner (row search). | handled |
+| RV-5 (the model issue's part): a circuit fault that moves a model figure | tests/faults/bank_bit2_half.patch: bank bit 2 drawn and netlisted with half its units, one patch to cells/cap_bank.spice and layout/ring.py, rebuilt by make layout ([[fault]] bank_bit2_half in signoff/jinvo.toml, fails spec:model_vsg). LVS still matches, so the extraction carries it. | Scratch run on a patched copy, typical (make layout, then `signoff sim signoff/jinvo.toml model --corner typ`, 2026-12-25): vsg_err_pct 5.64 (limit 3), code 4 read 5.6% faster than the model fitted at codes 0, 8, 16, 24 and 31. the CI run of 2026-12-25, 21:11 to 21:37 UTC (.ci/run on a clean clone of commit 5ff4901): "caught by spec:model_vsg: 6.244 % (at most 3) at slow_cold; 5 values from 5.017 to 6.244, 5 outside"; the logic fault "caught by spec:logic_bench: 53 (at most 0)"; the bias fault again by cell_dc_gain (1.29 at fast_hot, vsg 1.0 V). | handled |
+| RV-6 (the model issue's part): CI's 30 minutes with the model bench and its fault | The model bench is one ngspice process a corner stepping 27 short kicked runs with alterparam (benches/kicked.py); the frequency benches run without the prescaler (benches/core_bench.inc: same f to six digits, 0.6 of the time, failures.md F18), which also brought the band bench from about 650 s to about 200 s a corner; run lengths follow the corner's process. | README, runs x seconds: the CI run of 2026-12-25, 21:11 to 21:37 UTC (.ci/run on a clean clone of commit 5ff4901) took 25 min 51 s on 8 cores (signoff/jinvo.toml's spec 920 s, its three faults 577 s; signoff/ring.toml beside it). The run before these changes took 36 min 42 s (failures.md F22). | handled |
+| RV-8: a separable model cannot follow tuning that grows with code | model/vco_model.sv: T = (t0 + t1*(1 + r*code)*h(vsg)) times the supply and temperature factors; fitted on codes 0, 8, 16, 24, 31 at 0.8 V, codes 0 and 31 at 0.6 and 1.0 V, code 16 at 0.6 to 1.0 V; h a cubic (a quadratic missed by 1.7%, failures.md F19). | Row model_vsg at every corner, on codes 4 and 28 that the fit never sees (vsg 0.6 to 1.0 V): 0.22% (slow) to 0.48% (fast) against 3%, fit error at most 0.39% (the CI run of 2026-12-25, 21:11 to 21:37 UTC (.ci/run on a clean clone of commit 5ff4901); the same figures from make model at each corner, 2026-12-25 21:08, in tests/cases). | handled |
+| RV-9: the logic bench runs once and cannot see every corner's fit | make model writes each corner's coefficients to tests/cases/model_CORNER.txt (tools/save_model.py: generated, naming the command, date, commit and run); the logic bench reads them there, never from another bench's run folder, and counts a missing or unreadable file as a failure. | The logic bench prints its cases by corner (cases_typ ... cases_fast_hot, 14 each, and 5 reset cases; the CI run of 2026-12-25, 21:11 to 21:37 UTC (.ci/run on a clean clone of commit 5ff4901)); the model bench's own search is the live check at each corner (row search). | handled |

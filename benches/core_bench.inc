@@ -5,6 +5,10 @@
 * divides ph0 and, behind the buffer, loads no ring node. The whole macro (benches/macro_bench.inc) and
 * this bench gave the same frequency to six digits at codes 0, 16 and 31 (typical, extracted core) and
 * this one runs in 0.6 of the time (docs/failures.md F18).
+* The buffer and dummy lines below repeat cells/vco.spice's vco_outputs. Moving them into a subcircuit
+* that both share changed the order of the mismatch draws: the phase row's worst sample read 9.19 degrees
+* against 9.13 on the same seeds (tb_vco at typ, code 0, scratch run of 2026-12-25 22:28), so the macro's
+* netlist is left as the figures on record were taken.
 * Parameters: code (band code), vsg (tuning drive), vdd (corner). The deck adds en.
 .include benches/supplies.inc
 .include benches/code_bits.inc

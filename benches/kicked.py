@@ -19,9 +19,11 @@ ROOT = os.getcwd()
 # A deliberately low bound on the frequency of a point, for run lengths: tb_vco's bound, 1.0 GHz at code 0
 # falling 3.5% a code and by a fifth below vsg 0.7 V, times a factor for the corner's process. The model
 # bench's 27 points on the extracted core ran at least 0.99 times the bound at slow and 1.14 times at
-# typical (both least at code 4, vsg 0.7 V), so tt takes 1.1 and ff 1.3. Each run lasts T_KICK plus
-# N_CYCLES periods of the bound; after the kick the ring settles in under 2 ns, so at least 11 settled
-# cycles follow where 10 are needed (design review DR-10), and a run that has fewer gives no value.
+# typical (both least at code 4, vsg 0.7 V), so tt takes 1.1 and ff 1.3 (ff was not measured before it was
+# set). Each run lasts T_KICK plus N_CYCLES periods of the bound, and a run with fewer than 10 settled
+# cycles after the kick gives no value (design review DR-10). Least settled cycles seen in the CI run of
+# ea9f5e8 (model and band benches) and the make kvco tables: 13 at slow and slow_cold, 14 at typ, 15 at
+# fast and fast_hot.
 T_KICK = 3e-9
 N_CYCLES = 13
 PROCESS_SPEED = {"ss": 1.0, "tt": 1.1, "ff": 1.3}

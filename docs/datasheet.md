@@ -202,7 +202,9 @@ run named in its last line; the model bench in the CI run above fitted the same 
   9.13 degrees in one of the ten fixed-seed samples at typical, against 6 (the other nine 2.90 to 4.97;
   extracted ring, schematic buffers; the CI run of 2026-12-25, 21:11 to 21:37 UTC (.ci/run on a clean clone of commit 5ff4901 with an empty HOME, 8 cores)). The buffers' input-referred offset at the input capacitance the
   band allows leaves no margin; three recorded attempts did not bring it under (docs/failures.md F17). The
-  row stays in signoff/pending. Without mismatch the spacing error is 0.1 to 0.4 degrees.
+  row stays in signoff/pending. Without mismatch the spacing error is 0.06 to 0.45 degrees (the
+  tb_vco runs without mismatch in the CI run of ea9f5e8, 2026-12-25 22:00 to 22:27 UTC: codes 0 and 31 at every corner, and typical's tuning
+  extremes).
 - **C0 above its schematic value** (docs/failures.md F16): the drawn wiring is about 32 fF a node; 1.00 GHz
   lies near the band's top at slow (code 2; the band's top 1.076 GHz, 7.6% above).
 - **Prescaler** (docs/failures.md F6): divides by eight up to about 1.6 GHz at slow_cold (block runs, under

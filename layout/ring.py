@@ -80,8 +80,17 @@ def label(c, layer, text, x, y, w=0.3):
 # wiring is outn's moved, and inn's is inp's: every node sees the same, whichever gates it drives.
 YT, YP, YM = 1.9, 6.35, 13.45        # tail, pair and loads (pmos and rppd) lower active edges
 HX = [-5.67 + 3.0 * i for i in range(4)]          # pair halves' left edges: A B A B, 0.66 um apart
-VSS_Y = (0.1, 0.7)                                # cell's vss rail (Metal1) over the ptap row
-VDD_Y = (YM + 10.3, YM + 11.0)                    # vdd rail (Metal1), joins the rppd heads
+# Supply rails, sized for the kit's current densities (the process specification's "Maximum Current
+# Densities": Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, 0.4 mA a via cut) at the fast corner, running and
+# held (benches/rail_currents.sp): each cell 0.62 mA running; held, c1's side of n1 about 2.2 mA and the
+# row 3.4 mA in all, since the hold-down sinks n1's load current. vdd: Metal1 2.0 um with Metal2 2.0 um
+# over it, Via1 cuts every 0.6 um in two rows. vss: Metal1 1.3 um (down into the gap above the bus) with
+# a Metal4 strap 2.0 um over it, joined by a Metal1-Metal4 stack wherever no node stub runs.
+VSS_Y = (-0.6, 0.7)                               # cell's vss rail (Metal1) over the ptap row
+VDD_Y = (YM + 10.3, YM + 12.3)                    # vdd rail (Metal1, Metal2 over it), joins the rppd heads
+VSS_M4 = (-0.7, 1.3)                              # the vss rail's Metal4 strap
+VSS_VIA_Y = 0.05                                  # its stacks' centre line
+RAIL_CUT_X = [round(-12.2 + 0.6 * i, 2) for i in range(41)]    # vdd rail Via1 columns
 BIASN_Y = YT - 0.6                                # biasn line (Metal2), the whole row
 VCTL_Y = YM + 5.8                                 # vctl line (Metal2), the whole row
 GATE_Y = {'A': YP - 1.2, 'B': YP - 1.75}          # pair gate straps (Metal2)
@@ -91,10 +100,15 @@ CELL_W, CELL_H = 25.0, VDD_Y[1]
 ROW_SPAN = (-12.5, 12.5)        # the rails run through the whole cell width
 
 
+def vss_stack_x():
+    """x of the cell's vss stacks: every 1 um across the cell, none within 0.8 um of a node stub."""
+    return [x for x in range(-12, 13) if all(abs(x - u) >= 1.0 for u in STUB_X.values())]
+
+
 def delay_cell():
     c = ly.create_cell('jv_delay_cell')
     # vss: ptap row under the tail, and a ptap column at each side (beside tail, pair and rppd)
-    put(c, pcell('ptap1', w='20u', l='0.4u'), -10.0, VSS_Y[0] + 0.1)
+    put(c, pcell('ptap1', w='20u', l='0.4u'), -10.0, 0.2)
     box(c, 'Metal1', ROW_SPAN[0], VSS_Y[0], ROW_SPAN[1], VSS_Y[1])
     for s in (-1, 1):
         x = s * 11.1
@@ -170,6 +184,15 @@ def delay_cell():
     box(c, 'Metal1', -0.3, YM + 1.6, 0.3, VDD_Y[1])
     box(c, 'NWell', -3.85, YM - 0.4, 3.85, YM + 5.7)
     box(c, 'Metal1', ROW_SPAN[0], VDD_Y[0], ROW_SPAN[1], VDD_Y[1])                # vdd rail
+    box(c, 'Metal2', ROW_SPAN[0], VDD_Y[0], ROW_SPAN[1], VDD_Y[1])
+    for x in RAIL_CUT_X:
+        for y in (VDD_Y[0] + 0.6, VDD_Y[1] - 0.6):
+            box(c, 'Via1', x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    # vss strap: Metal4 over the rail, a stack every 1 um except within 0.8 um of a node stub (whose
+    # Metal3, and the bus's Metal2 landing below the cell, pass there)
+    box(c, 'Metal4', ROW_SPAN[0], VSS_M4[0], ROW_SPAN[1], VSS_M4[1])
+    for x in vss_stack_x():
+        via(c, x, VSS_VIA_Y, 'Metal1', 'Metal4')
     box(c, 'Metal2', ROW_SPAN[0], BIASN_Y - 0.15, ROW_SPAN[1], BIASN_Y + 0.15)      # biasn line
     box(c, 'Metal2', ROW_SPAN[0], VCTL_Y - 0.15, ROW_SPAN[1], VCTL_Y + 0.15)        # vctl line
 
@@ -309,6 +332,7 @@ CELLS = {'c2': (24.5, False), 'c1': (49.5, True), 'c3': (74.5, False), 'c4': (99
 T_PITCH = 1.5                   # bus: vss track, eight node tracks, vss track (Metal3, 0.3 um wide)
 TRACKS = ['n1', 'p1', 'p2', 'n2', 'p4', 'n4', 'p3', 'n3']     # bottom to top: neighbours overlap most
 X_SPINE = -1.3                  # vss spine (Metal1), left of the strip
+SPINE = (-1.9, -0.4)            # its width: Metal1, with a Metal4 strap over it from the hold row up
 NODES = ['p1', 'n1', 'p2', 'n2', 'p3', 'n3', 'p4', 'n4']       # bank order, as in bank_strip
 Y = {}                          # heights above the strip, set once its height is known
 
@@ -389,8 +413,15 @@ def build(out):
         put(top, cell, xc, Y['cell'], 2 if mir else 0, mir)
     xl = min(xc for xc, _ in CELLS.values()) - CELL_W / 2
     yvdd = Y['cell'] + sum(VDD_Y) / 2
-    box(top, 'Metal1', X_SPINE - 0.3, Y['cell'] + VSS_Y[0], xl, Y['cell'] + VSS_Y[1])
+    box(top, 'Metal1', SPINE[0], Y['cell'] + VSS_Y[0], xl, Y['cell'] + VSS_Y[1])
+    box(top, 'Metal4', SPINE[0], Y['cell'] + VSS_M4[0], xl, Y['cell'] + VSS_M4[1])
+    for x in (0.0, 1.5, 3.0, 4.5, 6.0, 7.5, 9.0, 10.5):
+        via(top, x, Y['cell'] + VSS_VIA_Y, 'Metal1', 'Metal4')
     box(top, 'Metal1', -2.6, Y['cell'] + VDD_Y[0], xl, Y['cell'] + VDD_Y[1])
+    box(top, 'Metal2', -2.0, Y['cell'] + VDD_Y[0], xl, Y['cell'] + VDD_Y[1])
+    for x in [round(-1.7 + 0.6 * i, 2) for i in range(23)]:
+        for y in (VDD_Y[0] + 0.6, VDD_Y[1] - 0.6):
+            box(top, 'Via1', x - 0.095, Y['cell'] + y - 0.095, x + 0.095, Y['cell'] + y + 0.095)
     box(top, 'Metal2', 0.5, Y['cell'] + BIASN_Y - 0.15, xl, Y['cell'] + BIASN_Y + 0.15)
     box(top, 'Metal2', -3.3, Y['cell'] + VCTL_Y - 0.15, xl, Y['cell'] + VCTL_Y + 0.15)
 
@@ -448,7 +479,21 @@ def build(out):
         via(top, X_SPINE, y, 'Metal1', 'Metal3')
 
     # vss spine: strip rails, hold row, bus edges, cell row
-    box(top, 'Metal1', X_SPINE - 0.3, 0.0, X_SPINE + 0.3, Y['cell'] + VSS_Y[1])
+    box(top, 'Metal1', SPINE[0], 0.0, SPINE[1], Y['cell'] + VSS_Y[1])
+    # the held path: the n1 hold's current runs up the spine to the pin, on Metal1 and a Metal4 strap
+    box(top, 'Metal4', SPINE[0], Y['hrail'][0], SPINE[1], Y['cell'] + VSS_M4[1])
+    for y in (Y['hold'] + 0.7, Y['hold'] + 1.5, Y['cell'] + VSS_VIA_Y):
+        for x in (SPINE[0] + 0.3, SPINE[1] - 0.3):
+            via(top, x, y, 'Metal1', 'Metal4')
+    # and from the n1 hold's sources to the spine: the hold row's rail there doubled on Metal2 to Metal4,
+    # a cut of each via every 0.45 um (the enb line on Metal2 passes 0.25 um above)
+    yr = sum(Y['hrail']) / 2
+    for lay in ('Metal2', 'Metal3', 'Metal4'):
+        box(top, lay, SPINE[0], Y['hrail'][0], hx['n1'] + 0.8, Y['hrail'][1])
+    for i in range(int((hx['n1'] + 0.6 - SPINE[0] - 0.2) / 0.45) + 1):
+        x = SPINE[0] + 0.2 + 0.45 * i
+        for cut in CUTS[:3]:
+            box(top, cut, x - 0.095, yr - 0.095, x + 0.095, yr + 0.095)
     for y, lay, w in s['vss']:
         box(top, 'Metal1', X_SPINE, y - w / 2, 0.3, y + w / 2)
     box(top, 'Metal1', X_SPINE - 0.3, Y['hrail'][0], -5.5, Y['hrail'][1])
@@ -470,7 +515,7 @@ def build(out):
     box(top, 'Metal1', 0.8, yt, 1.2, yvdd)
 
     # ports
-    label(top, 'Metal1', 'vss', X_SPINE, 20.0)
+    label(top, 'Metal1', 'vss', X_SPINE, Y['cell'] + VSS_VIA_Y)
     label(top, 'Metal1', 'vdd', 3.0, yvdd)
     label(top, 'Metal2', 'biasn', 1.0, Y['cell'] + BIASN_Y)
     label(top, 'Metal2', 'vctl', 1.0, yc)

@@ -10,6 +10,7 @@
 #   make layout                                            draws the core (layout/ring.py), then LVS and extraction
 #   make gds                                               draws the core only: build/layout/ring.gds
 #   make png                                               docs/ring_layout.png, the README's picture of the core
+#   make d2s [CORNER=typ] [SAMPLES=0] [FIN= VPP= VCM=] [J=2]  record: one buffer alone (benches/d2s_block.sp)
 #   make kvco [CORNER=typ]                                 record: f over 32 codes x vsg 0.6..1.0 V, docs/kvco/CORNER.md
 #   make plots                                             docs/plots/*.png from docs/kvco/*.md and a tb_vco run at typ
 #   make flow                                              band_search through the stock OpenROAD flow, into build/flow/
@@ -23,7 +24,7 @@ TEMP    ?=
 AT      := code=$(CODE) --at vsg=$(VSG)$(if $(TEMP), --at temp=$(TEMP))
 
 .DEFAULT_GOAL := tb
-.PHONY: tb ac band bandshift margins model cal gds layout png kvco plots flow test signoff clean
+.PHONY: tb ac band bandshift margins model cal gds layout png d2s kvco plots flow test signoff clean
 
 # The benches simulate the extracted core: on a fresh clone it is drawn and extracted first (make
 # layout), and only then, since make layout rewrites what running benches read.
@@ -80,6 +81,23 @@ png: gds
 # (make layout first, only if it was never run: it rewrites what other runs read); each corner keeps its
 # own run folder. plots: the datasheet's figures from the kvco tables and one tb_vco run at typ (code 16,
 # vsg 0.8 V), which is run here if its folder has no record.
+# d2s: one buffer on its block bench, driven as the ring drives it at the corner's code 0 (frequency, swing
+# and common mode from the whole macro's tb_vco run named in benches/d2s_inputs.txt); FIN, VPP or VCM set
+# one of them in its place (the full-swing checks). SAMPLES=N runs N mismatch samples of the fixed seed
+# and tools/d2s_stats.py gives each figure's spread; each setting keeps its own run folder.
+D2S_IN  = benches/d2s_inputs.txt
+SAMPLES ?= 0
+J       ?= 2
+FIN     ?= $(shell awk '$$1 == "$(CORNER)" {print $$2}' $(D2S_IN))
+VPP     ?= $(shell awk '$$1 == "$(CORNER)" {print $$3}' $(D2S_IN))
+VCM     ?= $(shell awk '$$1 == "$(CORNER)" {print $$4}' $(D2S_IN))
+D2S_RUN ?= build/d2s/$(CORNER)_f$(FIN)_v$(VPP)_n$(SAMPLES)
+
+d2s:
+	@test -n "$(FIN)" -a -n "$(VPP)" -a -n "$(VCM)" || { echo "make d2s: no input for corner $(CORNER) in $(D2S_IN); give FIN, VPP and VCM"; exit 1; }
+	signoff sim benches/records.toml d2s --corner $(CORNER) --samples $(SAMPLES) -j $(J) --at fin=$(FIN) --at vpp=$(VPP) --at vcm=$(VCM) --out $(D2S_RUN)
+	python3 tools/d2s_stats.py $(D2S_RUN)
+
 KVCO_RUN = build/signoff/records.kvco.$(CORNER)
 TB_PLOT  ?= build/signoff/plots.tb_vco
 TB_PLOT_DAT = $(TB_PLOT)/spec/tb_vco/typ_code_16.0_vsg_0.8/tb_vco.dat

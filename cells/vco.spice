@@ -12,12 +12,12 @@
 .subckt vco vdd vss iref vctl en b0 b1 b2 b3 b4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div8
 xbias vdd vss iref biasn bias
 xring vdd vss vctl biasn en b0 b1 b2 b3 b4 p1 n1 p2 n2 p3 n3 p4 n4 ring
-xout vdd vss biasn en p1 n1 p2 n2 p3 n3 p4 n4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div8 vco_outputs
+xout vdd vss en p1 n1 p2 n2 p3 n3 p4 n4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div8 vco_outputs
 .ends vco
 
 * vco_outputs: what hangs on the ring's eight nodes -- the four buffers, the prescaler on ph0 and the
 * phase dummies. A subcircuit of its own so that the small-signal bench loads the ring exactly as here.
-.subckt vco_outputs vdd vss biasn en p1 n1 p2 n2 p3 n3 p4 n4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div8
+.subckt vco_outputs vdd vss en p1 n1 p2 n2 p3 n3 p4 n4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div8
 xd1 vdd vss p1 n1 en ph0 ph4 d2s
 xd2 vdd vss p2 n2 en ph1 ph5 d2s
 xd3 vdd vss p3 n3 en ph2 ph6 d2s

@@ -18,10 +18,10 @@ xout vdd vss en p1 n1 p2 n2 p3 n3 p4 n4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div8 vco
 * vco_outputs: what hangs on the ring's eight nodes -- the four buffers, the prescaler on ph0 and the
 * phase dummies. A subcircuit of its own so that the small-signal bench loads the ring exactly as here.
 .subckt vco_outputs vdd vss en p1 n1 p2 n2 p3 n3 p4 n4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div8
-xd1 vdd vss p1 n1 en ph0 ph4 d2s
-xd2 vdd vss p2 n2 en ph1 ph5 d2s
-xd3 vdd vss p3 n3 en ph2 ph6 d2s
-xd4 vdd vss p4 n4 en ph3 ph7 d2s
+xd1 vdd vss en p1 n1 ph0 ph4 d2s
+xd2 vdd vss en p2 n2 ph1 ph5 d2s
+xd3 vdd vss en p3 n3 ph2 ph6 d2s
+xd4 vdd vss en p4 n4 ph3 ph7 d2s
 xpre vdd vss en ph0 div8 prescaler
 * Phase dummies: the same small gate as the prescaler's clock pin on every other phase.
 xdm1 dm1 ph1 vdd vss sg13g2_inv_1

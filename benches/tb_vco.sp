@@ -4,7 +4,8 @@ tb_vco -- the whole Jinvo macro with its loads, started from its DC operating po
 * en + 20 ns + max(12 periods, 2 div8 periods) at the slowest frequency expected at this point, with
 * fslow a deliberately low bound (1.0 GHz at code 0 falling as 1/(1 + 0.035 code), 0.8x at vsg 0.6 V).
 * reclen = 2 runs twice that record after en (design review RV-1: start-up must not move with the record).
-* benches/tb_vco_post.py reads tb_vco.dat and prints swing, phase error, start-up, current and div_ratio.
+* benches/tb_vco_post.py reads tb_vco.dat and prints swing, phase error, start-up, current and div_ratio,
+* and as records the eight buffer path delays, when the phases are valid and the current with en low.
 .param code=16 vsg=0.8 reclen=1
 .param fslow={1.0e9/(1 + 0.035*code)*(vsg < 0.7 ? 0.8 : 1.0)}
 .param nrec={reclen}

@@ -97,17 +97,16 @@ def settle(t, d, t_from=0.0):
             "last_start": last[0][0], "end": last[-1][0] + last[-1][1]}
 
 
-def phase_error_deg(t, phases, vmid, t0):
-    """Largest |spacing - 45 deg| between consecutive rising vmid crossings of ph0..ph7, ph7 to the next
-    ph0 included, over the last 10 whole ph0 cycles after t0 whose eight edges all lie in the record. A
-    phase whose next edge comes after the next ph0 edge (a missed or runt edge) counts with that edge, a
-    large error; only the record's end leaves a cycle out."""
+def spacing_errors(t, phases, vmid):
+    """Per whole ph0 cycle: (start, end, error), error being the largest |spacing - 45 deg| between
+    consecutive rising vmid crossings of ph0..ph7, ph7 to the cycle's closing ph0 included, in degrees of
+    that cycle. Each phase's edge is its first rising crossing after the previous phase's, so a missed or
+    runt edge counts with the next one, a large error; a phase with no rising crossing left in the record
+    gives the cycle an infinite error."""
     edges = [crossings(t, p, vmid, True) for p in phases]
     e0 = edges[0]
-    per_cycle = []
+    out = []
     for a, b in zip(e0[:-1], e0[1:]):
-        if a < t0:
-            continue
         period = b - a
         ts = [a]
         for e in edges[1:]:
@@ -116,12 +115,90 @@ def phase_error_deg(t, phases, vmid, t0):
                 break
             ts.append(nxt[0])
         if len(ts) < 8:
+            out.append((a, b, math.inf))
             continue
         ts.append(b)
-        per_cycle.append(max(abs((y - x) / period * 360.0 - 45.0) for x, y in zip(ts[:-1], ts[1:])))
+        out.append((a, b, max(abs((y - x) / period * 360.0 - 45.0) for x, y in zip(ts[:-1], ts[1:]))))
+    return out
+
+
+def phase_error_deg(t, phases, vmid, t0):
+    """Largest |spacing - 45 deg| between consecutive rising vmid crossings of ph0..ph7, ph7 to the next
+    ph0 included, over the last 10 whole ph0 cycles after t0 whose eight edges all lie in the record
+    (spacing_errors). A phase whose next edge comes after the next ph0 edge (a missed or runt edge) counts
+    with that edge, a large error; a cycle in which some phase has no rising crossing left is left out."""
+    per_cycle = [err for a, _, err in spacing_errors(t, phases, vmid) if a >= t0 and math.isfinite(err)]
     if len(per_cycle) < MIN_SETTLED_CYCLES:
         raise NoValue(f"only {len(per_cycle)} whole cycles of eight phases after {t0 * 1e9:.2f} ns")
     return max(per_cycle[-MIN_SETTLED_CYCLES:])
+
+
+PHASES_VALID_DEG = 6.0
+
+
+def phases_valid(t, phases, vmid, t_en, tol_deg=PHASES_VALID_DEG):
+    """Time (s) from t_en at which the phases become valid for good (design review RV-15): the start (ph0's
+    rising edge) of the first whole ph0 cycle after t_en from which every cycle to the record's end has its
+    eight edges and every spacing within tol_deg of 45 degrees (spacing_errors; a missing or runt edge is a
+    large error). Raises NoValue when ph0 stops (no rising edge in the record's last 1.5 periods), when the
+    record's last whole cycle is not valid, or when fewer than 10 valid cycles follow."""
+    cyc = [c for c in spacing_errors(t, phases, vmid) if c[0] >= t_en]
+    if len(cyc) < MIN_SETTLED_CYCLES:
+        raise NoValue(f"only {len(cyc)} whole ph0 cycles after {t_en * 1e9:.2f} ns")
+    period = float(np.mean([b - a for a, b, _ in cyc[-MIN_SETTLED_CYCLES:]]))
+    quiet = t[-1] - cyc[-1][1]
+    if quiet > 1.5 * period:
+        raise NoValue(f"ph0 stopped: no rising edge in the last {quiet * 1e9:.2f} ns")
+    bad = [i for i, (_, _, err) in enumerate(cyc) if not err <= tol_deg]
+    if bad and bad[-1] == len(cyc) - 1:
+        raise NoValue(f"the record's last whole cycle ({cyc[-1][0] * 1e9:.2f} ns) is not valid: "
+                      f"spacing error {cyc[-1][2]:.1f} deg")
+    first = bad[-1] + 1 if bad else 0
+    if len(cyc) - first < MIN_SETTLED_CYCLES:
+        raise NoValue(f"only {len(cyc) - first} valid cycles at the record's end")
+    return cyc[first][0] - t_en
+
+
+# Ring stage (1..4) and direction of its differential zero crossing that each phase follows (cells/vco.spice:
+# buffer k's path A drives ph(k-1), high while d_k > 0; its path B drives ph(k+3), high while d_k < 0).
+PHASE_SOURCE = [(k % 4 + 1, k < 4) for k in range(8)]
+
+
+def path_delays(t, diffs, phases, vmid, t_settled, t_window_end):
+    """Mean delay (s) of each of the eight buffer paths (design review RV-10): from its ring stage's
+    differential zero crossing in its direction (PHASE_SOURCE) to the first rising vmid crossing of its
+    phase after it. diffs: d1..d4; phases: ph0..ph7. Each path averages the last 10 of its ring crossings
+    that lie after t_settled and before t_window_end (the end of the settled window of the other figures)
+    and have a whole period of record after them, the mean period being that of the stage's crossings;
+    where the record ends within a period of the window's end, the last crossings give way to earlier ones.
+    A phase edge that is missing pairs the crossing with the next one, a delay a period longer; a crossing
+    with no phase edge in the whole period of record after it gives no value."""
+    out = []
+    for k, (stage, rising) in enumerate(PHASE_SOURCE):
+        z = crossings(t, diffs[stage - 1], 0.0, rising)
+        z_set = z[z >= t_settled]
+        if z_set.size < 2:
+            raise NoValue(f"ph{k}: d{stage} crosses {z_set.size} times after the ring settled")
+        period = float(np.mean(np.diff(z_set[-(MIN_SETTLED_CYCLES + 1):])))
+        z = z_set[(z_set < t_window_end) & (z_set + period <= t[-1])]
+        if z.size < MIN_SETTLED_CYCLES:
+            raise NoValue(f"ph{k}: only {z.size} crossings of d{stage} in the settled window")
+        z = z[-MIN_SETTLED_CYCLES:]
+        e = crossings(t, phases[k], vmid, True)
+        i = np.searchsorted(e, z, side="right")
+        if np.any(i >= e.size):
+            zz = z[i >= e.size][0]
+            raise NoValue(f"ph{k}: no rising edge after d{stage}'s crossing at {zz * 1e9:.3f} ns")
+        out.append(float(np.mean(e[i] - z)))
+    return out
+
+
+def mean_between(t, x, a, b):
+    """Time-weighted mean of x(t) from a to b (trapezoids, x interpolated at a and b)."""
+    m = (t > a) & (t < b)
+    tt = np.concatenate(([a], t[m], [b]))
+    xx = np.concatenate(([np.interp(a, t, x)], x[m], [np.interp(b, t, x)]))
+    return float(np.sum((xx[1:] + xx[:-1]) / 2 * np.diff(tt)) / (b - a))
 
 
 def band_figures(f):

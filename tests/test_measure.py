@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """test_measure.py -- design review RV-2: the measurement code on synthetic signals with known answers.
 
-Covers benches/wave.py (crossings, cycles, settle, phase_error_deg, least_swing, read_wrdata, fmt, and
-band_figures and tuning_pct, the figures of benches/band.py), benches/tb_vco_post.py run as a script on
-synthetic tb_vco.dat records, and benches/band.py run as a script with stand-ins for ngspice, iverilog and
+Covers benches/wave.py (crossings, cycles, settle, phase_error_deg, phases_valid, path_delays,
+mean_between, least_swing, read_wrdata, fmt, and band_figures and tuning_pct, the figures of
+benches/band.py), benches/tb_vco_post.py run as a script on synthetic tb_vco.dat records (with the records
+of design review RV-10, RV-11 and RV-15, which fail no run), benches/tb_summary.py on a synthetic log and
+run folder (RV-19: the netlist named from cells.spice), and benches/band.py run as a script with stand-ins for ngspice, iverilog and
 vvp that write synthetic records and a fixed pick (no simulator runs here). Records are written as
 ngspice's wrdata writes them with wr_singlescale and wr_vecnames: a header line of names, then columns.
 Every input is made at run time under build/ht/. One process, one core.
@@ -347,6 +349,166 @@ def test_phase_worst():
 
 
 # ---------------------------------------------------------------------------------------------------------
+# wave.phases_valid (phases_valid_ns, design review RV-15)
+
+def test_phases_valid():
+    t_en = 0.1e-9
+    t, ph = phases()
+    why, v = attempt(wave.phases_valid, t, ph, VDD / 2, t_en)
+    check("phases_valid: eight phases 45 degrees apart from the first cycle", near(v, PH_T0 - t_en, 0.01e-12),
+          f"{v * 1e9:.4f} ns ({(PH_T0 - t_en) * 1e9:.4f})" if v is not None else f"no value ({why})")
+    # one bad cycle: valid from the next one; late and early, and either side of the 6 degree bound
+    for k, j, deg, first in ((3, 5, 10.0, 6), (3, 5, -10.0, 6), (6, 11, 6.5, 12), (6, 11, -6.5, 12),
+                             (6, 11, 5.5, 0), (6, 11, -5.5, 0), (1, 0, 10.0, 1), (7, 19, 8.0, 20)):
+        t, ph = phases({(k, j): deg})
+        why, v = attempt(wave.phases_valid, t, ph, VDD / 2, t_en)
+        want = PH_T0 + first * PH_P - t_en
+        check(f"phases_valid: ph{k} {abs(deg):.1f} degrees {'late' if deg > 0 else 'early'} in cycle {j} gives "
+              f"cycle {first}", near(v, want, 0.01e-12),
+              f"{v * 1e9:.4f} ns ({want * 1e9:.4f})" if v is not None else f"no value ({why})")
+    # both orders of two bad cycles: the later one decides
+    for a, b in ((3, 8), (8, 3)):
+        t, ph = phases({(2, a): 10.0, (5, b): -10.0})
+        why, v = attempt(wave.phases_valid, t, ph, VDD / 2, t_en)
+        want = PH_T0 + 9 * PH_P - t_en
+        check(f"phases_valid: bad cycles {a} (ph2) and {b} (ph5) give cycle 9", near(v, want, 0.01e-12),
+              f"{v * 1e9:.4f} ns ({want * 1e9:.4f})" if v is not None else f"no value ({why})")
+    # two phases swapped in cycles 0..6 (the order of their edges reversed), then in order
+    t, _ = phases()
+    ph = []
+    for k in range(8):
+        kk = {2: 3, 3: 2}.get(k, k)
+        rises = [PH_T0 + j * PH_P + (kk if j <= 6 else k) * PH_P / 8 for j in range(PH_N + 1)]
+        ph.append(square(t, rises, PH_P / 2))
+    why, v = attempt(wave.phases_valid, t, ph, VDD / 2, t_en)
+    want = PH_T0 + 7 * PH_P - t_en
+    check("phases_valid: ph2 and ph3 swapped in cycles 0-6 give cycle 7", near(v, want, 0.01e-12),
+          f"{v * 1e9:.4f} ns ({want * 1e9:.4f})" if v is not None else f"no value ({why})")
+    # a missing (runt) edge of ph3 in cycle 12: cycle 12 is bad, valid from 13
+    t, ph = phases()
+    ph[3] = square(t, [PH_T0 + j * PH_P + 3 * PH_P / 8 for j in range(PH_N + 1) if j != 12], PH_P / 2)
+    why, v = attempt(wave.phases_valid, t, ph, VDD / 2, t_en)
+    want = PH_T0 + 13 * PH_P - t_en
+    check("phases_valid: ph3 missing its edge in cycle 12 gives cycle 13", near(v, want, 0.01e-12),
+          f"{v * 1e9:.4f} ns ({want * 1e9:.4f})" if v is not None else f"no value ({why})")
+    # en's crossing: cycles before it do not count; t_en inside cycle 4 gives cycle 5
+    t, ph = phases({(3, 2): 20.0})
+    t4 = PH_T0 + 4.5 * PH_P
+    why, v = attempt(wave.phases_valid, t, ph, VDD / 2, t4)
+    want = PH_T0 + 5 * PH_P - t4
+    check("phases_valid: a bad cycle before en does not count", near(v, want, 0.01e-12),
+          f"{v * 1e9:.4f} ns ({want * 1e9:.4f})" if v is not None else f"no value ({why})")
+    # no value: fewer than 10 valid cycles at the end, the last cycle bad, a phase stopped, ph0 stopped, a
+    # flat record, en too late
+    cases = [("a bad cycle 20 (9 valid cycles follow)", phases({(4, 20): 10.0})),
+             ("the last whole cycle bad", phases({(4, PH_N - 1): 10.0})),
+             ("every cycle bad (ph5 10 degrees late)", phases({(5, None): 10.0}))]
+    t, ph = phases()
+    ph[6] = square(t, [PH_T0 + j * PH_P + 6 * PH_P / 8 for j in range(20)], PH_P / 2)
+    cases.append(("ph6 stopped after cycle 19", (t, ph)))
+    t, ph = phases()
+    ph = [square(t, [PH_T0 + j * PH_P + k * PH_P / 8 for j in range(24)], PH_P / 2) for k in range(8)]
+    cases.append(("every phase stopped after cycle 23", (t, ph)))
+    t, _ = phases()
+    cases.append(("flat phases at VDD/2 - 1 mV", (t, [np.full_like(t, VDD / 2 - 1e-3)] * 8)))
+    for name, (t, ph) in cases:
+        why, v = attempt(wave.phases_valid, t, ph, VDD / 2, t_en)
+        check(f"phases_valid: {name} gives no value", why is not None,
+              f"no value ({why})" if why else f"gave {v * 1e9:.4f} ns")
+    t, ph = phases()
+    why, v = attempt(wave.phases_valid, t, ph, VDD / 2, PH_T0 + 20.5 * PH_P)
+    check("phases_valid: fewer than 10 cycles after en give no value", why is not None,
+          f"no value ({why})" if why else f"gave {v * 1e9:.4f} ns")
+
+
+# ---------------------------------------------------------------------------------------------------------
+# wave.path_delays (path_delay_ps_ph0..7, design review RV-10)
+
+PD_P, PD_T0, PD_N = 0.8e-9, 0.2e-9, 30
+
+
+def paths(delay, t_end=None, missing=None, dead=None):
+    """d1..d4 (sines, stage k's rising zero crossing (k - 1)/8 of a period after stage 1's) and ph0..ph7,
+    each phase rising delay(k, j) after its stage's crossing in cycle j (ph0..ph3 after d1..d4 rising,
+    ph4..ph7 after d1..d4 falling). missing: (phase, cycle) whose edge is left out; dead: a stage held at
+    0.3 V. Returns (t, diffs, phases)."""
+    t = grid(t_end or PD_T0 + (PD_N + 0.4) * PD_P)
+    diffs = []
+    for k in range(1, 5):
+        d = 0.35 * np.sin(2 * np.pi * (t - PD_T0 - (k - 1) * PD_P / 8) / PD_P)
+        diffs.append(np.full_like(t, 0.3) if dead == k else d)
+    ph = []
+    for k in range(8):
+        stage, half = k % 4 + 1, (0.0 if k < 4 else 0.5)
+        rises = [PD_T0 + (stage - 1) * PD_P / 8 + (j + half) * PD_P + delay(k, j) for j in range(-1, PD_N + 1)
+                 if (k, j) != missing]
+        ph.append(square(t, rises, PD_P / 2))
+    return t, diffs, ph
+
+
+def test_path_delays():
+    t_set = PD_T0 + 5 * PD_P
+    cases = [("mixed, under half a period", [300, 310, 295, 305, 320, 290, 300, 312]),
+             ("over half a period", [450, 460, 440, 470, 455, 445, 465, 450]),
+             ("rising paths faster", [100, 100, 100, 100, 200, 200, 200, 200]),
+             ("falling paths faster", [200, 200, 200, 200, 100, 100, 100, 100]),
+             ("rising order reversed", [107, 106, 105, 104, 103, 102, 101, 100])]
+    for name, dl in cases:
+        t, diffs, ph = paths(lambda k, j: dl[k] * 1e-12)
+        why, got = attempt(wave.path_delays, t, diffs, ph, VDD / 2, t_set, t[-1])
+        err = max(abs(g * 1e12 - w) for g, w in zip(got, dl)) if got else None
+        check(f"path_delays: planted delays ({name})", err is not None and err < 0.1,
+              f"worst {err:.4f} ps off; got {' '.join(f'{g * 1e12:.2f}' for g in got)}" if got else f"no value ({why})")
+    # only the last 10 crossings after the ring settled and before the window's end count
+    t, diffs, ph = paths(lambda k, j: (400e-12 if j < 15 else 300e-12))
+    why, got = attempt(wave.path_delays, t, diffs, ph, VDD / 2, t_set, t[-1])
+    check("path_delays: 400 ps before cycle 15, 300 ps after, gives 300", got is not None and
+          max(abs(g - 300e-12) for g in got) < 0.1e-12,
+          f"{' '.join(f'{g * 1e12:.2f}' for g in got)}" if got else f"no value ({why})")
+    t_win = PD_T0 + 14.9 * PD_P      # the window ends before cycle 15 of stage 1 (and before its falling edges)
+    why, got = attempt(wave.path_delays, t, diffs, ph, VDD / 2, t_set - 5 * PD_P, t_win)
+    check("path_delays: a window ending before cycle 15 gives 400", got is not None and
+          max(abs(g - 400e-12) for g in got) < 0.1e-12,
+          f"{' '.join(f'{g * 1e12:.2f}' for g in got)}" if got else f"no value ({why})")
+    # a delay alternating 290/310 ps gives its mean
+    t, diffs, ph = paths(lambda k, j: (290e-12 if j % 2 else 310e-12))
+    why, got = attempt(wave.path_delays, t, diffs, ph, VDD / 2, t_set, t[-1])
+    check("path_delays: 290 and 310 ps in turn give 300", got is not None and
+          max(abs(g - 300e-12) for g in got) < 0.1e-12,
+          f"{' '.join(f'{g * 1e12:.2f}' for g in got)}" if got else f"no value ({why})")
+    # a missing edge of ph2 in one of the last 10 cycles: that crossing pairs with the next edge, a
+    # period late, so the mean is a tenth of a period high, never the planted delay
+    t, diffs, ph = paths(lambda k, j: 300e-12, missing=(2, PD_N - 3))
+    why, got = attempt(wave.path_delays, t, diffs, ph, VDD / 2, t_set, t[-1])
+    check("path_delays: ph2 missing an edge reads a tenth of a period high",
+          got is not None and near(got[2], 300e-12 + PD_P / 10, 0.1e-12) and near(got[1], 300e-12, 0.1e-12),
+          f"ph2 {got[2] * 1e12:.2f} ps ({(300e-12 + PD_P / 10) * 1e12:.2f})" if got else f"no value ({why})")
+    # no value: a dead stage, a phase with no edges, too few crossings after the ring settled
+    t, diffs, ph = paths(lambda k, j: 300e-12, dead=3)
+    why, got = attempt(wave.path_delays, t, diffs, ph, VDD / 2, t_set, t[-1])
+    check("path_delays: a dead stage 3 gives no value", why is not None, f"no value ({why})" if why else f"gave {got}")
+    t, diffs, ph = paths(lambda k, j: 300e-12)
+    ph[5] = np.zeros_like(t)
+    why, got = attempt(wave.path_delays, t, diffs, ph, VDD / 2, t_set, t[-1])
+    check("path_delays: ph5 stuck low gives no value", why is not None, f"no value ({why})" if why else f"gave {got}")
+    why, got = attempt(wave.path_delays, t, diffs, ph, VDD / 2, PD_T0 + 22 * PD_P, t[-1])
+    check("path_delays: 8 crossings after the ring settled give no value", why is not None,
+          f"no value ({why})" if why else f"gave {got}")
+
+
+def test_mean_between():
+    t = grid(3e-9, 7e-12)
+    for a, b in ((0.5e-9, 1.95e-9), (0.5013e-9, 2.7071e-9)):
+        m = wave.mean_between(t, 1e-3 * t / 1e-9, a, b)
+        check(f"mean_between: a ramp from {a * 1e9:.4f} to {b * 1e9:.4f} ns gives its middle",
+              near(m, 1e-3 * (a + b) / 2 / 1e-9, 1e-12), f"{m * 1e3:.6f} mA ({(a + b) / 2 / 1e-9:.6f})")
+    x = np.where(t < 1.0e-9, 1.0, 3.0)
+    m = wave.mean_between(t, x, 0.5e-9, 1.5e-9)
+    check("mean_between: a step in the middle of the window gives the mean of its levels", near(m, 2.0, 0.01),
+          f"{m:.4f} (2)")
+
+
+# ---------------------------------------------------------------------------------------------------------
 # wave.least_swing (swing_min_mv of tb_vco_post.py)
 
 def test_least_swing():
@@ -491,10 +653,12 @@ def last_whole(k):
 
 
 def macro(path, swings=(0.70, 0.72, 0.74, 0.76), pp_of=None, late=None, div=8, en=True, run=True,
-          stop=None, t_end=T_END, drop=None, biasn_tail=False):
+          stop=None, t_end=T_END, drop=None, biasn_tail=False, en_at=2.0e-9, held=None):
     """A synthetic tb_vco.dat. pp_of maps (output, cycle) -> peak-to-peak; late maps phase -> degrees;
     stop: the ring stops dead at that time; drop: a vector left out of the record; biasn_tail: biasn
-    steps 5% up in the record's last 0.2 ns, after c4's last whole cycle."""
+    steps 5% up in the record's last 0.2 ns, after c4's last whole cycle; en_at: en's 100 ps ramp starts
+    here (its 50% crossing 50 ps later); held: the supply current before the ring starts, a function of
+    t (0.2 mA when None)."""
     t = grid(t_end, 4e-12)
     n = int(np.ceil((t_end - T_ON) / P)) + 2
     cols = {"time": t}
@@ -515,10 +679,10 @@ def macro(path, swings=(0.70, 0.72, 0.74, 0.76), pp_of=None, late=None, div=8, e
     if stop is not None:
         rises = [r for r in rises if r < stop]
     cols["v(div8)"] = square(t, rises, div * P / 2)
-    cols["v(en)"] = VDD * np.clip((t - 2.0e-9) / 0.1e-9, 0, 1) if en else np.zeros_like(t)
+    cols["v(en)"] = VDD * np.clip((t - en_at) / 0.1e-9, 0, 1) if en else np.zeros_like(t)
     # supply current rising 1 mA every 10 ns about 3 mA at the middle of c4's last 10 cycles
     t_mid = t_out(4) + (last_whole(4) - 4) * P
-    cols["idd"] = np.where(t < T_ON, 0.2e-3, 3e-3 + 1e-3 * (t - t_mid) / 10e-9)
+    cols["idd"] = np.where(t < T_ON, 0.2e-3 if held is None else held(t), 3e-3 + 1e-3 * (t - t_mid) / 10e-9)
     cols["cm"] = np.full_like(t, 0.65)
     cols["biasn"] = np.where(t < T_ON, 0.4625, 0.4625 + 0.0155 * np.exp(-(t - T_ON) / 2e-9))
     if biasn_tail:
@@ -616,7 +780,7 @@ def test_post_worst():
 ROW_FIGURES = ("start_ns", "f_ghz", "swing_min_mv", "phase_err_deg", "idd_ma", "div_ratio")
 
 
-def refused(name, folder, figures=ROW_FIGURES):
+def refused(name, folder, figures=ROW_FIGURES, held_whole=False):
     """The script must exit non-zero and print none of the figures. When figures leaves some of the six
     out, a second check asks that none of the six be printed at all."""
     rc, g, out = post(folder)
@@ -624,6 +788,11 @@ def refused(name, folder, figures=ROW_FIGURES):
     why = [ln for ln in out.splitlines() if "no value" in ln or "Error" in ln][-1:] or [out.strip().splitlines()[-1] if out.strip() else ""]
     check(f"tb_vco_post: {name} fails", rc != 0 and not shown,
           f"exit {rc}, {'printed ' + ' '.join(shown) if shown else 'no figure'}; {why[0][:90]}")
+    # RV-10, RV-15: a record that cannot be read, or a ring that never settled, gives no path delay nor
+    # phases_valid_ns; idd_held_ma only where the record is read and holds its whole window before en
+    late = [n for n in NEW_FIGURES if n in g and not (held_whole and n == "idd_held_ma")]
+    check(f"tb_vco_post: {name} gives none of the new figures", not late,
+          f"printed {' '.join(late)}" if late else "none printed" + (f" ({show(g, 'idd_held_ma')})" if held_whole else ""))
     if set(figures) != set(ROW_FIGURES):
         shown = [n for n in ROW_FIGURES if n in g]
         check(f"tb_vco_post: {name} prints none of the six figures", not shown,
@@ -653,7 +822,7 @@ def test_post_records():
         if text is not None:
             open(os.path.join(d, "tb_vco.dat"), "w").write(text)
         # cut at 12 ns, the record reads; the settled figures must go (swing, phase and div8: see refused)
-        refused(name, d, ("start_ns", "f_ghz", "idd_ma") if "12 ns" in name else ROW_FIGURES)
+        refused(name, d, ("start_ns", "f_ghz", "idd_ma") if "12 ns" in name else ROW_FIGURES, held_whole="12 ns" in name)
     d = run_dir("no_div8")
     macro(os.path.join(d, "tb_vco.dat"), drop="v(div8)")
     rc, g, out = post(d)
@@ -661,10 +830,141 @@ def test_post_records():
           f"exit {rc}; printed {' '.join(n for n in ROW_FIGURES if n in g) or 'no figure'} before it stopped")
     d = run_dir("dies")
     macro(os.path.join(d, "tb_vco.dat"), stop=20e-9)
-    refused("a ring that stops dead at 20 ns", d, ("start_ns", "f_ghz", "swing_min_mv", "idd_ma"))
+    refused("a ring that stops dead at 20 ns", d, ("start_ns", "f_ghz", "swing_min_mv", "idd_ma"), held_whole=True)
     d = run_dir("held")
     macro(os.path.join(d, "tb_vco.dat"), en=False, run=False)
     refused("a ring held off (en low, c4 at full differential)", d, ("start_ns", "f_ghz", "swing_min_mv", "phase_err_deg", "idd_ma", "div_ratio"))
+
+
+# The figures of design review RV-10, RV-11 and RV-15: records that no row reads, so a missing one prints its
+# reason and leaves the exit code as the other figures set it.
+PATH_FIGURES = tuple(f"path_delay_ps_ph{k}" for k in range(8)) + ("path_delay_mean_ps", "path_delay_spread_ps",
+                                                                    "path_delay_sigma_ps")
+NEW_FIGURES = PATH_FIGURES + ("phases_valid_ns", "idd_held_ma")
+
+
+def reason(out, name):
+    """The script's "name: no value (...)" line for a figure, or None."""
+    lines = [ln for ln in out.splitlines() if ln.startswith(name) and ": no value (" in ln]
+    return lines[0] if lines else None
+
+
+def test_post_new():
+    # the known record: every path 0.1 P = 80 ps after its stage's crossing; phases valid from ph0's first
+    # edge after en (T_PH); 0.2 mA held
+    d = run_dir("new_good")
+    macro(os.path.join(d, "tb_vco.dat"))
+    rc, g, out = post(d)
+    ok = rc == 0 and all(near(g.get(n), 80.0, 0.01) for n in PATH_FIGURES[:9]) \
+        and near(g.get("path_delay_spread_ps"), 0.0, 0.01) and near(g.get("path_delay_sigma_ps"), 0.0, 0.01)
+    check("tb_vco_post: path delays of a known record (80 ps each)", ok, show(g, *PATH_FIGURES) + f", exit {rc}")
+    check("tb_vco_post: phases_valid_ns of a known record", near(g.get("phases_valid_ns"), (T_PH - T_EN) * 1e9, 1e-4),
+          show(g, "phases_valid_ns") + f" ({(T_PH - T_EN) * 1e9:.4f})")
+    check("tb_vco_post: idd_held_ma of a known record", near(g.get("idd_held_ma"), 0.2, 1e-6), show(g, "idd_held_ma"))
+    # each phase's own path, in both orders: ph k k ps (0.45 k degrees) late, then 7 - k ps
+    for name, ps in (("ph k k ps late", list(range(8))), ("ph k 7 - k ps late", list(range(7, -1, -1)))):
+        d = run_dir("new_paths")
+        macro(os.path.join(d, "tb_vco.dat"), late={k: ps[k] * 1e-12 / P * 360 for k in range(8)})
+        rc, g, out = post(d)
+        want = [80.0 + x for x in ps]
+        ok = rc == 0 and all(near(g.get(f"path_delay_ps_ph{k}"), want[k], 0.02) for k in range(8)) \
+            and near(g.get("path_delay_mean_ps"), 83.5, 0.02) and near(g.get("path_delay_spread_ps"), 7.0, 0.02) \
+            and near(g.get("path_delay_sigma_ps"), float(np.std(ps, ddof=1)), 0.01)
+        check(f"tb_vco_post: path delays with {name}", ok, show(g, *PATH_FIGURES) + f", exit {rc}")
+    # two paths off: ph1 10 ps late, ph6 10 ps early (4.5 degrees, inside the 6 of RV-15)
+    d = run_dir("new_two")
+    macro(os.path.join(d, "tb_vco.dat"), late={1: 4.5, 6: -4.5})
+    rc, g, out = post(d)
+    dl = [80.0, 90.0, 80.0, 80.0, 80.0, 80.0, 70.0, 80.0]
+    ok = near(g.get("path_delay_ps_ph1"), 90.0, 0.01) and near(g.get("path_delay_ps_ph6"), 70.0, 0.01) \
+        and near(g.get("path_delay_mean_ps"), 80.0, 0.01) and near(g.get("path_delay_spread_ps"), 20.0, 0.01) \
+        and near(g.get("path_delay_sigma_ps"), float(np.std(dl, ddof=1)), 0.01) \
+        and near(g.get("phases_valid_ns"), (T_PH - T_EN) * 1e9, 1e-4)
+    check("tb_vco_post: ph1 10 ps late and ph6 10 ps early", ok and rc == 0,
+          show(g, "path_delay_ps_ph1", "path_delay_ps_ph6", "path_delay_spread_ps", "path_delay_sigma_ps",
+               "phases_valid_ns") + f", exit {rc}")
+    # phases never valid (ph5 10 degrees late throughout): no phases_valid_ns, its reason, exit 0
+    d = run_dir("new_late")
+    macro(os.path.join(d, "tb_vco.dat"), late={5: 10.0})
+    rc, g, out = post(d)
+    check("tb_vco_post: phases never within 6 degrees give no phases_valid_ns, a reason and exit 0",
+          rc == 0 and "phases_valid_ns" not in g and reason(out, "phases_valid_ns") is not None
+          and near(g.get("phase_err_deg"), 10.0, 0.05),
+          f"exit {rc}; {reason(out, 'phases_valid_ns') or show(g, 'phases_valid_ns')}")
+    # the held current: a ramp 0.2 mA + 0.1 mA/ns, window 0.5 to 1.95 ns, mean 0.3225 mA
+    d = run_dir("new_held")
+    macro(os.path.join(d, "tb_vco.dat"), held=lambda t: 0.2e-3 + 0.1e-3 * t / 1e-9)
+    rc, g, out = post(d)
+    check("tb_vco_post: idd_held_ma of a ramp before en", near(g.get("idd_held_ma"), 0.3225, 1e-5) and rc == 0,
+          show(g, "idd_held_ma") + f" (0.3225), exit {rc}")
+    # en's crossing at 1.12 ns: window 0.5 to 1.02 ns (0.52 ns), mean 0.276 mA; at 1.00 ns the window is
+    # 0.4 ns: no value, its reason, and the run otherwise as good (exit 0)
+    d = run_dir("new_en_early")
+    macro(os.path.join(d, "tb_vco.dat"), held=lambda t: 0.2e-3 + 0.1e-3 * t / 1e-9, en_at=1.07e-9)
+    rc, g, out = post(d)
+    check("tb_vco_post: en at 1.12 ns gives idd_held_ma over 0.5 to 1.02 ns", near(g.get("idd_held_ma"), 0.276, 1e-5),
+          show(g, "idd_held_ma") + " (0.276)")
+    d = run_dir("new_en_early")
+    macro(os.path.join(d, "tb_vco.dat"), en_at=0.95e-9)
+    rc, g, out = post(d)
+    check("tb_vco_post: en at 1.00 ns (a 0.4 ns window) gives no idd_held_ma, a reason and exit 0",
+          rc == 0 and "idd_held_ma" not in g and reason(out, "idd_held_ma") is not None,
+          f"exit {rc}; {reason(out, 'idd_held_ma') or show(g, 'idd_held_ma')}")
+    # en never rises but the ring runs: no idd_held_ma nor phases_valid_ns (reasons printed); the path
+    # delays still read the settled ring
+    d = run_dir("new_no_en")
+    macro(os.path.join(d, "tb_vco.dat"), en=False)
+    rc, g, out = post(d)
+    check("tb_vco_post: en never rising gives no idd_held_ma nor phases_valid_ns, each with its reason",
+          "idd_held_ma" not in g and "phases_valid_ns" not in g and reason(out, "idd_held_ma") is not None
+          and reason(out, "phases_valid_ns") is not None and near(g.get("path_delay_mean_ps"), 80.0, 0.01),
+          f"exit {rc}; {show(g, 'idd_held_ma', 'phases_valid_ns', 'path_delay_mean_ps')}")
+    # the held-off case (DR-4): fails on start_ns as before; the new figures give reasons, never numbers
+    d = run_dir("new_held_off")
+    macro(os.path.join(d, "tb_vco.dat"), en=False, run=False)
+    rc, g, out = post(d)
+    shown = [n for n in NEW_FIGURES if n in g]
+    why = [reason(out, n) for n in ("idd_held_ma", "phases_valid_ns", "path_delay_ps_ph0")]
+    check("tb_vco_post: the held-off case fails on start_ns and gives reasons, no number, for the new figures",
+          rc != 0 and "start_ns" not in g and reason(out, "start_ns") and not shown and all(why),
+          f"exit {rc}, {'printed ' + ' '.join(shown) if shown else 'none printed'}; {why}")
+    # a dead stage 3 after the ring settled: the path delays give no value (its reason), never a number
+    d = run_dir("new_dead3")
+    macro(os.path.join(d, "tb_vco.dat"), swings=(0.70, 0.72, 0.0, 0.76))
+    rc, g, out = post(d)
+    shown = [n for n in PATH_FIGURES if n in g]
+    check("tb_vco_post: a dead stage 3 gives no path delay, and its reason",
+          not shown and reason(out, "path_delay_ps_ph0") is not None,
+          f"exit {rc}; {'printed ' + ' '.join(shown) if shown else reason(out, 'path_delay_ps_ph0')}")
+
+
+# ---------------------------------------------------------------------------------------------------------
+# benches/tb_summary.py (make tb): the netlist named from the run's cells.spice (design review RV-19)
+
+def test_tb_summary():
+    run = os.path.join(HT, "summary", "spec")
+    where = "typ code=0.0 vsg=0.8"
+    line = f"tb_vco {where}: idd_held_ma=3.6, start_ns=1.66, f_ghz=1.2421, path_delay_mean_ps=306.9, div_ratio=8\n"
+    log = os.path.join(HT, "summary", "tb.log")
+    ring_x = "* ring, extracted by the project\n* ring\n.subckt ring vdd vss\n.ends ring\n"
+    ring_s = "* ring\n.subckt ring vdd vss\n.ends ring\n"
+    rest = "* sg13g2_inv_1\n.subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n* bias\n.subckt bias vdd vss\n.ends\n" \
+           "* d2s\n.subckt d2s vdd vss\n.ends\n"
+    for name, cells, folder, want in (
+            ("the extracted ring", ring_x + rest, "typ_code_0.0_vsg_0.8", "(extracted core; bias, d2s schematic)"),
+            ("the schematic ring", ring_s + rest, "typ_code_0.0_vsg_0.8", "(schematic: ring, bias, d2s)"),
+            ("a run folder named otherwise", ring_x + rest, "typ_other", "(extracted core; bias, d2s schematic)"),
+            ("no cells.spice", None, "typ_code_0.0_vsg_0.8", "(netlist unknown")):
+        shutil.rmtree(os.path.join(HT, "summary"), ignore_errors=True)
+        os.makedirs(os.path.join(run, "tb_vco", folder))
+        if cells is not None:
+            open(os.path.join(run, "tb_vco", folder, "cells.spice"), "w").write("* The cells of bench tb_vco\n" + cells)
+        open(log, "w").write(line + f"Not a sign-off. Schematic of bias, d2s; runs in {run}\n")
+        done = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "tb_summary.py"), log],
+                              capture_output=True, text=True, cwd=ROOT)
+        head = done.stdout.splitlines()[0] if done.stdout else done.stderr.strip()[-80:]
+        check(f"tb_summary: {name} is named", head == f"tb_vco at {where} {want}:" or
+              (want.endswith("unknown") and head.startswith(f"tb_vco at {where} {want}")), head)
 
 
 # ---------------------------------------------------------------------------------------------------------
@@ -773,8 +1073,10 @@ if __name__ == "__main__":
     warnings.filterwarnings("ignore", message="loadtxt: input contained no data")
     for test in (test_crossings, test_cycles, test_settle_steady, test_settle_factor_two, test_settle_tolerances,
                  test_settle_ten_cycles, test_settle_swing_floor, test_settle_dead, test_settle_start, test_phase,
-                 test_phase_worst, test_least_swing, test_read, test_fmt, test_band_figures, test_post_good, test_post_worst,
-                 test_post_records, test_band_script):
+                 test_phase_worst, test_phases_valid, test_path_delays, test_mean_between,
+                 test_least_swing, test_read, test_fmt, test_band_figures, test_post_good, test_post_worst,
+                 test_post_records, test_post_new, test_tb_summary,
+                 test_band_script):
         try:
             test()
         except Exception as e:  # a test that breaks is a failed check, and the rest still run

@@ -173,7 +173,7 @@ signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff
 ## Use
 
     make layout                                         # draw the core, LVS, extraction (before any bench)
-    make tb CORNER=slow TEMP=-20 [CODE=16] [VSG=0.8]   # the whole macro: frequency, swing, phase spacing
+    make tb CORNER=slow TEMP=-20 [CODE=16] [VSG=0.8]   # the whole macro: frequency, swing, phase spacing, the netlist that ran
     make ac CORNER=typ                                  # small-signal check of the four cells
     make band CORNER=typ                                # band sweep, band search in Icarus, tuning range
     make model CORNER=typ                               # the model's fit and check; tests/cases/model_typ.txt
@@ -199,7 +199,7 @@ the runs that made them named.
 
 | bench | kind | what it runs | figures |
 |---|---|---|---|
-| tb_vco | deck benches/tb_vco.sp, post benches/tb_vco_post.py | the whole macro with its loads from the DC point, en rising at 2 ns; params code, vsg, reclen (record length) | start_ns, swing_min_mv, phase_err_deg, idd_ma, div_ratio, f_ghz, biasn_settle_ns, swing_drift_pct, DC point |
+| tb_vco | deck benches/tb_vco.sp, post benches/tb_vco_post.py | the whole macro with its loads from the DC point, en rising at 2 ns; params code, vsg, reclen (record length) | start_ns, swing_min_mv, phase_err_deg, idd_ma, div_ratio, f_ghz, biasn_settle_ns, swing_drift_pct, DC point; records read by no row (a missing one prints its reason and fails nothing): path_delay_ps_ph0..ph7 with their mean, spread and sample sigma (design review RV-10), phases_valid_ns (RV-15), idd_held_ma (RV-11) |
 | band | command benches/band.py | 32 codes at vsg 0.8 V (two ngspice processes of kicked runs, benches/kicked.py on benches/core_bench.inc), band_search in Icarus on the table, vsg 0.6 and 1.0 V at the picked code from the DC point | cal_freq_ghz, max_step_pct, f_min_ghz, f_max_ghz, tune_down_pct, tune_up_pct, f of every code |
 | ac_cell | deck benches/ac_cell.sp | the ring at its balanced DC point, each cell loaded as in the macro; per-cell AC gain and a transient | dc_gain, gain_at_45, f45_ghz, f_tran_ghz, f45_over_ftran |
 | model | command benches/model.py | 27 kicked runs in one ngspice process (17 for the fit, codes 4 and 28 at vsg 0.6 to 1.0 V for the check), the fit, model/vco_model.sv in Icarus at every point (benches/model_tb.sv), band_search around the model (benches/cal_tb.sv) | vsg_err_pct, missed_codes, fit_err_pct, the coefficients, cal_code |

@@ -35,3 +35,7 @@ build/signoff/NAME/report.json after the run.
 | RV-6 (the model issue's part): CI's 30 minutes with the model bench and its fault | The model bench is one ngspice process a corner stepping 27 short kicked runs with alterparam (benches/kicked.py); the frequency benches run without the prescaler (benches/core_bench.inc: same f to six digits, 0.6 of the time, failures.md F18), which also brought the band bench from about 650 s to about 200 s a corner; run lengths follow the corner's process. | README, runs x seconds: the CI run of 2026-12-25, 21:11 to 21:37 UTC (.ci/run on a clean clone of commit 5ff4901) took 25 min 51 s on 8 cores (signoff/jinvo.toml's spec 920 s, its three faults 577 s; signoff/ring.toml beside it). The run before these changes took 36 min 42 s (failures.md F22). | handled |
 | RV-8: a separable model cannot follow tuning that grows with code | model/vco_model.sv: T = (t0 + t1*(1 + r*code)*h(vsg)) times the supply and temperature factors; fitted on codes 0, 8, 16, 24, 31 at 0.8 V, codes 0 and 31 at 0.6 and 1.0 V, code 16 at 0.6 to 1.0 V; h a cubic (a quadratic missed by 1.7%, failures.md F19). | Row model_vsg at every corner, on codes 4 and 28 that the fit never sees (vsg 0.6 to 1.0 V): 0.22% (slow) to 0.48% (fast) against 3%, fit error at most 0.39% (the CI run of 2026-12-25, 21:11 to 21:37 UTC (.ci/run on a clean clone of commit 5ff4901); the same figures from make model at each corner, 2026-12-25 21:08, in tests/cases). | handled |
 | RV-9: the logic bench runs once and cannot see every corner's fit | make model writes each corner's coefficients to tests/cases/model_CORNER.txt (tools/save_model.py: generated, naming the command, date, commit and run); the logic bench reads them there, never from another bench's run folder, and counts a missing or unreadable file as a failure. | The logic bench prints its cases by corner (cases_typ ... cases_fast_hot, 14 each, and 5 reset cases; the CI run of 2026-12-25, 21:11 to 21:37 UTC (.ci/run on a clean clone of commit 5ff4901)); the model bench's own search is the live check at each corner (row search). | handled |
+| RV-10: the phase error is the buffer's delay (its figure) | tb_vco_post.py prints path_delay_ps_ph0..ph7: each buffer path's delay from its ring stage's differential zero crossing (ph0..ph3 after d1..d4 rising, ph4..ph7 after d1..d4 falling, as cells/vco.spice wires buffer k to ph(k-1) and ph(k+3)) to its phase's rising VDD/2 crossing, the mean of its last 10 crossings in the settled window; then path_delay_mean_ps, path_delay_spread_ps (greatest minus least) and path_delay_sigma_ps (sample sigma of the eight). A record, read by no row: where it has no value its reason is printed and the run's exit code is unchanged. Tested in tests/test_measure.py on planted delays (under and over half a period, rising paths faster and slower, a missing edge, a dead stage). | make tb CORNER=typ CODE=0 (extracted core, no mismatch): mean 306.92 ps, spread 0.78 ps, sigma 0.29 ps. | figure printed; the fix (a faster buffer) is the buffer's redesign |
+| RV-11: en low saves little (its figure) | tb_vco_post.py prints idd_held_ma: the supply current's mean from t = 0.5 ns to 0.1 ns before en's 50% crossing; no value (reason printed, run not failed) where that window is under 0.5 ns or en never rises. | make tb CORNER=typ CODE=0: 3.69 mA held against idd_ma 4.28 mA running. | figure printed; the datasheet's statement is still to come |
+| RV-15: when the phases are valid after en (its figure) | tb_vco_post.py prints phases_valid_ns: from en's 50% crossing to the first ph0 cycle from which every cycle to the record's end has its eight edges and every spacing within 6 degrees of 45, with at least 10 such cycles; read only on a ring that settled; a record, its absence prints its reason and fails nothing. | make tb CORNER=typ CODE=0: 0.83 ns. Every corner: not run yet. | figure printed; the buffer's enable fixes are its redesign's |
+| RV-19: make tb said "schematic" of an extracted run | benches/tb_summary.py names the netlist from the run's cells.spice as tools/results_table.py does: "extracted core" where signoff's header says the ring is extracted, the other blocks named as schematics; "netlist unknown" where no cells.spice is found. | make tb CORNER=typ CODE=0: "tb_vco at typ code=0.0 vsg=0.8 (extracted core; bias, d2s schematic)". | handled |

@@ -10,7 +10,7 @@
 #   make layout                                            draws the core (layout/ring.py), then LVS and extraction
 #   make gds                                               draws the core only: build/layout/ring.gds
 #   make png                                               docs/ring_layout.png, the README's picture of the core
-#   make d2s [CORNER=typ] [SAMPLES=0] [FIN= VPP= VCM=] [J=2]  record: one buffer alone (benches/d2s_block.sp)
+#   make d2s [CORNER=typ] [SAMPLES=0] [FIN= VPP= VCM=] [J=2] [CELL=]  record: one buffer alone (benches/d2s_block.sp)
 #   make kvco [CORNER=typ]                                 record: f over 32 codes x vsg 0.6..1.0 V, docs/kvco/CORNER.md
 #   make plots                                             docs/plots/*.png from docs/kvco/*.md and a tb_vco run at typ
 #   make flow                                              band_search through the stock OpenROAD flow, into build/flow/
@@ -93,10 +93,22 @@ VPP     ?= $(shell awk '$$1 == "$(CORNER)" {print $$3}' $(D2S_IN))
 VCM     ?= $(shell awk '$$1 == "$(CORNER)" {print $$4}' $(D2S_IN))
 D2S_RUN ?= build/d2s/$(CORNER)_f$(FIN)_v$(VPP)_n$(SAMPLES)
 
+# CELL=FILE runs a candidate of the comparison (tests/cases/d2s/) in place of cells/d2s.spice, in a copy of
+# the benches and cells under build/d2s_tree/NAME, so the product's files are never touched.
+CELL    ?=
+D2S_TREE = build/d2s_tree/$(basename $(notdir $(CELL)))
+
 d2s:
 	@test -n "$(FIN)" -a -n "$(VPP)" -a -n "$(VCM)" || { echo "make d2s: no input for corner $(CORNER) in $(D2S_IN); give FIN, VPP and VCM"; exit 1; }
+ifeq ($(CELL),)
 	signoff sim benches/records.toml d2s --corner $(CORNER) --samples $(SAMPLES) -j $(J) --at fin=$(FIN) --at vpp=$(VPP) --at vcm=$(VCM) --out $(D2S_RUN)
 	python3 tools/d2s_stats.py $(D2S_RUN)
+else
+	rm -rf $(D2S_TREE) && mkdir -p $(D2S_TREE)
+	cp -r benches cells signoff $(D2S_TREE)/ && cp $(CELL) $(D2S_TREE)/cells/d2s.spice
+	cd $(D2S_TREE) && signoff sim benches/records.toml d2s --corner $(CORNER) --samples $(SAMPLES) -j $(J) --at fin=$(FIN) --at vpp=$(VPP) --at vcm=$(VCM) --out $(CURDIR)/$(D2S_RUN)_$(basename $(notdir $(CELL)))
+	python3 tools/d2s_stats.py $(D2S_RUN)_$(basename $(notdir $(CELL)))
+endif
 
 KVCO_RUN = build/signoff/records.kvco.$(CORNER)
 TB_PLOT  ?= build/signoff/plots.tb_vco

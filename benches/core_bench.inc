@@ -15,10 +15,10 @@
 .subckt vco_core vdd vss iref vctl en b0 b1 b2 b3 b4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 xbias vdd vss iref biasn bias
 xring vdd vss vctl biasn en b0 b1 b2 b3 b4 p1 n1 p2 n2 p3 n3 p4 n4 ring
-xd1 vdd vss en p1 n1 ph0 ph4 d2s
-xd2 vdd vss en p2 n2 ph1 ph5 d2s
-xd3 vdd vss en p3 n3 ph2 ph6 d2s
-xd4 vdd vss en p4 n4 ph3 ph7 d2s
+xd1 vdd vss en biasn p1 n1 ph0 ph4 d2s
+xd2 vdd vss en biasn p2 n2 ph1 ph5 d2s
+xd3 vdd vss en biasn p3 n3 ph2 ph6 d2s
+xd4 vdd vss en biasn p4 n4 ph3 ph7 d2s
 * The prescaler's clock pin on ph0 (a kit inverter's input) and the seven phase dummies.
 xdm0 dm0 ph0 vdd vss sg13g2_inv_1
 xdm1 dm1 ph1 vdd vss sg13g2_inv_1

@@ -22,8 +22,12 @@ vsp sp 0 sin({vcm} {vpp/4} {fin} 0 0 0)
 vsn sn 0 sin({vcm} {vpp/4} {fin} 0 0 180)
 xrp sp inp 0 rppd w=1u l=2u
 xrn sn inn 0 rppd w=1u l=2u
+* the buffer's tail bias, as in the macro: the bias block (cells/bias.spice) on its 50 uA reference,
+* fed from vdd so that idd counts the buffer alone
+iref vdd iref 50u
+xbias vdd 0 iref biasn bias
 vidd vdd vddd 0
-xdut vddd 0 en inp inn out outb d2s
+xdut vddd 0 en biasn inp inn out outb d2s
 * each output: the user's 50 fF (kit MIM, 5.72 um square) and one kit inverter's input
 xlo out 0 cap_cmim w=5.72u l=5.72u
 xlob outb 0 cap_cmim w=5.72u l=5.72u

@@ -54,7 +54,9 @@ def main():
     period = np.mean(np.diff(ins["a"][-N - 1:]))
     valid = []
     for p in "ab":
-        starts = ins[p][ins[p] > t_en][:-1]
+        # the last three input crossings start no period: an output edge (and the fall after it, for
+        # the duty) may lie up to about two periods later, past the end of the record
+        starts = ins[p][ins[p] > t_en][:-3]
         if starts.size < N + 1:
             raise wave.NoValue(f"path {p}: only {starts.size} input periods after en")
         d = np.array([next_after(rise[p], s) - s for s in starts])

@@ -7,6 +7,6 @@
 .include cells/vco.spice
 xbias vdd 0 iref biasn bias
 xring vdd 0 vctl biasn en b0 b1 b2 b3 b4 p1 n1 p2 n2 p3 n3 p4 n4 ring
-xout vdd 0 en p1 n1 p2 n2 p3 n3 p4 n4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div8 vco_outputs
+xout vdd 0 biasn en p1 n1 p2 n2 p3 n3 p4 n4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div8 vco_outputs
 .include benches/phase_loads.inc
 xld dl div8 vdd 0 sg13g2_inv_1

@@ -1,75 +1,109 @@
-* d2s -- differential-to-CMOS buffer for one ring node pair (fifth-cut starting point A0; schematic)
+* d2s -- differential-to-CMOS buffer for one ring node pair (fourth cut; schematic)
 *
-* Ports: vdd vss en inp inn out outb
-*   inp, inn  one ring node pair: near-sine, about 0.71 V differential peak-to-peak at typ code 0, common
-*             mode about VDD - 0.2 V, 0.55 to 2.2 GHz over the corners and the tuning range
-*   en        the macro's enable (high: run); the self-biases are released a few ns after en rises
-*   out       rail to rail, high while inp > inn (path A); held high while en is low
-*   outb      rail to rail, high while inn > inp (path B); held high while en is low
-* Each path: a kit MIM couples one ring node into a CMOS inverter self-biased at its own threshold by a
-* kit rhigh feedback resistor, so the node's mean sits at that inverter's trip point whatever its
-* threshold offset; a second stage the same way; then a NAND with the release signal, which forces
-* the output while the self-biases are held. Path A reads inn (three inversions), path B reads inp.
-.subckt d2s vdd vss en inp inn out outb
+* Ports: vdd vss en biasn inp inn out outb
+*   en        the macro's enable; not read by this cut (the fifth cut's port list)
+*   inp, inn  one ring node pair: near-sine, about 0.75 V differential peak-to-peak (0.65 V fast, 0.8 V
+*             slow), common mode about VDD - 0.2 V, 0.55 to 1.95 GHz over the corners and the tuning range
+*   biasn     the ring's tail bias (bias block: diode NMOS W=9.6u L=0.5u, fed 150 uA by its 1:3 mirror)
+*   out       rail to rail, high while inp > inn (path A)
+*   outb      rail to rail, high while inn > inp (path B)
+* Stage outputs: ya1/yb1 the mirror's output, ya2/yb2 the first inverter's (as the block bench reads them).
+* Two identical paths with the inputs swapped, so out and outb have the same delay and their rising edges
+* sit 180 degrees apart. Each path: NMOS pair with a PMOS mirror load (tail on biasn), then two CMOS
+* inverters. Each input sees one diode-side and one output-side pair gate, so inp and inn load the ring
+* equally.
+*
+* What sets the sizes: the phase row reads rising edges only, and out rises when ya1 rises, the edge the
+* mirror drives. A device's offset becomes time through the slope of the node it drives. At 1.35 GHz
+* ya1 is not a switched node but a lagging near-sine (about 0.32 to 1.12 V typ), so every stage after
+* the pair spends about 100 ps in its transition, and each device's threshold, mobility and length
+* spread costs time in proportion. Per-device shares of the path delay sigma (one buffer, typ
+* 1.35 GHz, kit sigma of threshold, mobility, width and length, linear sensitivities):
+*   third cut 3.14 ps: pair 2.11 (diode side 1.77, output side 1.13), first-inverter NMOS 1.29,
+*   output PMOS 1.19 (its length spread), mirror output 1.03, first-inverter PMOS 0.73, tail 0.69,
+*   mirror diode 0.53, output NMOS 0.15.
+* The pair's share is near the input-referred floor: a 5.9 mV threshold sigma over the 3.2 V/ns
+* input slope is 1.86 ps, which the diode side shows in full. Its area is what about 11 fF an input
+* allows (longer, narrower pairs of the same area, and a 1.4x larger pair, lose full swing at
+* 1.5 GHz slow and 2.2 GHz typ even with the mirror ratio reset). The rest cannot
+* be bought by size alone within the current: of about 40 variants tried (mirror length 0.24 -
+* 0.4u, mirror 1.5 - 2x wider, first-inverter NMOS 1.6 - 2.4u and L 0.27 - 0.5u, first-inverter
+* PMOS 0.18u, output PMOS 6u/0.25u, tail 1.16 - 1.28x, pair area split between the diode and
+* output sides; most with the mirror ratio reset for swing), those that kept full swing gave
+* 3.08 - 3.44 ps, the others up to 5 ps. Making it 2 ps needs steeper internal edges, i.e. more
+* current or another topology, not resizing.
+* The fourth cut keeps the third cut's sigma and recovers the full-swing margin that the estimated
+* wire loads took: a stronger output inverter (the 50 fF + 2 fF load's edges), a stronger first-
+* inverter NMOS (the critical ya2 fall), and the mirror ratio set anew for the largest least swing
+* margin over six full-swing checks (0.6 V pk-pk input at typ 0.55 and 2.2 GHz, fast 2.0, slow 1.5,
+* slow_cold and fast_hot 1.7 GHz; the datasheet gives the runs).
+*
+* Figures of the design runs behind these sizes (block bench, whole macro, mismatch samples): the
+* datasheet (docs/datasheet.md, "Design runs behind the sizes"), with the runs that made them.
+.subckt d2s vdd vss en biasn inp inn out outb
 
-* ---- release: en delayed by an rhigh-MIM RC (about 160 kOhm x 25 fF, 4 ns) and squared by two inverters;
-* enbd high (rel low) shorts every self-bias and holds the outputs high
-xrr en enr vss rhigh w=0.5u l=60u
-xcr enr vss cap_cmim w=4u l=4u
-xmr1 enbd enr vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmr2 enbd enr vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xmr3 rel enbd vss vss sg13_lv_nmos w=0.6u l=0.13u
-xmr4 rel enbd vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+* ---- path A: out high while inp > inn ----
+* pair: 0.43 um2 a device (5.9 mV threshold sigma) is what 12 fF an input allows. Near-minimum length:
+* its high threshold (reverse short-channel effect) keeps sa low, so the diode side stays out of triode
+* and the pair switches sharply; 4 fingers gave less input capacitance than 2 at the same area.
+xm1a da inp sa vss sg13_lv_nmos w=3.1u l=0.14u ng=4
+xm2a ya1 inn sa vss sg13_lv_nmos w=3.1u l=0.14u ng=4
+* mirror: L=0.31u, where the length spread costs little. The output side's width (1.12x the diode
+* side) sets ya1's level against the first inverter's threshold: it is the value of largest least
+* swing margin over the six checks (golden search over 3.8 - 4.45u). The margin is narrow at 0.6 V
+* pk-pk input: 4.197u misses the slow 1.5 GHz high level by 1 mV, 4.292u the typ 2.2 GHz low level
+* by 50 mV. A wider mirror (1.5x, 2x) turned the diode node off too slowly and lost
+* full swing at 1.5 GHz slow; a longer one (0.4u) lost it at 1.5 GHz slow; a shorter one (0.24u)
+* kept it but raised the sigma to 3.4 ps and the input capacitance by 0.5 fF.
+xm3a da da vdd vdd sg13_lv_pmos w=3.8u l=0.31u ng=2
+xm4a ya1 da vdd vdd sg13_lv_pmos w=4.24u l=0.31u ng=2
+* tail: 19 um2 of gate for a small current spread; about 90 uA typ (85 slow, 103 slow_cold, 94 fast,
+* 79 fast_hot, with the first-cut bias: its length differs from the bias diode's, so the ratio moves
+* with corner).
+xm5a sa biasn vss vss sg13_lv_nmos w=11.8u l=1.6u ng=4
+* first inverter: threshold near the middle of ya1's swing, where ya1 is steepest. The NMOS pulls ya2
+* down on the critical edge: long, for a small and L-insensitive threshold spread; 1.54u (third cut
+* 1.2u) for a faster ya2 fall, which brought the slow 1.5 GHz high level back (1.6u lost full swing
+* at 2 GHz fast; 2.4u and 1.7u/0.5u, mirror not reset, lost it and gave 4 - 5 ps). The strong PMOS
+* gives the fast ya2 rise that keeps full swing at 2 GHz fast (2.9u lost it at typ and fast; 3.9u left
+* no margin in the macro at fast_hot); 5u lost it at 1.5 GHz slow, and 6.2u/0.18u (for its length
+* spread, mirror not reset) lost it at 1.5 GHz slow and gave 5.3 ps.
+xm6a ya2 ya1 vss vss sg13_lv_nmos w=1.54u l=0.35u ng=2
+xm7a ya2 ya1 vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=2
+* output inverter: drives 50 fF, the 2 fF wire and one gate. The PMOS makes the rising edge the phase
+* row reads: L=0.18u halves its sensitivity to the length spread against 0.13u (6u/0.25u loaded ya2,
+* lost full swing at 2 GHz fast and gave 3.4 ps). Both devices 1.2x the third cut's, for the edges
+* the wire load slowed: the slow 1.5 GHz high level rose from 0.90 to 0.95 V on this alone.
+xm8a out ya2 vss vss sg13_lv_nmos w=2.0u l=0.13u ng=2
+xm9a out ya2 vdd vdd sg13_lv_pmos w=5.2u l=0.18u ng=2
 
-* ---- path A: out high while inp > inn (reads inn) ----
-xcca1 inn xa1 cap_cmim w=3.6u l=3.6u
-xma1n ya1 xa1 vss vss sg13_lv_nmos w=0.6u l=0.13u
-xma1p ya1 xa1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xrfa1 ya1 xa1 vss rhigh w=0.5u l=30u
-xsa1n ya1 enbd xa1 vss sg13_lv_nmos w=0.3u l=0.13u
-xsa1p ya1 rel xa1 vdd sg13_lv_pmos w=0.3u l=0.13u
-xcca2 ya1 xa2 cap_cmim w=2.6u l=2.6u
-xma2n ya2 xa2 vss vss sg13_lv_nmos w=1u l=0.13u
-xma2p ya2 xa2 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xrfa2 ya2 xa2 vss rhigh w=0.5u l=30u
-xsa2n ya2 enbd xa2 vss sg13_lv_nmos w=0.3u l=0.13u
-xsa2p ya2 rel xa2 vdd sg13_lv_pmos w=0.3u l=0.13u
-* output NAND(ya2, rel): drives 50 fF, the 2 fF wire and one gate
-xma3p out ya2 vdd vdd sg13_lv_pmos w=5u l=0.13u
-xma3r out rel vdd vdd sg13_lv_pmos w=1u l=0.13u
-xma3n out ya2 ma3 vss sg13_lv_nmos w=4u l=0.13u
-xma3m ma3 rel vss vss sg13_lv_nmos w=4u l=0.13u
-
-* ---- path B: outb high while inn > inp (reads inp); path A's devices, separate instances ----
-xccb1 inp xb1 cap_cmim w=3.6u l=3.6u
-xmb1n yb1 xb1 vss vss sg13_lv_nmos w=0.6u l=0.13u
-xmb1p yb1 xb1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xrfb1 yb1 xb1 vss rhigh w=0.5u l=30u
-xsb1n yb1 enbd xb1 vss sg13_lv_nmos w=0.3u l=0.13u
-xsb1p yb1 rel xb1 vdd sg13_lv_pmos w=0.3u l=0.13u
-xccb2 yb1 xb2 cap_cmim w=2.6u l=2.6u
-xmb2n yb2 xb2 vss vss sg13_lv_nmos w=1u l=0.13u
-xmb2p yb2 xb2 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xrfb2 yb2 xb2 vss rhigh w=0.5u l=30u
-xsb2n yb2 enbd xb2 vss sg13_lv_nmos w=0.3u l=0.13u
-xsb2p yb2 rel xb2 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmb3p outb yb2 vdd vdd sg13_lv_pmos w=5u l=0.13u
-xmb3r outb rel vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmb3n outb yb2 mb3 vss sg13_lv_nmos w=4u l=0.13u
-xmb3m mb3 rel vss vss sg13_lv_nmos w=4u l=0.13u
+* ---- path B: outb high while inn > inp (path A with inputs swapped) ----
+xm1b db inn sb vss sg13_lv_nmos w=3.1u l=0.14u ng=4
+xm2b yb1 inp sb vss sg13_lv_nmos w=3.1u l=0.14u ng=4
+xm3b db db vdd vdd sg13_lv_pmos w=3.8u l=0.31u ng=2
+xm4b yb1 db vdd vdd sg13_lv_pmos w=4.24u l=0.31u ng=2
+xm5b sb biasn vss vss sg13_lv_nmos w=11.8u l=1.6u ng=4
+xm6b yb2 yb1 vss vss sg13_lv_nmos w=1.54u l=0.35u ng=2
+xm7b yb2 yb1 vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=2
+xm8b outb yb2 vss vss sg13_lv_nmos w=2.0u l=0.13u ng=2
+xm9b outb yb2 vdd vdd sg13_lv_pmos w=5.2u l=0.18u ng=2
 
 * ---- estimated wire loads (kit cparasitic; d2s stays schematic in this release, design review RV-3) ----
-* inputs: about 25 um of Metal2 from the ring's node pins: 3 fF each; inner nets 1 fF; outputs 2 fF
+* inputs: the route from the ring's node pins to the buffer beside the core, about 25 um of Metal2
+* (about 0.12 fF/um with its neighbours): 3 fF each
 xwi1 inp vss cparasitic c=3f
 xwi2 inn vss cparasitic c=3f
-xwa1 xa1 vss cparasitic c=1f
+* inner nets of a compact buffer (a few um of Metal1 each, plus the gate and contact landings): 1 fF
+xwa1 da vss cparasitic c=1f
 xwa2 ya1 vss cparasitic c=1f
-xwa3 xa2 vss cparasitic c=1f
+xwa3 sa vss cparasitic c=1f
 xwa4 ya2 vss cparasitic c=1f
-xwb1 xb1 vss cparasitic c=1f
+xwb1 db vss cparasitic c=1f
 xwb2 yb1 vss cparasitic c=1f
-xwb3 xb2 vss cparasitic c=1f
+xwb3 sb vss cparasitic c=1f
 xwb4 yb2 vss cparasitic c=1f
+* outputs: the buffer sits at its phase pins; about 15 um of Metal2 to the pin: 2 fF each (the user's
+* 50 fF lies beyond the pin)
 xwo1 out vss cparasitic c=2f
 xwo2 outb vss cparasitic c=2f
 

@@ -12,16 +12,16 @@
 .subckt vco vdd vss iref vctl en b0 b1 b2 b3 b4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div8
 xbias vdd vss iref biasn bias
 xring vdd vss vctl biasn en b0 b1 b2 b3 b4 p1 n1 p2 n2 p3 n3 p4 n4 ring
-xout vdd vss en p1 n1 p2 n2 p3 n3 p4 n4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div8 vco_outputs
+xout vdd vss biasn en p1 n1 p2 n2 p3 n3 p4 n4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div8 vco_outputs
 .ends vco
 
 * vco_outputs: what hangs on the ring's eight nodes -- the four buffers, the prescaler on ph0 and the
 * phase dummies. A subcircuit of its own so that the small-signal bench loads the ring exactly as here.
-.subckt vco_outputs vdd vss en p1 n1 p2 n2 p3 n3 p4 n4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div8
-xd1 vdd vss en p1 n1 ph0 ph4 d2s
-xd2 vdd vss en p2 n2 ph1 ph5 d2s
-xd3 vdd vss en p3 n3 ph2 ph6 d2s
-xd4 vdd vss en p4 n4 ph3 ph7 d2s
+.subckt vco_outputs vdd vss biasn en p1 n1 p2 n2 p3 n3 p4 n4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div8
+xd1 vdd vss en biasn p1 n1 ph0 ph4 d2s
+xd2 vdd vss en biasn p2 n2 ph1 ph5 d2s
+xd3 vdd vss en biasn p3 n3 ph2 ph6 d2s
+xd4 vdd vss en biasn p4 n4 ph3 ph7 d2s
 xpre vdd vss en ph0 div8 prescaler
 * Phase dummies: the same small gate as the prescaler's clock pin on every other phase.
 xdm1 dm1 ph1 vdd vss sg13g2_inv_1

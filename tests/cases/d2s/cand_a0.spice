@@ -10,7 +10,8 @@
 * kit rhigh feedback resistor, so the node's mean sits at that inverter's trip point whatever its
 * threshold offset; a second stage the same way; then a NAND with the release signal, which forces
 * the output while the self-biases are held. Path A reads inn (three inversions), path B reads inp.
-.subckt d2s vdd vss en inp inn out outb
+* biasn: the macro's tail bias, not read by this candidate
+.subckt d2s vdd vss en biasn inp inn out outb
 
 * ---- release: en delayed by an rhigh-MIM RC (about 160 kOhm x 25 fF, 4 ns) and squared by two inverters;
 * enbd high (rel low) shorts every self-bias and holds the outputs high

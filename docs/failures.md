@@ -27,3 +27,7 @@ at the corner named, from the runs named.
 | F20 | band_search kept code 16 where code 24 was nearest, with done high and fail low, at every corner (logic bench, case revive: the ring dead with en high until fail rose, then starting in the middle of a window of the restarted search; first run of benches/logic_tb.sv around the fitted models, 2026-12-25). | The window in which the ring started counted short, above target/4 (so not dead) but below target, and the first trial bit was dropped on it: the search went to the wrong half of the band. | A flop recount (rtl/band_search.sv): after a dead window the next live window is counted again before anything is decided. A normal search is unchanged (4300 clk_ref cycles); a recovery costs one step of 38. The logic bench's revive case passes at every corner; tests/band_pick.sh unchanged (21 of 21). | fixed |
 | F21 | The flow's first SDC, with clk_ref and div8 in asynchronous clock groups and the Gray count bus under set_max_delay, left the bus untimed: OpenROAD's timer reported no path between the clocks at all (scratch flow run of the flow bench, 2026-12-25). | OpenSTA ranks clock groups above set_max_delay, so the groups drop the bound; and it has no -datapath_only (its form is -ignore_clock_latency). | The asynchrony is written as exceptions (flow/constraint.sdc): both crossings (the Gray bus div8 -> clk_ref, win clk_ref -> div8) bounded at 3.0 ns with -ignore_clock_latency, hold false-pathed both ways, rst_n into the div8 reset synchroniser false-pathed. The flow bench fails if either clock or the Gray bus has no timed path at a corner (design review DR-7). | fixed (DR-7 written as exceptions, not as clock groups) |
 | F22 | CI took 36 min 42 s on 8 cores, over its 30 (.ci/run on a clean clone of ff225a4, 2026-12-25 20:24 to 21:01): signoff/jinvo.toml's spec 1126 s, its three planted faults 892 s, then signoff/ring.toml about 2 minutes. | signoff gives each planted fault a share of the cores (two of eight here): the model fault's five model runs (about 300 s each at a 5 ps step) went in three waves, 15 minutes; the bias fault's 15 ac_cell runs, each a 40 ns transient at 2 ps, took 9; and the configurations ran one after the other. | The model bench steps at 10 ps (f -0.10 to -0.17% against 5 ps at codes 0, 16 and 31, alike at every point; vsg_err_pct 0.322 against 0.317 at typical; 165 s against about 300 s a run: `signoff sim signoff/jinvo.toml model --corner typ`, 2026-12-25 21:01); ac_cell's transient steps at 5 ps (f45_vs_tran 0.9112 against 0.9110 at typical, vsg 0.6 V; the three typical runs 39 s together); .ci/run runs the configurations side by side. The coefficients in tests/cases were fitted again at 10 ps. | fixed (the CI run's time in the README) |
+| F23 | Fifth-cut candidate A (AC-coupled self-biased inverter chain; A1 is tests/cases/d2s/cand_a1.spice) missed its targets: path sigma 3.18 ps, worst 8.98 ps, over 100 samples at typical (target 2; the fourth cut about 3.1 on the same bench's linear estimate), 14.0 ps (worst 33.3) over 100 at slow_cold, 1.74 ps over 20 at fast_hot, delay 279 ps (target 120), 426 uA (target 375); at slow 1.5 GHz with a 0.6 V input its outputs stop at 0.24 V low and at slow_cold 1.7 GHz they do not switch (make d2s, block bench, 2026-12-26 01:30 to 02:35). The starting point A0 (tests/cases/d2s/cand_a0.spice) gave 5.5 ps over 3 samples. | (1) A stage that offset cancellation keeps linear is slow: the first stage's 100 ps of lag makes its delay follow its own current, so its NMOS threshold still moves the path (1.7 ps for one sigma; the DC-coupled third inverter's NMOS 1.4 ps; the length draws of the second stage's and the output's PMOS 1.5 and 1.2 ps: one-device shifts, scratch runs). A clipping self-biased stage cancels its threshold only in part: its resistor forces mean(x) = mean(y) = duty x VDD, leaving delta / (1 + VDD / (pi A)). (2) A short feedback resistor hides the lag as phase lead from the coupling high-pass (204 ps, but the output rose before the input crossing at 0.55 GHz), and its spread then moves the delay. (3) At slow_cold (1.08 V, -20 C) an inverter self-biased at VDD/2 has about VDD - Vtn - abs(Vtp) of overdrive: the stages barely amplify (second stage 0.41 to 0.68 V at 1.7 GHz). | Not taken into the macro. A chain of self-biased CMOS inverters cannot serve slow_cold; a stage biased from a tail can. | closed (candidate dropped) |
+| F24 | Fifth-cut candidate B (an AC-coupled NMOS pre-amp with rppd loads, a self-biased inverter, an NMOS-strong inverter, a NAND; tests/cases/d2s/cand_b.spice) lost full swing in four of the six 0.6 V pk-pk checks (no output edge at typical 2.2 GHz, slow 1.5 GHz and slow_cold 1.7 GHz; out_low_v 0.32 V at fast_hot 1.7 GHz), and at slow_cold on the ring's own code-0 input 17 of 20 mismatch samples gave no output edge; at typical, 2.76 ps over 100 samples, 308 ps, 431 uA (make d2s, 2026-12-26 01:30 to 02:35). | The self-biased inverter swings only part of the rails at the top of the band (0.36 to 0.68 V at slow_cold 1.7 GHz): the pre-amp's load RC (about 15.6 kOhm) and the inverter's bandwidth cut its input; the DC-coupled skewed inverter after it has its threshold below that swing. Balancing it, or copying the self-biased stage, moved the failure from one output level to the other (scratch runs). The pre-amp itself did what it should: its offset is removed by the coupling after it and its lag is an RC of kit resistors (about 0.9 ps share). | Not taken into the macro; its front end is reused in candidate C2. | closed (candidate dropped) |
+| F25 | benches/d2s_post.py gave no value for buffers whose outputs were good ("no edge after ...": a candidate with a 241 ps delay at typical 2.2 GHz; a 264 ps delay with duty 0.67). | The window's last period began one input period before the record's end; with delay plus high time longer than a period, the output's next rise or fall lay past the end of the record. | The record's last three input crossings start no period, so the window ends two periods earlier (found by both candidate runs; candidate A's form kept). | fixed |
+| F26 | The first whole-macro run of candidate A0 gave no phase figure: ph0 to ph3 stood at 0.16 V and div8 never rose (tb_vco, typical, code 0, 2026-12-26 01:05). | The buffers' port list had changed to vdd vss en inp inn out outb, but the instance lines in cells/vco.spice and benches/core_bench.inc had en written where biasn had been, after the inputs: path A read en as its input and en read a ring node. | en (and biasn, when the fourth cut came back) written in the port order; the same lines corrected in the candidates' worktrees before their macro runs. | fixed |

@@ -2,8 +2,8 @@
 *
 * Ports: vdd vss iref biasn
 *   iref   the bench reference current, 50 uA into this pin (a current source from vdd)
-*   biasn  gate line of the four ring cells' NMOS tails (the fifth-cut buffers bias themselves and no
-*          longer read it); its DC level is the VGS of an NMOS at the tails' current density
+*   biasn  gate line of every NMOS tail (four ring cells, eight d2s paths); its DC level is the VGS of
+*          an NMOS at the tails' current density
 *   vdd    supply of the PMOS mirror
 *
 * Function: iref's diode M1 is mirrored 1:1 by M2 into the PMOS diode P1; P2 (three times P1) drives
@@ -36,8 +36,6 @@ xp2 biasn pd vdd vdd sg13_lv_pmos w=12u l=0.5u ng=6
 * (about 2 mS) is the bias line's low impedance
 xm4 biasn biasn vss vss sg13_lv_nmos w=9.6u l=0.5u ng=6
 * estimated wire load of the biasn line (kit cparasitic; the block stays schematic, design review RV-3):
-* about 200 um of Metal2 along the ring's four tails and the four buffers, about 0.12 fF/um (kept when
-* the buffers stopped reading biasn: the line is still routed past them, and 25 fF is small against the
-* tails' own gates)
+* about 200 um of Metal2 along the ring's four tails and the four buffers, about 0.12 fF/um
 xw1 biasn vss cparasitic c=25f
 .ends bias

@@ -5,7 +5,8 @@ Reads every run's post.log under RUN_FOLDER/spec/d2s/ (one a mismatch sample, or
 prints for each figure the mean, the sample standard deviation, the worst distance from the mean in
 sigmas, and the least and greatest value; then the spread of a path's delay in the form that moves a
 phase spacing: each sample's two paths taken as two independent paths (sigma over all 2N delays about
-the mean of their own path) and the worst of them. Exits non-zero when a run printed no figures or a
+the mean of their own path) and the worst of them, and that spread split into the two paths' difference
+and their mean (apart_sigma_ps, together_sigma_ps). Exits non-zero when a run printed no figures or a
 figure is missing from a run (a run with no value is a failed run, never left out).
 """
 import glob
@@ -46,5 +47,10 @@ elif "delay_a_ps" in figs and "delay_b_ps" in figs and not short:
     print(f"path_sigma_ps = {s:.4g}")
     print(f"path_worst_ps = {np.max(np.abs(dev)):.4g}")
     print(f"path_beyond_4sigma = {int(np.sum(np.abs(dev) > 4 * s))}")
+    # the same spread split in two: what the two paths of one buffer do apart, sigma of (A - B)/sqrt(2),
+    # and what they do together, sigma of (A + B)/2; a draw that moves both alike (the bench's bias
+    # block, which in the macro is shared by all eight phases) shows only in the second
+    print(f"apart_sigma_ps = {np.std(a - b, ddof=1) / np.sqrt(2):.4g}")
+    print(f"together_sigma_ps = {np.std((a + b) / 2, ddof=1):.4g}")
 if bad or short:
     sys.exit(f"runs without figures: {bad}; figures missing from some runs: {short}")

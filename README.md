@@ -182,6 +182,41 @@ tools/band_shift.py, 2026-12-25, both runs with the fourth-cut buffer):
 | fast | 1.5644, 1.4415 GHz, -7.9% | 1.0573, 1.0102 GHz, -4.5% | 0.8107, 0.7876 GHz, -2.8% |
 | fast_hot | 1.5118, 1.3825 GHz, -8.6% | 1.0265, 0.9745 GHz, -5.1% | 0.7858, 0.7599 GHz, -3.3% |
 
+## The buffer: fifth-cut candidates
+
+The phase row is missed by the buffers' spread (docs/failures.md F17). A fifth cut that cancels its offset
+was sought on a block bench for one buffer (benches/d2s_block.sp, `make d2s CORNER=... [SAMPLES=N]
+[CELL=tests/cases/d2s/cand_X.spice]`: the ring's code-0 input at the corner from the tb_vco runs named in
+benches/d2s_inputs.txt, the macro's loads, the bias block on biasn; tools/d2s_stats.py gives the spread).
+"apart" is the sigma of (A - B)/sqrt(2) of the two paths of one buffer, the spread that moves a spacing
+once a draw common to the buffer's bias is taken out; "path" is each path about its own mean. All at
+typical with the ring's code-0 input unless named; the candidates' netlists are in tests/cases/d2s/; the
+runs are make d2s on 2026-12-26 between 01:30 and 03:47 UTC (the candidates' own branches, and this
+tree for the fourth cut), schematic buffer.
+
+| candidate | what it is | delay | path / apart sigma (samples), worst | current | input C | full swing (6 checks) | other corners |
+|---|---|---|---|---|---|---|---|
+| fourth cut (kept) | NMOS pair, PMOS mirror, two inverters, tail on biasn | 300 ps | 4.88 / 3.22 ps (100), 13.8 | 443 uA | 14.6 fF | all six (its design runs, datasheet) | works at every corner (the macro's rows) |
+| A0 | AC-coupled self-biased inverters, two stages, NAND with the release | 329 ps | 5.5 ps (3) | 303 uA | 7.4 fF | not run | not run |
+| A1 | A0 with a nearly linear first stage, a clipping second, an inverter, NAND | 279 ps | 3.18 / 3.26 ps (100), 9.0 | 426 uA | 11.1 fF | 4: lost at slow 1.5 GHz and slow_cold 1.7 GHz | slow_cold 14.0 ps (100); fast_hot 1.74 ps (20) |
+| B | AC-coupled rppd-loaded NMOS pre-amp, self-biased inverter, skewed inverter, NAND | 308 ps | 2.76 / 2.99 ps (100), 10.5 | 431 uA | 10.0 fF | 2: lost at typ 2.2, slow 1.5, slow_cold and fast_hot 1.7 GHz | slow_cold: no output edge in 17 of 20; fast_hot 3.08 ps (20) |
+| C1 | the fourth cut with a duty-cycle loop a path (OTA on biasn steering the mirror) | 330 ps | 4.30 / 3.12 ps (60), 11.7 | 490 uA | 14.3 fF | 3: lost at typ 2.2, slow 1.5, slow_cold 1.7 GHz | slow_cold 2 of 10 never settled; fast_hot 2.98 ps (10) |
+| C2 | a biasn pre-amp with rppd loads, AC-coupled into the fourth cut's comparator | 355 ps | 5.48 / 3.20 ps (60), 13.8 | 548 uA | 10.4 fF | 5: lost at typ 2.2 GHz | slow_cold 4.81 ps (20); fast_hot 4.00 ps (20); the macro 4.705 mA (limit 4.6) |
+
+The whole macro with each candidate (tb_vco at typical, code 0, vsg 0.8 V, no mismatch, one core, the
+extracted core; signoff sim in a copy of the project): A0 134 s, A1 139 s, B 133 s, C2 129 s a run
+(the fourth cut's own runs are in the seconds table under Benches); band at typical: A1 452 s on one core,
+B 425 s on three (signoff sim ... band). The phase row itself with a candidate in the macro (tb_vco,
+typical, code 0, the ten samples): A1 2.49 to 6.24 degrees (missed), B 1.95 to 4.97 (met on these draws),
+C1 {C1PHASE}.
+
+No candidate both lowered the spread that moves a spacing and kept full swing at every corner (F23, F24,
+F27): the fourth cut stays, and the phase row stays pending with its best figure. The causes, measured: a
+clipping self-biased stage cancels only part of its threshold (delta / (1 + VDD/(pi A))); a stage kept
+linear is slow, and a slow stage's delay follows its own current; at slow_cold (1.08 V, -20 C) a
+self-biased inverter barely amplifies; a pre-amp linear over the ring's 0.71 V swing with enough gain
+needs more current than the 4.6 mA row leaves; a current-steering duty loop runs out of range.
+
 ## Set-up
 
 On a machine with the tools below:

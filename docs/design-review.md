@@ -5,7 +5,8 @@ design review of the plan), the cases of the second review (issue "Cases from a 
 plan") and the review of the first cut, RV-1 to RV-9 (RV-1 to RV-7 in the issue "Jinvo over corners and
 mismatch, then its core drawn and extracted"; RV-5's model fault, RV-6's model bench, RV-8 and RV-9 with
 DR-5 to DR-7's runs in the issue "Jinvo's model, the rest of its logic through the OpenROAD flow, and its
-datasheet"), each with the run that shows it handled and its status. The rows DR-1 to
+datasheet"), and RV-10 to RV-20 (issue "Jinvo's eight phases within 6 degrees over mismatch: a fast buffer
+that cancels its own offset"), each with the run that shows it handled and its status. The rows DR-1 to
 DR-10 and the second review's case quote the first cut's schematic runs; RV-1 to RV-7 say of each figure
 whether it comes from the schematic or the extracted core, and name the run. "signoff run" is `signoff
 run signoff/jinvo.toml` (or signoff/ring.toml) as CI runs it; its figures are in
@@ -35,7 +36,14 @@ build/signoff/NAME/report.json after the run.
 | RV-6 (the model issue's part): CI's 30 minutes with the model bench and its fault | The model bench is one ngspice process a corner stepping 27 short kicked runs with alterparam (benches/kicked.py); the frequency benches run without the prescaler (benches/core_bench.inc: same f to six digits, 0.6 of the time, failures.md F18), which also brought the band bench from about 650 s to about 200 s a corner; run lengths follow the corner's process. | README, runs x seconds: the CI run of 2026-12-25, 21:11 to 21:37 UTC (.ci/run on a clean clone of commit 5ff4901) took 25 min 51 s on 8 cores (signoff/jinvo.toml's spec 920 s, its three faults 577 s; signoff/ring.toml beside it). The run before these changes took 36 min 42 s (failures.md F22). | handled |
 | RV-8: a separable model cannot follow tuning that grows with code | model/vco_model.sv: T = (t0 + t1*(1 + r*code)*h(vsg)) times the supply and temperature factors; fitted on codes 0, 8, 16, 24, 31 at 0.8 V, codes 0 and 31 at 0.6 and 1.0 V, code 16 at 0.6 to 1.0 V; h a cubic (a quadratic missed by 1.7%, failures.md F19). | Row model_vsg at every corner, on codes 4 and 28 that the fit never sees (vsg 0.6 to 1.0 V): 0.22% (slow) to 0.48% (fast) against 3%, fit error at most 0.39% (the CI run of 2026-12-25, 21:11 to 21:37 UTC (.ci/run on a clean clone of commit 5ff4901); the same figures from make model at each corner, 2026-12-25 21:08, in tests/cases). | handled |
 | RV-9: the logic bench runs once and cannot see every corner's fit | make model writes each corner's coefficients to tests/cases/model_CORNER.txt (tools/save_model.py: generated, naming the command, date, commit and run); the logic bench reads them there, never from another bench's run folder, and counts a missing or unreadable file as a failure. | The logic bench prints its cases by corner (cases_typ ... cases_fast_hot, 14 each, and 5 reset cases; the CI run of 2026-12-25, 21:11 to 21:37 UTC (.ci/run on a clean clone of commit 5ff4901)); the model bench's own search is the live check at each corner (row search). | handled |
-| RV-10: the phase error is the buffer's delay (its figure) | tb_vco_post.py prints path_delay_ps_ph0..ph7: each buffer path's delay from its ring stage's differential zero crossing (ph0..ph3 after d1..d4 rising, ph4..ph7 after d1..d4 falling, as cells/vco.spice wires buffer k to ph(k-1) and ph(k+3)) to its phase's rising VDD/2 crossing, the mean of its last 10 crossings in the settled window; then path_delay_mean_ps, path_delay_spread_ps (greatest minus least) and path_delay_sigma_ps (sample sigma of the eight). A record, read by no row: where it has no value its reason is printed and the run's exit code is unchanged. Tested in tests/test_measure.py on planted delays (under and over half a period, rising paths faster and slower, a missing edge, a dead stage). | make tb CORNER=typ CODE=0 (extracted core, no mismatch): mean 306.92 ps, spread 0.78 ps, sigma 0.29 ps. | figure printed; the fix (a faster buffer) is the buffer's redesign |
-| RV-11: en low saves little (its figure) | tb_vco_post.py prints idd_held_ma: the supply current's mean from t = 0.5 ns to 0.1 ns before en's 50% crossing; no value (reason printed, run not failed) where that window is under 0.5 ns or en never rises. | make tb CORNER=typ CODE=0: 3.69 mA held against idd_ma 4.28 mA running. | figure printed; the datasheet's statement is still to come |
-| RV-15: when the phases are valid after en (its figure) | tb_vco_post.py prints phases_valid_ns: from en's 50% crossing to the first ph0 cycle from which every cycle to the record's end has its eight edges and every spacing within 6 degrees of 45, with at least 10 such cycles; read only on a ring that settled; a record, its absence prints its reason and fails nothing. | make tb CORNER=typ CODE=0: 0.83 ns. Every corner: not run yet. | figure printed; the buffer's enable fixes are its redesign's |
-| RV-19: make tb said "schematic" of an extracted run | benches/tb_summary.py names the netlist from the run's cells.spice as tools/results_table.py does: "extracted core" where signoff's header says the ring is extracted, the other blocks named as schematics; "netlist unknown" where no cells.spice is found. | make tb CORNER=typ CODE=0: "tb_vco at typ code=0.0 vsg=0.8 (extracted core; bias, d2s schematic)". | handled |
+| RV-10: the phase error is the buffer's delay | tb_vco_post.py prints path_delay_ps_ph0..ph7 (each buffer path's delay from its ring stage's differential crossing to its phase's rising VDD/2 crossing; ph0..ph3 after d1..d4 rising, ph4..ph7 after d1..d4 falling), path_delay_mean_ps, path_delay_spread_ps and path_delay_sigma_ps; a record that fails no run; tests in tests/test_measure.py. The fix, a fast converter: a block bench for one buffer (benches/d2s_block.sp, make d2s, records.toml) and a recorded comparison of five fifth-cut candidates on it against the fourth cut (README, "The buffer: fifth-cut candidates"): none both beat the fourth cut's spread and kept full swing at every corner (failures.md F23, F24, F27), so the fourth cut stays. | Block bench (make d2s CORNER=typ SAMPLES=100, 2026-12-26): the fourth cut's path delay 299.7 ps, its spread apart 3.22 ps; the candidates' figures in the README. In the macro (tb_vco, typical, code 0, the CI run of 2026-12-26, 03:55 to 04:41 UTC on a clean clone of aa8e514; tools/phase_figures.py, in the datasheet): mean path delay 306.8 ps, the eight within 0.79 ps without mismatch; over the ten samples they spread 8.3 to 19.4 ps (sigma 3.0 to 5.7 ps). | figure printed; the fix not reached: phase pending (F17) |
+| RV-11: en low saves little | tb_vco_post.py prints idd_held_ma (the supply current from 0.5 ns to 0.1 ns before en); the datasheet's pin table states what en low costs. A power-down mode is later work. | The CI run of aa8e514: idd_held_ma 3.69 mA against idd_ma 4.27 mA (typical, code 0), 2.91 to 4.79 mA held over the corners; stated in the datasheet's pin table and Known limits. | handled (figure and statement); no power-down |
+| RV-12: the core's wiring took the band's margin | The buffer stays the fourth cut, so its input capacitance, part of C0, is unchanged; the rails of RV-20 add about 0.56 fF of wiring a node (tools/node_caps.py: 32.42 fF mean against 31.86). | f at codes 0 and 31 at every corner in the CI run's tb_vco against make bandshift's extracted column of 2026-12-25 (README, "Band: schematic and extracted"): -0.29 to -0.31% at code 0, -0.15 to -0.17% at code 31 (code 16 not rerun); every band row met at every corner; the band's top at slow 1.073 GHz, 7.3% above 1.00 GHz (7.6% before). | handled: C0 not raised by the buffers; the band rows met at every corner |
+| RV-13: CI's time | This issue adds no work to CI: the buffer stays the fourth cut, the rails add shapes but no devices or capacitors to the extraction (455 either way), and the new benches (d2s, rails) are records in benches/records.toml outside CI. | The CI run of 2026-12-26, 03:55 to 04:41 UTC (clean clone of aa8e514, empty HOME, 8 cores): exit 0, 46 min 2 s and 17,081 run-seconds (README, the runs x seconds tables): over both limits. The logic and flow benches, untouched by this issue, took 2.1 and 1.75 times their seconds of the CI run of 5ff4901, and the logic bench alone on the idle machine 123 s against 66: the machine ran at about half its earlier speed. | not met on this machine (signoff/pending, ci_time) |
+| RV-14: the phase budget took the peak-to-peak for the peak | The budget redone with the ring's differential peak (0.355 V) and crossing slope (2.8 V/ns): the fourth cut's pair offset costs about 3.0 ps a path in the macro, 2.1 ps of its 3.14 ps on the block bench's linear estimate; the later stages the rest (cells/d2s.spice header, failures.md F17). Each candidate's stage shares are printed by the block bench (share1..share3). | Block bench, make d2s at typical (A1 100 samples: shares' sigma 1.3, 1.7, 2.0 ps; B 100 samples: 2.6, 1.6, 1.5 ps; the fourth cut: pair and mirror 3.5, first inverter 2.1, output inverter 1.6 ps (100 samples)). | handled (the budget and the shares); the phase row still pending |
+| RV-15: an AC-coupled buffer at enable | Every AC-coupled candidate shorts each self-bias resistor while en is low and releases it 2 to 4 ns after en (an rhigh-MIM delay squared by two inverters); its outputs are forced high by a NAND with the release, never left at a trip point. tb_vco prints phases_valid_ns (en to every edge present and every spacing within 6 degrees from then on, with at least 10 cycles). | Candidates on the block bench: valid_ns 6.8 ns (A1, typical, 100 samples) and 6.7 ns (B); in the macro, A1 4.1 ns and B 7.3 ns (tb_vco, typical, code 0). The product (fourth cut, not AC-coupled): the CI run of aa8e514: phases_valid_ns 0.66 to 1.74 ns in every run without mismatch at every corner, 0.82 to 0.84 ns in nine of the ten samples (sample 6 none: its spacing error stays over 6 degrees); phase_err_deg on twice the record (signoff sim ... --at reclen=2, typical, code 0, ten samples, 2026-12-26): 2.93 to 8.09, the row's own worst sample. | handled |
+| RV-16: one feedback resistor leaves the next stage's threshold uncancelled | Candidate A1 keeps its first stage nearly linear and its second self-biased; B puts a linear pre-amp ahead, with its offset removed by the coupling after it. The block mismatch runs found what RV-16 foresaw and more: a clipping self-biased stage cancels delta / (1 + VDD/(pi A)); a linear stage is slow and its delay follows its own current; at slow_cold a self-biased inverter barely amplifies (failures.md F23, F24). | make d2s, block bench: A1 3.18 ps (typical, 100 samples), 14.0 ps (slow_cold, 100), 1.74 ps (fast_hot, 20); B 2.76 ps (typical, 100), 3.08 ps (fast_hot, 20), slow_cold no output edge in 17 of 20 samples; the fourth cut 4.88 ps a path, 3.22 ps apart (typical, 100 samples). | handled as a finding; no candidate good enough to keep |
+| RV-17: averaging neighbouring phases cannot work | Dropped: no candidate averages phases. | - | closed |
+| RV-18: CI's room and a buffer in nearly every run | Each candidate's seconds recorded (README, the comparison): tb_vco at typical, code 0, on one core: A0 134 s, A1 139 s, B 133 s, C2 129 s (C1 not run alone); band at typical: A1 452 s (one core), B 425 s (three cores). The fourth cut stays and adds no work, so no first-stage stand-in was built for the frequency benches; with CI over its limits on this machine (RV-13) it is the next step, once shown to give the same f to six digits. | The CI run of 2026-12-26, 03:55 to 04:41 UTC (clean clone of aa8e514, empty HOME, 8 cores): exit 0, 46 min 2 s and 17,081 run-seconds (README, the runs x seconds tables): over both limits. The logic and flow benches, untouched by this issue, took 2.1 and 1.75 times their seconds of the CI run of 5ff4901, and the logic bench alone on the idle machine 123 s against 66: the machine ran at about half its earlier speed. | handled |
+| RV-19: make tb said "schematic" of an extracted run | benches/tb_summary.py names the netlist from the run's cells.spice as tools/results_table.py does ("extracted core; bias, d2s schematic"; "netlist unknown" where none is found). | `make tb CORNER=slow TEMP=-20` (the case RV-19 tried) on the CI's clean clone of aa8e514 with an empty HOME, 2026-12-26 04:42: "tb_vco at slow code=16.0 temp=-20.0 vsg=0.8 (extracted core; bias, d2s schematic)", and the new figures under it (phases valid 1.3 ns, path delay 392.43 ps mean, spread 0.69 ps); signoff's own line there still says "met on the schematic" (its word for a run with any schematic block). | handled |
+| RV-20: the core's supply rails carried three times the kit's current density | layout/ring.py: vdd Metal1 2.0 um with Metal2 2.0 um over it (Via1 every 0.6 um), vss Metal1 1.3 um with a Metal4 strap 2.0 um and a Metal1-Metal4 stack every 1 um clear of the stubs, the spine Metal1 1.5 um with Metal4 over it, the hold row's rail doubled on Metal2 to Metal4 from n1's hold to the spine, the pins moved to the rails' left ends; currents from benches/rail_currents.sp (records bench rails). The held path through the hold-down itself (its source strips, n1's node wiring) is not a supply path and stays over the limit: signoff/pending rv20_held_path. | README, "Supply paths": every supply and ground segment within its limit at the fast corners, running and held (worst: the hold row's Metal1 at 83%); `signoff run signoff/ring.toml --only drc,lvs` (2026-12-26 01:50): DRC clean, LVS match; node capacitances 32.07 to 32.91 fF (make layout, tools/node_caps.py). The CI run of aa8e514: signoff run signoff/ring.toml SIGNOFF PASS (DRC clean, LVS match, ring_swing 645.7 to 731.8 mV), every row of signoff/jinvo.toml on the extracted core with these rails met but phase. | handled for the rails; the held path open (pending) |

@@ -21,7 +21,7 @@ at the corner named, from the runs named.
 | F14 | start_ns at fast, code 0, vsg 0.8 V moved with the record's length: 7.4 ns on the row's record, 12.5 ns on 60 ns, 15.0 ns on 80 ns (design review RV-1); biasn left 1% of its running value for 14.7 ns after en (tb_vco's biasn_settle_ns, schematic). | When en rises the ring's common mode rises by about 0.12 V; tail 2, in triode while the ring is held (diag tail_margin: -0.13 V held at slow_cold), takes the step through its drain-gate capacitance and kicks biasn up by 16 mV; the first cut's 5 kOhm / 1.5 pF filter from a 50 uA diode relaxed it over 20-25 ns, and the swing drifted with it. | biasn now sits directly on a diode of 150 uA (a 1:1 NMOS copy of iref into a 1:3 PMOS mirror), no series resistor and no MIM: the tails' own gates are the line's capacitance. Scratch runs at fast, code 0: 7.4 ns with the 50 uA diode alone on biasn, 3.8 ns at 100 uA, 2.5 ns at 150 uA; start_ns 1.70 ns on the row's record and on twice its length (tb_vco, --at reclen=2). Cost: about 0.2 mA of bias current (typical, code 0: 4.31 mA, limit 4.6). | fixed |
 | F15 | The bank strip's first drawings moved the code steps from 0.63 to 1.40 of their mean (extracted strip alone, small-signal C at 1 GHz). | Metal5 bottom plates of different bits 0.3 um apart coupled side to side (about 3.8 fF between b3 and b4), and neighbouring banks' node sheets coupled 1.6 fF. Grounded TopMetal1 shields between banks fixed the second but added 5.9 fF to vss on every node. | Two units abreast, one bit to a group of rows with 1.5 um between groups, a Metal5 vss fence between banks; the node sheets 8.6 um apart. Steps 0.86 to 1.04 of the mean, the eight nodes within 0.02 fF (extracted strip, typ). | fixed |
 | F16 | The drawn core ran 15.5% slow at code 0: 1.136 GHz against 1.345 GHz on the schematic (tb_vco, typical, vsg 0.8 V; the first cut's core with its 10 fF wire estimates and 3.6 um fixed MIM, against the extracted core with the same MIM); 6.9% slow at code 31. From the periods, C0 was about 29 fF a node above the schematic's. | The drawn wiring is about 32 fF a node (sum of the extracted capacitors on each node, spread 0.85 fF): the bank's node sheet and pad stack and its coupling to the units' bottom plates (11 fF), the bus tracks and stubs to vss (7 fF), the pair's drain strips beside their source strips (4.5 fF), the complementary node on the next bus track and the drain straps (4.1 fF, which counts about double as the two swing opposite), the rest to other nets. The bus tracks are 49 um long because two of the four links between cells span two cell widths in a one-row placement. The fingers Magic extracts one by one also carry about 3 fF more drain capacitance on a 40 um pair than the schematic's 8-finger device (a single-device test at typical). | The fixed MIM trimmed to the smallest the bank drawing keeps, 1.6 um (about 4 fF, from 20 fF; cells/cap_bank.spice and layout/ring.py): f at code 0 is 1.241 GHz typical (-7.7%), and every band row is met at every corner on the extracted core (largest step 3.34% at slow_cold, the band's top 1.076 GHz at slow). C0 is not held, as RV-7 asks: a placement of the four cells in a 2 x 2 block (every link one cell apart), a bus ordered by phase (neighbours 45 degrees apart, not 180) and a smaller node sheet would bring it back. | open (C0 about 13 fF above the schematic's; no row missed) |
-| F17 | Row phase missed on the extracted core: worst spacing error 9.27 degrees in one of the ten mismatch samples (sample 6; the other nine 2.77 to 4.95), limit 6 (signoff run of signoff/jinvo.toml --only spec, typical, code 0, third-cut buffer). On the schematic core the same buffer had given 2.20 to 4.66 (first cut's draws), then 3.06 to 7.01 once the bias and the buffers' wire loads changed the order of the draws. | The buffer's input-referred offset. In sample 6 the ring's own crossings lie within 0.7 degrees of 45; buffer 4's path A (ph3) has its rising edge about 8 degrees late and its duty 0.519 against 0.55 on the others: an offset of about 38 mV over the 2.7 V/ns input slope. Per-device shares of the path delay sigma (one buffer, block runs, 3.14 ps in all): the pair 2.1 ps (5.9 mV threshold sigma over the input slope: the floor that about 11 fF an input allows), first-inverter NMOS 1.3, output PMOS 1.2, mirror 1.0 and 0.5, first-inverter PMOS 0.7, tail 0.7. A spacing is the difference of two paths (about 2.5 degrees sigma at 1.24 GHz), so the worst of 80 spacings in ten samples lands near 7 degrees: the design has no margin on this row, and each change of the netlist's device order draws new samples. | Three recorded attempts, none enough: (1) the third-cut buffer as it was, on the extracted core: 9.27 degrees (above); (2) a fourth cut resized over about 40 variants (mirror, first inverter, output inverter, tail, pair shapes at equal input capacitance), the best keeping full swing at 3.12 ps against 3.14: 9.13 degrees on the same draws (2.90 to 4.97 on the other nine); it is kept, since it restores the full-swing margin that the wire loads took (slow 1.5 GHz and typical 2.2 GHz at 0.6 V peak-to-peak input); (3) weak and medium cross-coupled inverters between the two paths' first-inverter outputs, which average the paths' offsets: 1.59 to 6.94 and 1.56 to 7.52 degrees on new draws, no gain shown. What is left: the pair's offset at the input capacitance the band allows, and the later stages' shares, which only faster internal edges (more current than the 4.6 mA limit leaves, about 0.3 mA) or another topology would cut. Then the fifth cut's new topology (issue "Jinvo's eight phases within 6 degrees over mismatch"), three recorded attempts on the row itself (tb_vco, typical, code 0, ten fixed-seed samples, the extracted core with its RV-20 rails, each candidate in a copy of the project, 2026-12-26): (4) candidate A1, AC-coupled self-biased inverters: 2.49 to 6.24 degrees, missed; (5) candidate B, an AC-coupled pre-amp ahead of self-biased stages: 1.95 to 4.97, met on these draws, but B gives no output edge at slow_cold in 17 of 20 block samples and loses full swing in four of six checks (F24), so it cannot be the product; (6) candidate C1, the fourth cut with a duty-cycle loop: {C1PHASE} (F27). On the block bench the spread that moves a spacing (the two paths apart, sigma of (A - B)/sqrt(2), typical, 60 to 100 samples) was 2.99 to 3.26 ps for every candidate against the fourth cut's 3.22: the measured split puts about 3 ps of it in the pair's offset and the rest in later stages whose slow edges turn each device's current into time, and no candidate within the current removed both. The fourth cut stays: {CUT4PHASE}. | open (pending: jinvo:spec:phase) |
+| F17 | Row phase missed on the extracted core: worst spacing error 9.27 degrees in one of the ten mismatch samples (sample 6; the other nine 2.77 to 4.95), limit 6 (signoff run of signoff/jinvo.toml --only spec, typical, code 0, third-cut buffer). On the schematic core the same buffer had given 2.20 to 4.66 (first cut's draws), then 3.06 to 7.01 once the bias and the buffers' wire loads changed the order of the draws. | The buffer's input-referred offset. In sample 6 the ring's own crossings lie within 0.7 degrees of 45; buffer 4's path A (ph3) has its rising edge about 8 degrees late and its duty 0.519 against 0.55 on the others: an offset of about 38 mV over the 2.7 V/ns input slope. Per-device shares of the path delay sigma (one buffer, block runs, 3.14 ps in all): the pair 2.1 ps (5.9 mV threshold sigma over the input slope: the floor that about 11 fF an input allows), first-inverter NMOS 1.3, output PMOS 1.2, mirror 1.0 and 0.5, first-inverter PMOS 0.7, tail 0.7. A spacing is the difference of two paths (about 2.5 degrees sigma at 1.24 GHz), so the worst of 80 spacings in ten samples lands near 7 degrees: the design has no margin on this row, and each change of the netlist's device order draws new samples. | Three recorded attempts, none enough: (1) the third-cut buffer as it was, on the extracted core: 9.27 degrees (above); (2) a fourth cut resized over about 40 variants (mirror, first inverter, output inverter, tail, pair shapes at equal input capacitance), the best keeping full swing at 3.12 ps against 3.14: 9.13 degrees on the same draws (2.90 to 4.97 on the other nine); it is kept, since it restores the full-swing margin that the wire loads took (slow 1.5 GHz and typical 2.2 GHz at 0.6 V peak-to-peak input); (3) weak and medium cross-coupled inverters between the two paths' first-inverter outputs, which average the paths' offsets: 1.59 to 6.94 and 1.56 to 7.52 degrees on new draws, no gain shown. What is left: the pair's offset at the input capacitance the band allows, and the later stages' shares, which only faster internal edges (more current than the 4.6 mA limit leaves, about 0.3 mA) or another topology would cut. Then the fifth cut's new topology (issue "Jinvo's eight phases within 6 degrees over mismatch"), three recorded attempts on the row itself (tb_vco, typical, code 0, ten fixed-seed samples, the extracted core with its RV-20 rails, each candidate in a copy of the project, 2026-12-26): (4) candidate A1, AC-coupled self-biased inverters: 2.49 to 6.24 degrees, missed; (5) candidate B, an AC-coupled pre-amp ahead of self-biased stages: 1.95 to 4.97, met on these draws, but B gives no output edge at slow_cold in 17 of 20 block samples and loses full swing in four of six checks (F24), so it cannot be the product; (6) candidate C1, the fourth cut with a duty-cycle loop: 3.40 to 6.92 degrees (two samples over 6: missed) (F27). On the block bench the spread that moves a spacing (the two paths apart, sigma of (A - B)/sqrt(2), typical, 60 to 100 samples) was 2.99 to 3.26 ps for every candidate against the fourth cut's 3.22: the measured split puts about 3 ps of it in the pair's offset and the rest in later stages whose slow edges turn each device's current into time, and no candidate within the current removed both. The fourth cut stays: with the RV-20 rails its row reads 2.93 to 8.09 degrees (sample 6 the worst; the CI run of 2026-12-26, clean clone of aa8e514), and 8.09 again on twice the record. | open (pending: jinvo:spec:phase) |
 | F18 | The model bench, 27 kicked runs of the whole macro in one ngspice process a corner, would have taken about 1,100 s a corner, and with its planted fault rerunning it at every corner about 11,000 core-seconds of CI (estimate from the band bench's 40 s a point in the CI run of commit b1d54ca). | About two fifths of a point's time went to the prescaler's three kit flip-flops, which only divide ph0 and load no ring node. | The frequency benches (band, model, kvco) run benches/core_bench.inc: bias, ring, the four buffers, the 50 fF loads and a kit inverter's input on every phase, ph0's standing for the prescaler's clock pin (the macro's phase dummies already match it on the other seven). Codes 0, 16 and 31, typical, extracted core, one ngspice process each (scratch runs, `signoff sim` of a scratch configuration, 2026-12-25): the same f to six digits with and without the prescaler (1.23948, 0.837657, 0.641046 GHz), 29.5 s against 48.1 s. Run lengths also follow the corner's process (benches/kicked.py). The whole macro stays in tb_vco, which judges the division. | fixed |
 | F19 | The first model fit missed codes 4 and 28 by up to 1.69% at typical (row model_vsg, limit 3; architecture target 2), the error swinging +1.7% at vsg 0.7 V to -1.6% at 0.9 V at both codes; the fit itself missed code 16 by 1.67% (model bench, `signoff sim signoff/jinvo.toml model --corner typ`, 2026-12-25, extracted core). | h(vsg) was a quadratic, but the tuning curve is S-shaped: code 16 rises 7.0%, 11.7%, 13.0% and 10.7% over the four 0.1 V steps from 0.6 to 1.0 V (the PMOS loads near threshold at 0.6 V; at 1.0 V the rppd's share sets R). A quadratic cannot bend both ways. | h(vsg) = 1 + h1*x + h2*x^2 + h3*x^3 (x = vsg - 0.8 V), still with h(0.8 V) = 1 and the same fixed-plus-tuned form: the same run's points refitted gave 0.31% at codes 4 and 28 (0.24% over the fitted points); the model bench then gave vsg_err_pct 0.317 at typical and 0.217 at slow (make model, 2026-12-25). A quartic gained nothing (0.31%). | fixed |
 | F20 | band_search kept code 16 where code 24 was nearest, with done high and fail low, at every corner (logic bench, case revive: the ring dead with en high until fail rose, then starting in the middle of a window of the restarted search; first run of benches/logic_tb.sv around the fitted models, 2026-12-25). | The window in which the ring started counted short, above target/4 (so not dead) but below target, and the first trial bit was dropped on it: the search went to the wrong half of the band. | A flop recount (rtl/band_search.sv): after a dead window the next live window is counted again before anything is decided. A normal search is unchanged (4300 clk_ref cycles); a recovery costs one step of 38. The logic bench's revive case passes at every corner; tests/band_pick.sh unchanged (21 of 21). | fixed |

@@ -43,11 +43,11 @@
 *
 * The measured split of its spread (design review RV-10, RV-14): in the macro the ring's differential peak
 * is 0.355 V and its crossing slope 2.8 V/ns (tb_vco, typical, code 0), so the pair's offset (about 8.3 mV
-* sigma) costs about 3.0 ps a path; on the block bench (make d2s, typical, 100 samples, the kit's mismatch
+* sigma, design review RV-14's estimate) costs about 3.0 ps a path; on the block bench (make d2s, typical, 100 samples, the kit's mismatch
 * models) the path delay's sigma is 3.22 ps once the bias block's draw, common to both paths there and to
-* all eight phases in the macro, is taken out ((A - B)/sqrt(2)); the stages' shares' sigma: pair and
-* mirror 3.5 ps, first inverter 2.1, output inverter 1.6 (shares overlap: a slow edge moves the next
-* stage's crossing too). The pair is the largest part, the later stages the rest.
+* all eight phases in the macro, is taken out ((A - B)/sqrt(2)); the stages' shares' sigma, with the bias
+* block's common draw still in them: pair and mirror 3.5 ps, first inverter 2.1, output inverter 1.6
+* (shares overlap: a slow edge moves the next stage's crossing too). The pair is the largest part, the later stages the rest.
 * A fifth cut that cancels the offset instead was sought and not found: five candidates on the same block
 * bench (AC-coupled self-biased inverters; a resistively loaded pre-amp ahead of self-biased stages; the
 * same pre-amp ahead of this cut; this cut with a duty-cycle loop) gave 2.99 to 3.26 ps by the same

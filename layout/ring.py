@@ -82,7 +82,7 @@ YT, YP, YM = 1.9, 6.35, 13.45        # tail, pair and loads (pmos and rppd) lowe
 HX = [-5.67 + 3.0 * i for i in range(4)]          # pair halves' left edges: A B A B, 0.66 um apart
 # Supply rails, sized for the kit's current densities (the process specification's "Maximum Current
 # Densities": Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, 0.4 mA a via cut) at the fast corner, running and
-# held (benches/rail_currents.sp): each cell 0.62 mA running; held, c1's side of n1 about 2.2 mA and the
+# held (benches/rail_currents.sp): each cell 0.62 mA running; held, c1's loads about 2.1 mA and the
 # row 3.4 mA in all, since the hold-down sinks n1's load current. vdd: Metal1 2.0 um with Metal2 2.0 um
 # over it, Via1 cuts every 0.6 um in two rows. vss: Metal1 1.3 um (down into the gap above the bus) with
 # a Metal4 strap 2.0 um over it, joined by a Metal1-Metal4 stack wherever no node stub runs.
@@ -101,7 +101,7 @@ ROW_SPAN = (-12.5, 12.5)        # the rails run through the whole cell width
 
 
 def vss_stack_x():
-    """x of the cell's vss stacks: every 1 um across the cell, none within 0.8 um of a node stub."""
+    """x of the cell's vss stacks: every 1 um across the cell, none closer than 1 um to a node stub."""
     return [x for x in range(-12, 13) if all(abs(x - u) >= 1.0 for u in STUB_X.values())]
 
 
@@ -188,7 +188,7 @@ def delay_cell():
     for x in RAIL_CUT_X:
         for y in (VDD_Y[0] + 0.6, VDD_Y[1] - 0.6):
             box(c, 'Via1', x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    # vss strap: Metal4 over the rail, a stack every 1 um except within 0.8 um of a node stub (whose
+    # vss strap: Metal4 over the rail, a stack every 1 um except closer than 1 um to a node stub (whose
     # Metal3, and the bus's Metal2 landing below the cell, pass there)
     box(c, 'Metal4', ROW_SPAN[0], VSS_M4[0], ROW_SPAN[1], VSS_M4[1])
     for x in vss_stack_x():

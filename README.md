@@ -81,7 +81,8 @@ docs/failures.md F16.
 
 Supply paths (design review RV-20). Each path's worst segment, from layout/ring.py's drawing and the
 ring's currents at the fast corners (`signoff sim benches/records.toml rails --corner fast --schematic`,
-and fast_hot; the DC points with en high, each tail's running mean, and with en low, when the hold-down
+and fast_hot, runs of 2026-12-26 about 01:05 UTC on the schematic ring, whose DC currents the extraction's
+capacitances do not change; the DC points with en high, each tail's running mean, and with en low, when the hold-down
 on n1 sinks n1's load current). Where two layers run together the current is split by their sheet
 resistance (Metal1 110, Metal2 to Metal4 88 mOhm/sq: the kit's Magic extraction rules, typical). Limits:
 the kit's process specification, "Maximum Current Densities" (11 years at 105 C): Metal1 1 mA/um,
@@ -203,9 +204,9 @@ typical with the ring's code-0 input unless named; the candidates' netlists are 
 runs are make d2s on 2026-12-26 between 01:30 and 03:47 UTC (the candidates' own branches, and this
 tree for the fourth cut), schematic buffer.
 
-| candidate | what it is | delay | path / apart sigma (samples), worst | current | input C | full swing (6 checks) | other corners |
+| candidate | what it is | delay | path / apart sigma (samples), worst | current | input C | full-swing checks passed (of 6) | other corners |
 |---|---|---|---|---|---|---|---|
-| fourth cut (kept) | NMOS pair, PMOS mirror, two inverters, tail on biasn | 300 ps | 4.88 / 3.22 ps (100), 13.8 | 443 uA | 14.6 fF | all six (its design runs, datasheet) | works at every corner (the macro's rows) |
+| fourth cut (kept) | NMOS pair, PMOS mirror, two inverters, tail on biasn | 300 ps | 4.88 / 3.22 ps (100), 13.8 | 443 uA | 14.6 fF | 6 on its own design bench (datasheet, "Design runs behind the sizes"); not rerun on this bench | works at every corner (the macro's rows) |
 | A0 | AC-coupled self-biased inverters, two stages, NAND with the release | 329 ps | 5.5 ps (3) | 303 uA | 7.4 fF | not run | not run |
 | A1 | A0 with a nearly linear first stage, a clipping second, an inverter, NAND | 279 ps | 3.18 / 3.26 ps (100), 9.0 | 426 uA | 11.1 fF | 4: lost at slow 1.5 GHz and slow_cold 1.7 GHz | slow_cold 14.0 ps (100); fast_hot 1.74 ps (20) |
 | B | AC-coupled rppd-loaded NMOS pre-amp, self-biased inverter, skewed inverter, NAND | 308 ps | 2.76 / 2.99 ps (100), 10.5 | 431 uA | 10.0 fF | 2: lost at typ 2.2, slow 1.5, slow_cold and fast_hot 1.7 GHz | slow_cold: no output edge in 17 of 20; fast_hot 3.08 ps (20) |

@@ -11,6 +11,7 @@
 #   make gds                                               draws the core only: build/layout/ring.gds
 #   make png                                               docs/ring_layout.png, the README's picture of the core
 #   make d2s [CORNER=typ] [SAMPLES=0] [FIN= VPP= VCM=] [J=2] [CELL=]  record: one buffer alone (benches/d2s_block.sp)
+#   make phases [CORNER=typ] [CODE=0] [SAMPLES=0] [J=2] [L1= L2=] [FIN= VPP= VCM=]  record: the eight-path bench
 #   make kvco [CORNER=typ]                                 record: f over 32 codes x vsg 0.6..1.0 V, docs/kvco/CORNER.md
 #   make plots                                             docs/plots/*.png from docs/kvco/*.md and a tb_vco run at typ
 #   make flow                                              band_search through the stock OpenROAD flow, into build/flow/
@@ -24,7 +25,7 @@ TEMP    ?=
 AT      := code=$(CODE) --at vsg=$(VSG)$(if $(TEMP), --at temp=$(TEMP))
 
 .DEFAULT_GOAL := tb
-.PHONY: tb ac band bandshift margins model cal gds layout png d2s kvco plots flow test signoff clean
+.PHONY: tb ac band bandshift margins model cal gds layout png d2s phases kvco plots flow test signoff clean
 
 # The benches simulate the extracted core: on a fresh clone it is drawn and extracted first (make
 # layout), and only then, since make layout rewrites what running benches read.
@@ -109,6 +110,20 @@ else
 	cd $(D2S_TREE) && signoff sim benches/records.toml d2s --corner $(CORNER) --samples $(SAMPLES) -j $(J) --at fin=$(FIN) --at vpp=$(VPP) --at vcm=$(VCM) --out $(CURDIR)/$(D2S_RUN)_$(basename $(notdir $(CELL)))
 	python3 tools/d2s_stats.py $(D2S_RUN)_$(basename $(notdir $(CELL)))
 endif
+
+# phases: the eight-path bench (benches/phases.py): the phases block fed the ring's eight nodes as recorded
+# in a named tb_vco run at that corner and code (tests/cases/phases_in/, tools/phases_inputs.py), or, with
+# FIN (and VPP, VCM), synthetic near-sines 45 degrees apart; L1, L2 set the rings' rppd lengths in um for
+# the comparison of ring settings (left out: the block's own). SAMPLES=N runs N mismatch samples of the
+# fixed seed and tools/phases_stats.py gives the spacings' spread; each setting keeps its own run folder.
+PH_AT   = --at code=$(PH_CODE)$(if $(L1), --at l1=$(L1))$(if $(L2), --at l2=$(L2))$(if $(FIN_PH), --at fin=$(FIN_PH) --at vpp=$(VPP) --at vcm=$(VCM))
+PH_CODE = $(if $(filter command line,$(origin CODE)),$(CODE),0)
+FIN_PH  = $(if $(filter command line,$(origin FIN)),$(FIN))
+PH_RUN ?= build/phases/$(CORNER)_$(if $(FIN_PH),f$(FIN_PH)_v$(VPP),code$(PH_CODE))$(if $(L1),_l1_$(L1))$(if $(L2),_l2_$(L2))_n$(SAMPLES)
+
+phases:
+	signoff sim benches/records.toml phases --corner $(CORNER) --samples $(SAMPLES) -j $(J) $(PH_AT) --out $(PH_RUN)
+	python3 tools/phases_stats.py $(PH_RUN)
 
 KVCO_RUN = build/signoff/records.kvco.$(CORNER)
 TB_PLOT  ?= build/signoff/plots.tb_vco

@@ -27,7 +27,9 @@ xrn sn inn 0 rppd w=1u l=2u
 iref vdd iref 50u
 xbias vdd 0 iref biasn bias
 vidd vdd vddd 0
-xdut vddd 0 en biasn inp inn out outb d2s
+* the inner nodes on the sixth cut's ports: left without the averaging rings here (one buffer alone;
+* the eight-path bench, benches/phases.py, runs the four with their rings)
+xdut vddd 0 en biasn inp inn out outb ya1 ya2 yb1 yb2 d2s
 * each output: the user's 50 fF (kit MIM, 5.72 um square) and one kit inverter's input
 xlo out 0 cap_cmim w=5.72u l=5.72u
 xlob outb 0 cap_cmim w=5.72u l=5.72u
@@ -37,10 +39,10 @@ xiob dlob outb vdd 0 sg13g2_inv_1
 .control
 set wr_singlescale
 set wr_vecnames
-save v(inp) v(inn) v(out) v(outb) v(en) i(vidd) i(vsp) i(vsn) v(xdut.ya1) v(xdut.ya2) v(xdut.yb1) v(xdut.yb2)
+save v(inp) v(inn) v(out) v(outb) v(en) i(vidd) i(vsp) i(vsn) v(ya1) v(ya2) v(yb1) v(yb2)
 tran 1p $&tstop
 let din = v(inp) - v(inn)
 let idd = i(vidd)
-wrdata d2s.dat din v(out) v(outb) v(en) idd v(inp) v(inn) i(vsp) i(vsn) v(xdut.ya1) v(xdut.ya2) v(xdut.yb1) v(xdut.yb2)
+wrdata d2s.dat din v(out) v(outb) v(en) idd v(inp) v(inn) i(vsp) i(vsn) v(ya1) v(ya2) v(yb1) v(yb2)
 .endc
 .end

@@ -48,7 +48,7 @@ def main():
     din = w["din"]
     ins = {"a": wave.crossings(t, din, 0.0, True), "b": wave.crossings(t, din, 0.0, False)}
     outs = {"a": w["v(out)"], "b": w["v(outb)"]}
-    inner = {"a": [w["v(xdut.ya1)"], w["v(xdut.ya2)"]], "b": [w["v(xdut.yb1)"], w["v(xdut.yb2)"]]}
+    inner = {"a": [w["v(ya1)"], w["v(ya2)"]], "b": [w["v(yb1)"], w["v(yb2)"]]}
     rise = {p: wave.crossings(t, outs[p], vdd / 2, True) for p in "ab"}
     fall = {p: wave.crossings(t, outs[p], vdd / 2, False) for p in "ab"}
     period = np.mean(np.diff(ins["a"][-N - 1:]))

@@ -21,5 +21,7 @@ let d4 = v(xvco.p4) - v(xvco.n4)
 let idd = -i(vdd)
 let cm = (v(xvco.p1)+v(xvco.n1)+v(xvco.p2)+v(xvco.n2)+v(xvco.p3)+v(xvco.n3)+v(xvco.p4)+v(xvco.n4))/8
 let biasn = v(xvco.biasn)
+* The eight ring nodes single-ended: the eight-path bench's input (tools/phases_inputs.py) is read from them.
 wrdata tb_vco.dat d1 d2 d3 d4 v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(div8) v(en) idd cm biasn
++ v(xvco.p1) v(xvco.n1) v(xvco.p2) v(xvco.n2) v(xvco.p3) v(xvco.n3) v(xvco.p4) v(xvco.n4)
 .endc

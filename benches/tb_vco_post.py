@@ -17,9 +17,12 @@ Prints, as "name = number":
                   such cycles (RV-15)
   idd_held_ma     average supply current with en low, from t = 0.5 ns to 0.1 ns before en's 50% crossing
                   (RV-11)
+  held_ph0_v .. held_ph7_v
+                  each phase's average level in that same window (RV-28: every phase at a defined level
+                  while en is low)
 and the running common mode, the swing's drift and biasn's settling (design review RV-1). A figure the run
 cannot give is not printed; the reason is, and the script exits non-zero, so the row fails. The figures of
-RV-10, RV-11 and RV-15 are records, read by no row: where one has no value its reason is printed and the
+RV-10, RV-11, RV-15 and RV-28 are records, read by no row: where one has no value its reason is printed and the
 exit code is left as the other figures set it (the held-off case, tests/held_off.sh, fails on start_ns
 alone). phases_valid_ns and the path delays are read only on a ring that settled.
 """
@@ -45,7 +48,7 @@ PATH_NAMES = "path_delay_ps_ph0 .. path_delay_ps_ph7, path_delay_mean_ps, path_d
 def record(what, compute):
     """Prints the figures that compute() returns ([(name, value)]), all of them or none: where one has no
     value (wave.NoValue, or a record the measurement cannot read) only the reason is printed. Never fails
-    the run: these figures are records (RV-10, RV-11, RV-15), read by no row."""
+    the run: these figures are records (RV-10, RV-11, RV-15, RV-28), read by no row."""
     try:
         figs = compute()
         lines = [wave.fmt(n, v) for n, v in figs]
@@ -72,6 +75,18 @@ def held_current(t, idd, t_en):
     record("idd_held_ma", compute)
 
 
+def held_levels(t, ph, t_en):
+    """RV-28: each phase's mean level with en low, in idd_held_ma's window."""
+    def compute():
+        if t_en is None:
+            raise wave.NoValue("en never rose, so there is no window before it")
+        a, b = HELD_FROM, t_en - 0.1e-9
+        if b - a < 0.5e-9 or t[0] > a:
+            raise wave.NoValue(f"no window of 0.5 ns with en low from {a * 1e9:.1f} ns")
+        return [(f"held_ph{k}_v", wave.mean_between(t, p, a, b)) for k, p in enumerate(ph)]
+    record("held_ph0_v .. held_ph7_v", compute)
+
+
 def path_figures(t, diffs, ph, t_settled, t_end):
     """RV-10, RV-14: the eight path delays in ps (wave.path_delays), their mean, spread and sample sigma."""
     dl = np.array(wave.path_delays(t, diffs, ph, vdd / 2, t_settled, t_end)) * 1e12
@@ -96,6 +111,7 @@ def main():
     missing = []
     ph = [w[f"v(ph{k})"] for k in range(8)]
     held_current(t, w["idd"], t_en if en_rose else None)
+    held_levels(t, ph, t_en if en_rose else None)
 
     # Start-up and the settled window, from c4's differential output. A ring that never settles gives no
     # figure at all: swing, phase, current and division read on an unsettled record would mean nothing.

@@ -1,13 +1,17 @@
-* d2s -- differential-to-CMOS buffer for one ring node pair (fourth cut; schematic)
+* d2s -- differential-to-CMOS buffer for one ring node pair (sixth cut: the fourth cut's paths with their
+* inner nodes on ports for the averaging rings of cells/phases.spice, and an enable clamp; schematic)
 *
-* Ports: vdd vss en biasn inp inn out outb
-*   en        the macro's enable; not read by this cut (the fifth cut's port list)
+* Ports: vdd vss en biasn inp inn out outb ya1 ya2 yb1 yb2
+*   en        the macro's enable: while it is low a PMOS on each first-stage output holds that output
+*             high, so both paths' outputs are high and no inner node sits mid-rail (design review RV-28)
 *   inp, inn  one ring node pair: near-sine, about 0.75 V differential peak-to-peak (0.65 V fast, 0.8 V
 *             slow), common mode about VDD - 0.2 V, 0.55 to 1.95 GHz over the corners and the tuning range
 *   biasn     the ring's tail bias (bias block: diode NMOS W=9.6u L=0.5u, fed 150 uA by its 1:3 mirror)
 *   out       rail to rail, high while inp > inn (path A)
 *   outb      rail to rail, high while inn > inp (path B)
-* Stage outputs: ya1/yb1 the mirror's output, ya2/yb2 the first inverter's (as the block bench reads them).
+*   ya1, yb1  each path's first-stage output (the mirror's output node): cells/phases.spice joins the
+*             eight of them in phase order by its first averaging ring
+*   ya2, yb2  each path's first-inverter output: joined by the second averaging ring
 * Two identical paths with the inputs swapped, so out and outb have the same delay and their rising edges
 * sit 180 degrees apart. Each path: NMOS pair with a PMOS mirror load (tail on biasn), then two CMOS
 * inverters. Each input sees one diode-side and one output-side pair gate, so inp and inn load the ring
@@ -53,7 +57,7 @@
 * same pre-amp ahead of this cut; this cut with a duty-cycle loop) gave 2.99 to 3.26 ps by the same
 * measure and each lost full swing at a slow corner or at 2.2 GHz (README, "The buffer: fifth-cut
 * candidates"; docs/failures.md F23, F24, F27), so this cut stays.
-.subckt d2s vdd vss en biasn inp inn out outb
+.subckt d2s vdd vss en biasn inp inn out outb ya1 ya2 yb1 yb2
 
 * ---- path A: out high while inp > inn ----
 * pair: 0.43 um2 a device (5.9 mV threshold sigma) is what 12 fF an input allows. Near-minimum length:
@@ -89,6 +93,12 @@ xm7a ya2 ya1 vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=2
 * the wire load slowed: the slow 1.5 GHz high level rose from 0.90 to 0.95 V on this alone.
 xm8a out ya2 vss vss sg13_lv_nmos w=2.0u l=0.13u ng=2
 xm9a out ya2 vdd vdd sg13_lv_pmos w=5.2u l=0.18u ng=2
+* enable clamp: on while en is low, it holds ya1 high against the pair's whole tail current (up to
+* about 105 uA at slow_cold, all through xm2a when inn is held high) at about 0.15 V below vdd, where
+* the first inverter's output is firmly low and out high. 0.8u is the least width with that drop at
+* ss; off while running (gate at vdd), it adds its drain junction, about 0.8 fF, to ya1, and every
+* path carries the same clamp, so the eight first-stage outputs stay alike.
+xm10a ya1 en vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
 
 * ---- path B: outb high while inn > inp (path A with inputs swapped) ----
 xm1b db inn sb vss sg13_lv_nmos w=3.1u l=0.14u ng=4
@@ -100,6 +110,7 @@ xm6b yb2 yb1 vss vss sg13_lv_nmos w=1.54u l=0.35u ng=2
 xm7b yb2 yb1 vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=2
 xm8b outb yb2 vss vss sg13_lv_nmos w=2.0u l=0.13u ng=2
 xm9b outb yb2 vdd vdd sg13_lv_pmos w=5.2u l=0.18u ng=2
+xm10b yb1 en vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
 
 * ---- estimated wire loads (kit cparasitic; d2s stays schematic in this release, design review RV-3) ----
 * inputs: the route from the ring's node pins to the buffer beside the core, about 25 um of Metal2

@@ -1,13 +1,14 @@
 #!/usr/bin/env bash
-# run_all.sh: the project's own tests (make test). Runs tests/band_pick.sh, tests/held_off.sh and
-# tests/test_measure.py (design review RV-2: the measurement code on synthetic records) from the project
-# root, sums their closing "N passed, N failed" lines and prints the total as its last line; exits
-# non-zero if any test failed or a script gave no closing line.
+# run_all.sh: the project's own tests (make test). Runs tests/band_pick.sh, tests/held_off.sh,
+# tests/test_measure.py (design review RV-2: the measurement code on synthetic records) and
+# tests/test_phases.py (the eight-path bench's figures and their spread over a mismatch run, on synthetic
+# records) from the project root, sums their closing "N passed, N failed" lines and prints the total as its
+# last line; exits non-zero if any test failed or a script gave no closing line.
 set -u
 cd "$(dirname "$0")/.."
 mkdir -p build
 pass=0; fail=0
-for t in tests/band_pick.sh tests/held_off.sh tests/test_measure.py; do
+for t in tests/band_pick.sh tests/held_off.sh tests/test_measure.py tests/test_phases.py; do
   echo "== $t"
   out=$("$t" 2>&1); rc=$?
   echo "$out"

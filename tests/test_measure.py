@@ -790,7 +790,7 @@ def refused(name, folder, figures=ROW_FIGURES, held_whole=False):
           f"exit {rc}, {'printed ' + ' '.join(shown) if shown else 'no figure'}; {why[0][:90]}")
     # RV-10, RV-15: a record that cannot be read, or a ring that never settled, gives no path delay nor
     # phases_valid_ns; idd_held_ma only where the record is read and holds its whole window before en
-    late = [n for n in NEW_FIGURES if n in g and not (held_whole and n == "idd_held_ma")]
+    late = [n for n in NEW_FIGURES if n in g and not (held_whole and n in ("idd_held_ma",) + HELD_PH)]
     check(f"tb_vco_post: {name} gives none of the new figures", not late,
           f"printed {' '.join(late)}" if late else "none printed" + (f" ({show(g, 'idd_held_ma')})" if held_whole else ""))
     if set(figures) != set(ROW_FIGURES):
@@ -840,7 +840,8 @@ def test_post_records():
 # reason and leaves the exit code as the other figures set it.
 PATH_FIGURES = tuple(f"path_delay_ps_ph{k}" for k in range(8)) + ("path_delay_mean_ps", "path_delay_spread_ps",
                                                                     "path_delay_sigma_ps")
-NEW_FIGURES = PATH_FIGURES + ("phases_valid_ns", "idd_held_ma")
+HELD_PH = tuple(f"held_ph{k}_v" for k in range(8))
+NEW_FIGURES = PATH_FIGURES + ("phases_valid_ns", "idd_held_ma") + HELD_PH
 
 
 def reason(out, name):
@@ -861,6 +862,9 @@ def test_post_new():
     check("tb_vco_post: phases_valid_ns of a known record", near(g.get("phases_valid_ns"), (T_PH - T_EN) * 1e9, 1e-4),
           show(g, "phases_valid_ns") + f" ({(T_PH - T_EN) * 1e9:.4f})")
     check("tb_vco_post: idd_held_ma of a known record", near(g.get("idd_held_ma"), 0.2, 1e-6), show(g, "idd_held_ma"))
+    # RV-28: every phase of the synthetic record is low before its first edge, so each held level is 0
+    check("tb_vco_post: held_ph0_v .. held_ph7_v of a known record (all 0 V)",
+          all(near(g.get(n), 0.0, 1e-9) for n in HELD_PH), show(g, *HELD_PH))
     # each phase's own path, in both orders: ph k k ps (0.45 k degrees) late, then 7 - k ps
     for name, ps in (("ph k k ps late", list(range(8))), ("ph k 7 - k ps late", list(range(7, -1, -1)))):
         d = run_dir("new_paths")

@@ -12,6 +12,10 @@
 #   make png                                               docs/ring_layout.png, the README's picture of the core
 #   make d2s [CORNER=typ] [SAMPLES=0] [FIN= VPP= VCM=] [J=2] [CELL=]  record: one buffer alone (benches/d2s_block.sp)
 #   make phases [CORNER=typ] [CODE=0] [SAMPLES=0] [J=2] [L1= L2=] [FIN= VPP= VCM=]  record: the eight-path bench
+#   make phases_swing                                      record: the six full-swing checks on the eight-path bench
+#   make phases_shares [CORNER=typ] [CODE=0] [SAMPLES=24]  record: each stage's share of the spacing spread
+#   make phases_corners                                    record: the macro's ten samples at code 0 at every corner, typ's code 8
+#   make phases_compare [SAMPLES=40] [RINGS="20,20 10,10 5,10"]  record: the ring settings over three corners and codes
 #   make kvco [CORNER=typ]                                 record: f over 32 codes x vsg 0.6..1.0 V, docs/kvco/CORNER.md
 #   make plots                                             docs/plots/*.png from docs/kvco/*.md and a tb_vco run at typ
 #   make flow                                              band_search through the stock OpenROAD flow, into build/flow/
@@ -25,7 +29,7 @@ TEMP    ?=
 AT      := code=$(CODE) --at vsg=$(VSG)$(if $(TEMP), --at temp=$(TEMP))
 
 .DEFAULT_GOAL := tb
-.PHONY: tb ac band bandshift margins model cal gds layout png d2s phases kvco plots flow test signoff clean
+.PHONY: tb ac band bandshift margins model cal gds layout png d2s phases phases_swing phases_compare phases_corners phases_shares kvco plots flow test signoff clean
 
 # The benches simulate the extracted core: on a fresh clone it is drawn and extracted first (make
 # layout), and only then, since make layout rewrites what running benches read.
@@ -124,6 +128,29 @@ PH_RUN ?= build/phases/$(CORNER)_$(if $(FIN_PH),f$(FIN_PH)_v$(VPP),code$(PH_CODE
 phases:
 	signoff sim benches/records.toml phases --corner $(CORNER) --samples $(SAMPLES) -j $(J) $(PH_AT) --out $(PH_RUN)
 	python3 tools/phases_stats.py $(PH_RUN)
+
+phases_swing:
+	python3 tools/phases_swing.py build/phases_swing
+
+# phases_corners: the macro (tb_vco) over the phase row's ten fixed-seed samples at code 0 at every corner
+# and at typical's calibrated code (8), vsg 0.8 V, extracted core; tools/phases_corners.py tabulates them.
+# signoff sim exits non-zero when a row misses at a corner its limits do not name (current at fast, the
+# phase row beyond typical): that is the record, so make goes on, and tools/phases_corners.py fails the
+# target when any run gave no phase figure.
+PC_RUN = build/phases_corners
+phases_corners: | build/extracted/ring_merged.spice
+	-signoff sim $(CONFIG) tb_vco --corner typ,slow,slow_cold,fast,fast_hot --samples 10 --at code=0 --at vsg=0.8 -j $$(nproc) --out $(PC_RUN)/code0
+	-signoff sim $(CONFIG) tb_vco --corner typ --samples 10 --at code=8 --at vsg=0.8 -j $$(nproc) --out $(PC_RUN)/typ_code8
+	python3 tools/phases_corners.py $(PC_RUN)/code0 $(PC_RUN)/typ_code8
+
+# phases_shares: each stage's share of the spacing's spread on the eight-path bench (tools/phases_shares.py:
+# the kit's mismatch left on one group of buffer devices at a time, in copies under build/phases_shares).
+phases_shares:
+	python3 tools/phases_shares.py $(CORNER) $(PH_CODE) $(if $(filter command line,$(origin SAMPLES)),$(SAMPLES),24) all pair mirror tail inv1 inv2 rings
+
+RINGS ?= 20,20 10,10 5,10
+phases_compare:
+	python3 tools/phases_compare.py $(if $(filter command line,$(origin SAMPLES)),$(SAMPLES),40) $(RINGS)
 
 KVCO_RUN = build/signoff/records.kvco.$(CORNER)
 TB_PLOT  ?= build/signoff/plots.tb_vco

@@ -111,28 +111,6 @@ def window_path_delays(t, diffs, phases, vmid, w0, w1):
     return out
 
 
-def cycle_spacings(t, phases, vmid):
-    """Per whole ph0 cycle: (start, end, spacings), spacings being the eight signed errors in degrees of
-    that cycle, (t_k+1 - t_k) / (end - start) * 360 - 45 for k = 0..7 (t_8 the cycle's end), each phase's
-    edge its first rising vmid crossing after the previous phase's (wave.spacing_errors, signed); None
-    where some phase has no rising crossing left in the record."""
-    edges = [wave.crossings(t, p, vmid, True) for p in phases]
-    out = []
-    for a, b in zip(edges[0][:-1], edges[0][1:]):
-        ts = [a]
-        for e in edges[1:]:
-            nxt = e[e > ts[-1]]
-            if nxt.size == 0:
-                break
-            ts.append(nxt[0])
-        if len(ts) < 8:
-            out.append((a, b, None))
-            continue
-        ts.append(b)
-        out.append((a, b, [(y - x) / (b - a) * 360.0 - 45.0 for x, y in zip(ts[:-1], ts[1:])]))
-    return out
-
-
 def window_cycles(cycles, w0, w1):
     """The whole ph0 cycles that start in [w0, w1): exactly N of them, or no value."""
     cyc = [c for c in cycles if w0 <= c[0] < w1]
@@ -142,8 +120,8 @@ def window_cycles(cycles, w0, w1):
 
 
 def window_spacings(t, phases, vmid, w0, w1):
-    """The eight mean signed spacing errors (deg) over the window's N ph0 cycles (cycle_spacings)."""
-    cyc = window_cycles(cycle_spacings(t, phases, vmid), w0, w1)
+    """The eight mean signed spacing errors (deg) over the window's N ph0 cycles (wave.signed_spacings)."""
+    cyc = window_cycles(wave.signed_spacings(t, phases, vmid), w0, w1)
     for a, _, s in cyc:
         if s is None:
             raise wave.NoValue(f"a phase has no rising edge left in the ph0 cycle at {a * 1e9:.3f} ns")

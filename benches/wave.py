@@ -97,17 +97,16 @@ def settle(t, d, t_from=0.0):
             "last_start": last[0][0], "end": last[-1][0] + last[-1][1]}
 
 
-def spacing_errors(t, phases, vmid):
-    """Per whole ph0 cycle: (start, end, error), error being the largest |spacing - 45 deg| between
-    consecutive rising vmid crossings of ph0..ph7, ph7 to the cycle's closing ph0 included, in degrees of
-    that cycle. Each phase's edge is its first rising crossing after the previous phase's, so a missed or
-    runt edge counts with the next one, a large error; a phase with no rising crossing left in the record
-    gives the cycle an infinite error."""
+def signed_spacings(t, phases, vmid):
+    """Per whole ph0 cycle: (start, end, spacings), spacings being the eight signed errors in degrees of that
+    cycle, (t_k+1 - t_k) / (end - start) * 360 - 45 for k = 0..7 between consecutive rising vmid crossings
+    of ph0..ph7 (t_8 the cycle's closing ph0 edge). Each phase's edge is its first rising crossing after the
+    previous phase's, so a missed or runt edge counts with the next one, a large error; spacings is None
+    where some phase has no rising crossing left in the record."""
     edges = [crossings(t, p, vmid, True) for p in phases]
     e0 = edges[0]
     out = []
     for a, b in zip(e0[:-1], e0[1:]):
-        period = b - a
         ts = [a]
         for e in edges[1:]:
             nxt = e[e > ts[-1]]
@@ -115,11 +114,18 @@ def spacing_errors(t, phases, vmid):
                 break
             ts.append(nxt[0])
         if len(ts) < 8:
-            out.append((a, b, math.inf))
+            out.append((a, b, None))
             continue
         ts.append(b)
-        out.append((a, b, max(abs((y - x) / period * 360.0 - 45.0) for x, y in zip(ts[:-1], ts[1:]))))
+        out.append((a, b, [(y - x) / (b - a) * 360.0 - 45.0 for x, y in zip(ts[:-1], ts[1:])]))
     return out
+
+
+def spacing_errors(t, phases, vmid):
+    """Per whole ph0 cycle: (start, end, error), error being the largest |spacing - 45 deg| of the cycle's
+    eight spacings (signed_spacings), ph7 to the cycle's closing ph0 included, in degrees of that cycle; a
+    phase with no rising crossing left in the record gives the cycle an infinite error."""
+    return [(a, b, math.inf if sp is None else max(abs(x) for x in sp)) for a, b, sp in signed_spacings(t, phases, vmid)]
 
 
 def phase_error_deg(t, phases, vmid, t0):
@@ -227,6 +233,20 @@ def least_swing(t, diffs, t_settled):
         m = min(c[2] for c in cyc[-MIN_SETTLED_CYCLES:])
         worst = m if worst is None else min(worst, m)
     return worst
+
+
+def figures(text):
+    """{name: value} of the "name = number" lines that the benches print (a line whose value is not a
+    number is passed over)."""
+    figs = {}
+    for line in text.splitlines():
+        parts = line.split(" = ")
+        if len(parts) == 2:
+            try:
+                figs[parts[0]] = float(parts[1])
+            except ValueError:
+                pass
+    return figs
 
 
 def fmt(name, value):

@@ -690,17 +690,7 @@ def macro(path, swings=(0.70, 0.72, 0.74, 0.76), pp_of=None, late=None, div=8, e
     write_wrdata(path, [(nm, cols[nm]) for nm in NAMES if nm != drop])
 
 
-def figures(text):
-    """{name: value} of a script's "name = number" lines."""
-    figs = {}
-    for line in text.splitlines():
-        parts = line.split(" = ")
-        if len(parts) == 2:
-            try:
-                figs[parts[0]] = float(parts[1])
-            except ValueError:
-                pass
-    return figs
+figures = wave.figures   # {name: value} of a script's "name = number" lines
 
 
 def post(folder):

@@ -32,6 +32,7 @@ POST = os.path.join(ROOT, "benches", "phases_post.py")
 STATS = os.path.join(ROOT, "tools", "phases_stats.py")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import phases_post  # noqa: E402  (its main runs only as a script)
+import wave  # noqa: E402
 
 VDD = 1.2
 P, T0, T_EN, T_RUN, T_END, DT = 0.8e-9, 0.2305e-9, 1.5e-9, 2.0e-9, 14.2e-9, 1e-12
@@ -131,17 +132,7 @@ def make(path, delay=lambda k, j: 300e-12, t_end=T_END, vdd=VDD, reverse=False, 
         np.savetxt(f, data, fmt="% .8e", delimiter=" ", newline=" \n")
 
 
-def figures(text):
-    """{name: value} of a script's "name = number" lines."""
-    figs = {}
-    for line in text.splitlines():
-        parts = line.split(" = ")
-        if len(parts) == 2:
-            try:
-                figs[parts[0]] = float(parts[1])
-            except ValueError:
-                pass
-    return figs
+figures = wave.figures   # {name: value} of a script's "name = number" lines
 
 
 def reason(out, name):

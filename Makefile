@@ -100,6 +100,8 @@ D2S_RUN ?= build/d2s/$(CORNER)_f$(FIN)_v$(VPP)_n$(SAMPLES)
 
 # CELL=FILE runs a candidate of the comparison (tests/cases/d2s/) in place of cells/d2s.spice, in a copy of
 # the benches and cells under build/d2s_tree/NAME, so the product's files are never touched.
+# The candidates keep the fifth cut's eight ports; the bench wires the sixth cut's twelve, so they run on
+# the bench of commit c879795.
 CELL    ?=
 D2S_TREE = build/d2s_tree/$(basename $(notdir $(CELL)))
 

@@ -57,6 +57,10 @@
 * same pre-amp ahead of this cut; this cut with a duty-cycle loop) gave 2.99 to 3.26 ps by the same
 * measure and each lost full swing at a slow corner or at 2.2 GHz (README, "The buffer: fifth-cut
 * candidates"; docs/failures.md F23, F24, F27), so this cut stays.
+* The sixth cut keeps the fourth cut's sizes and adds the ports and the clamp: the eight paths are joined
+* by the averaging rings of cells/phases.spice (README, "The phases: averaging rings"), which took the
+* phase row from 8.09 to 4.21 degrees over its ten fixed-seed samples (make phases_corners; the added
+* devices change the draws, so the two are compared as samples, not draw by draw).
 .subckt d2s vdd vss en biasn inp inn out outb ya1 ya2 yb1 yb2
 
 * ---- path A: out high while inp > inn ----
@@ -93,11 +97,13 @@ xm7a ya2 ya1 vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=2
 * the wire load slowed: the slow 1.5 GHz high level rose from 0.90 to 0.95 V on this alone.
 xm8a out ya2 vss vss sg13_lv_nmos w=2.0u l=0.13u ng=2
 xm9a out ya2 vdd vdd sg13_lv_pmos w=5.2u l=0.18u ng=2
-* enable clamp: on while en is low, it holds ya1 high against the pair's whole tail current (up to
-* about 105 uA at slow_cold, all through xm2a when inn is held high) at about 0.15 V below vdd, where
-* the first inverter's output is firmly low and out high. 0.8u is the least width with that drop at
-* ss; off while running (gate at vdd), it adds its drain junction, about 0.8 fF, to ya1, and every
-* path carries the same clamp, so the eight first-stage outputs stay alike.
+* enable clamp: on while en is low, it holds ya1 high against the pair's whole tail current (about 80
+* to 105 uA over the corners, all through xm2a when inn is held high), so ya2 is low and out high.
+* Measured: every phase at VDD with en low at every corner in the macro (make phases_corners' nominal
+* runs) and on the eight-path bench with the ring's inputs still moving (the nearest inner node at least
+* 0.28 V from mid-rail over 100 samples at typical, slow_cold and fast_hot). Off while running (gate at
+* vdd) it adds its drain junction, under 1 fF, to ya1; every path carries the same clamp, so the eight
+* first-stage outputs stay alike.
 xm10a ya1 en vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
 
 * ---- path B: outb high while inn > inp (path A with inputs swapped) ----

@@ -34,17 +34,19 @@ xd4 vdd vss en biasn p4 n4 ph3 ph7 s1_3 s2_3 s1_7 s2_7 d2s
 * over its corners and 170 ppm/K (+-1% over -20 to 85 C) move only the averaging's strength, not the
 * nodes' levels (the links carry no DC but what the mismatch puts between neighbours: every node of a
 * ring sits at the same level); its parasitic to the substrate, about 1 fF at each end of a 20 um link
-* (the kit model's area and perimeter terms), is in the model. 20 um (about
-* 10.4 kOhm at typical) on both rings: against each first-stage output's own impedance, about 7 kOhm
-* of its roughly 18 fF at 1.24 GHz beside the mirror's tens of kOhm, it pulls each node well toward its
-* neighbours; against a first-inverter output (an inverter's 1 to 2 kOhm in its transition) it is a
-* light touch that does not fight the edges. The spacing's sigma against no rings: 1.62 against 2.15
-* degrees at typical, code 0, and 2.27 against 3.38 at fast_hot, code 0 (same draws). Stronger settings
-* average more at typical (10/10 um: 1.49, 1.35 and 1.32 degrees at codes 0, 8 and 31 against 1.62,
-* 1.48 and 1.48) but take the first-stage outputs' swing where it is smallest: at fast_hot, code 0,
-* 10/10 um lost full swing (a phase's low level at 0.59 V in one sample), 10/20 um too (0.34 V), 5/10 um
-* gave no output edge there and lost the high level at slow_cold (0.58 V); 20/20 um kept every phase
-* within 10% of the rails in every sample at all nine points (worst low level 0.107 V at fast_hot).
+* (the kit model's area and perimeter terms), is in the model. 20 um (about 10.4 kOhm at typical) on
+* both rings: against each first-stage output's own impedance (about 7 kOhm of its roughly 18 fF at
+* 1.24 GHz, beside the mirror's tens of kOhm) it pulls each node well toward its neighbours; against a
+* first-inverter output (an inverter's 1 to 2 kOhm in its transition) it is a lighter touch. Above the
+* band it costs swing (docs/failures.md F29). The spacing's sigma against no rings: 1.62 against 2.15
+* degrees at typical, code 0, and 2.27 against 3.38 at fast_hot, code 0 (the same seeds, which draw the
+* same buffer devices). Stronger settings average more at typical (10/10 um: 1.49, 1.35 and 1.32
+* degrees at codes 0, 8 and 31 against 1.62, 1.48 and 1.48) but take the first-stage outputs' swing
+* where it is smallest: at fast_hot, code 0, 10/10 um lost full swing (a phase's low level at 0.59 V in
+* one sample), 10/20 um too (0.34 V), 5/10 um gave no output edge there and lost the high level at
+* slow_cold (0.58 V); 20/20 um kept every phase within 10% of the rails in every sample at all nine
+* points of the comparison (worst low level 0.107 V at fast_hot); over 100 samples at fast_hot, code 0,
+* one reached 0.145 V against 0.132 (make phases).
 * First-stage ring: the mirror outputs, slow near-sines at code 0.
 xa0 s1_0 s1_1 vss avg_link l={l1}
 xa1 s1_1 s1_2 vss avg_link l={l1}

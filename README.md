@@ -13,8 +13,8 @@ and keeping the nearer, so the calibrated error is half a band step, not a whole
 
 State: the core (the ring with its eight capacitor banks) is drawn in KLayout Python from the kit's
 PCells (layout/ring.py), passes the kit's DRC with zero errors and LVS (Magic and netgen), and every
-bench simulates its extraction; bias, the buffers and the prescaler stay schematic, with estimated wire
-loads. The real-number model (model/vco_model.sv) is fitted to the extracted core at every corner; the
+bench simulates its extraction; bias, the buffers (with the two resistor rings that average their eight
+paths, the sixth cut) and the prescaler stay schematic, with estimated wire loads. The real-number model (model/vco_model.sv) is fitted to the extracted core at every corner; the
 band search's logic has its self-checking bench around that model, a reset test and a run through the
 kit's stock OpenROAD flow. The datasheet is docs/datasheet.md. What is not met or not built is listed in
 `signoff/pending`.
@@ -33,10 +33,11 @@ tuning").
 ```
  iref --> bias --biasn-------------+---------------------------------+
                                    v                                 v
- vctl (= VDD - vsg) --> +------- ring: the core, drawn ---------+  4 x d2s --> ph0 ... ph7 (CMOS, 50 fF each)
- en ------------------> | c1 -> c2 -> c3 -> c4 -+ crossed back   |      |
- code[4:0] -----------> | cap_bank on each of the 8 outputs     |      +- ph0 --> prescaler /8 --> div8
-                        +-- p1 n1 p2 n2 p3 n3 p4 n4 ------------+                        |
+ vctl (= VDD - vsg) --> +------- ring: the core, drawn ---------+  phases: 4 x d2s + two averaging --> ph0 ... ph7
+ en ------------------> | c1 -> c2 -> c3 -> c4 -+ crossed back   |  rings of rppd        (CMOS, 50 fF each)
+ code[4:0] -----------> | cap_bank on each of the 8 outputs     |      |
+                        +-- p1 n1 p2 n2 p3 n3 p4 n4 ------------+      +- ph0 --> prescaler /8 --> div8
+                                                                                         |
  clk_ref, rst_n, en, target[9:0] --> band_search (SystemVerilog) <-----------------------+
                                       +--> code[4:0], done, fail
 ```
@@ -47,9 +48,10 @@ tuning").
 | cap_bank | cells/cap_bank.spice | 5 binary bits of whole units (2 x 2 um cap_cmim + 1 um NMOS switch) and a fixed 1.6 x 1.6 um cap_cmim (trimmed after extraction) |
 | ring | cells/ring.spice, layout/ring.py | four cells, c4 crossed back into c1, a bank on each of the eight nodes, enable hold-down on n1 with seven matching off devices, 1 pF vctl decoupling; drawn |
 | bias | cells/bias.spice | iref's diode copied 1:1 into a 1:3 PMOS mirror that feeds a 150 uA diode on biasn: a low-impedance bias line: biasn within 1% of its running value 2.4 to 3.8 ns after en (CI run under Results, tb_vco's biasn_settle_ns) |
-| d2s | cells/d2s.spice | two mirror-image NMOS-pair / mirror-load / two-inverter paths: out and outb |
+| d2s | cells/d2s.spice | two mirror-image NMOS-pair / mirror-load / two-inverter paths: out and outb; each path's first-stage and first-inverter outputs on ports; a PMOS on each first-stage output holds it high while en is low (sixth cut) |
+| phases | cells/phases.spice | the four d2s and two closed rings of eight kit rppd in phase order, one across the first-stage outputs and one across the first-inverter outputs, which average the paths' delays; every link one buffer pitch with the same wire; a parent of d2s, .included, never listed |
 | prescaler | cells/prescaler.spice | ripple divide-by-eight of three kit sg13g2_dfrbp_1, reset while en is low |
-| vco | cells/vco.spice | the analog top: bias, ring, four d2s, prescaler, phase dummies |
+| vco | cells/vco.spice | the analog top: bias, ring, the phases block, prescaler, phase dummies |
 | band_search | rtl/band_search.sv | successive approximation over 32-period windows of clk_ref, then the two bracketing codes counted over 64 windows and the nearer kept |
 
 ## The drawn core
@@ -194,7 +196,7 @@ corner; the band's top at slow clears 1.00 GHz by 7.3%.
 
 ## The buffer: fifth-cut candidates
 
-The phase row is missed by the buffers' spread (docs/failures.md F17). A fifth cut that cancels its offset
+(Before the sixth cut, below.) The phase row was missed by the buffers' spread (docs/failures.md F17). A fifth cut that cancels its offset
 was sought on a block bench for one buffer (benches/d2s_block.sp, `make d2s CORNER=... [SAMPLES=N]
 [CELL=tests/cases/d2s/cand_X.spice]`: the ring's code-0 input at the corner from the tb_vco runs named in
 benches/d2s_inputs.txt, the macro's loads, the bias block on biasn; tools/d2s_stats.py gives the spread).
@@ -202,7 +204,9 @@ benches/d2s_inputs.txt, the macro's loads, the bias block on biasn; tools/d2s_st
 once a draw common to the buffer's bias is taken out; "path" is each path about its own mean. All at
 typical with the ring's code-0 input unless named; the candidates' netlists are in tests/cases/d2s/; the
 runs are make d2s on 2026-12-26 between 01:30 and 03:47 UTC (the candidates' own branches, and this
-tree for the fourth cut), schematic buffer.
+tree for the fourth cut), schematic buffer. The candidates' netlists keep the fifth cut's port list
+(vdd vss en biasn inp inn out outb); the block bench now wires the sixth cut's four inner-node ports too,
+so `make d2s CELL=...` runs them as of commit c879795, not on this tree.
 
 | candidate | what it is | delay | path / apart sigma (samples), worst | current | input C | full-swing checks passed (of 6) | other corners |
 |---|---|---|---|---|---|---|---|
@@ -226,6 +230,121 @@ clipping self-biased stage cancels only part of its threshold (delta / (1 + VDD/
 linear is slow, and a slow stage's delay follows its own current; at slow_cold (1.08 V, -20 C) a
 self-biased inverter barely amplifies; a pre-amp linear over the ring's 0.71 V swing with enough gain
 needs more current than the 4.6 mA row leaves; a current-steering duty loop runs out of range.
+
+## The phases: averaging rings (sixth cut)
+
+The phase spacing's spread is the buffers' mismatch (design review RV-21: with the kit's mismatch off on
+every buffer device the row reads at most 1.08 degrees). The sixth cut keeps the fourth cut's paths and
+joins them: cells/phases.spice holds the four buffers and two closed rings of kit rppd, one across the
+eight first-stage outputs (s1, the mirrors' outputs) and one across the eight first-inverter outputs (s2),
+each in phase order (ph0's node to ph1's ... ph7's and back), so that each node is pulled toward its
+neighbours' mean and the errors that alternate from phase to phase shrink (RV-22). Each link is one buffer
+pitch with the same estimated wire (the four buffers placed as a closed loop, RV-27). While en is low a
+PMOS in every path holds its first-stage output high, so every phase sits high and no inner node at
+mid-rail (RV-28; tb_vco's held_ph0_v .. held_ph7_v).
+
+The settings are compared on the eight-path bench (`make phases`, benches/phases.py): the phases block on
+the bias block, loaded as in the macro, fed through 600 Ohm kit rppd one settled period of the ring's
+eight nodes replayed, as recorded in the tb_vco runs named in each file of tests/cases/phases_in/
+(nominal, vsg 0.8 V, extracted core with the fourth-cut buffers, written by tools/phases_inputs.py). The
+same seeds draw the same buffer devices in every setting (each sample's eight spacing errors correlate
+0.97 between the 20/20 and 10/10 um settings and 0.88 between 20/20 um and no rings, typical, code 0), so
+the settings are compared on the same draws.
+`make phases_compare SAMPLES=24` (tools/phases_compare.py; 24 fixed-seed samples a point, 2026-12-26
+09:36 to 10:07 UTC, schematic buffers): the spacing's sigma / the worst spacing in degrees; then the
+phases' worst low .. high level over the 24 samples (full swing: within 10% of the rails). Settings are
+the rppd lengths (0.5 um wide) of the first-stage / first-inverter rings: 10 um is about 5.3 kOhm, 20 um
+about 10.4 kOhm.
+
+| corner, code (f) | 20 / 20 um | 10 / 10 um | 10 / 20 um | 5 / 10 um |
+|---|---|---|---|---|
+| typ, 0 (1.24 GHz) | 1.62 / 5.16; -0.010 .. 1.223 V | 1.49 / 5.24; 0.001 .. 1.220 V | 1.57 / 5.29; -0.008 .. 1.222 V | 1.53 / 5.53; 0.037 .. 1.215 V |
+| typ, 8 (1.00) | 1.48 / 4.47; -0.010 .. 1.222 V | 1.35 / 4.61; -0.009 .. 1.219 V | 1.42 / 4.59; -0.010 .. 1.221 V | 1.40 / 4.92; -0.007 .. 1.217 V |
+| typ, 31 (0.64) | 1.48 / 4.54; -0.008 .. 1.219 V | 1.32 / 4.25; -0.007 .. 1.214 V | 1.37 / 4.08; -0.008 .. 1.217 V | 1.35 / 4.60; -0.006 .. 1.213 V |
+| slow_cold, 0 (1.12) | 1.80 / 5.63; -0.007 .. 1.106 V | 1.78 / 5.75; 0.032 .. 1.072 V | 1.80 / 5.82; -0.007 .. 1.095 V | 2.90 / 8.76; -0.003 .. 0.581 V |
+| slow_cold, 4 (0.99) | 1.69 / 5.22; -0.015 .. 1.111 V | 1.60 / 5.29; -0.004 .. 1.099 V | 1.66 / 5.40; -0.015 .. 1.108 V | 2.03 / 5.86; -0.009 .. 0.850 V |
+| slow_cold, 31 (0.55) | 1.64 / 4.75; -0.013 .. 1.106 V | 1.48 / 4.93; -0.011 .. 1.100 V | 1.52 / 4.87; -0.012 .. 1.104 V | 1.63 / 5.10; -0.010 .. 1.098 V |
+| fast_hot, 0 (1.38) | 2.27 / 7.01; 0.107 .. 1.333 V | 3.21 / 12.60; 0.592 .. 1.331 V | 2.45 / 7.39; 0.336 .. 1.332 V | no value: 5 of 24 samples with a phase missing its rising edge |
+| fast_hot, 14 (1.01) | 1.48 / 4.01; -0.006 .. 1.332 V | 1.40 / 4.27; -0.001 .. 1.330 V | 1.44 / 4.15; -0.005 .. 1.331 V | 1.52 / 4.74; 0.086 .. 1.328 V |
+| fast_hot, 31 (0.76) | 1.40 / 3.76; -0.005 .. 1.330 V | 1.31 / 3.68; -0.003 .. 1.328 V | 1.35 / 3.54; -0.005 .. 1.329 V | 1.39 / 3.97; -0.001 .. 1.327 V |
+
+Without rings (the same bench, the rings' lines left out, the same 24 seeds): typical, code 0, 2.15 / 7.38;
+fast_hot, code 0, 3.38 / 9.82; full swing kept. Stronger rings average more at typical (10/10 um is
+0.13 to 0.16 degrees better there) but take the first-stage outputs' swing where it is smallest: at
+fast_hot, code 0, 10/10 um and 10/20 um let a phase's low level rise to 0.59 and 0.34 V, and 5/10 um
+left a phase without a rising edge in 5 of 24 samples and lost the high level at slow_cold (0.58 V).
+**20/20 um is the product's setting**: the only one that kept every phase within 10% of the rails in
+every sample at all nine points.
+
+The product's setting over 100 fixed seeds (`make phases CORNER=... SAMPLES=100`, code 0, 2026-12-26):
+
+| corner | spacing sigma | largest mean of a spacing | worst of 100 | samples over 4 / over 6 deg | path sigma | phases' worst low / high | block current |
+|---|---|---|---|---|---|---|---|
+| typ | 1.61 deg | 0.34 deg | 5.16 deg | 13 / 0 | 3.11 ps | -0.009 / 1.223 V | 1861 uA |
+| slow_cold | 1.75 deg | 0.29 deg | 5.63 deg | 16 / 0 | 3.84 ps | -0.003 / 1.105 V | 1594 uA |
+| fast_hot | 2.40 deg | 0.51 deg | 12.3 deg | 50 / 9 | 4.49 ps | 0.145 / 1.333 V | 2320 uA |
+
+The design targets at typical, code 0 (sigma at most 1.0 degree, worst of 100 at most 4) are missed
+(signoff/pending, phases_spread). Why, from each stage's share (tools/phases_shares.py: the kit's
+mismatch left on one group of devices at a time, 24 samples, code 0; make phases_shares CORNER=..., the
+product's rings, 2026-12-26 10:38 to 11:10 UTC; the spacing's sigma in degrees):
+
+| corner | pair | mirror | tail | first inverter | output inverter | rings' resistors | all (100 samples, make phases) |
+|---|---|---|---|---|---|---|---|
+| typ | 1.057 | 0.499 | 0.190 | 0.747 | 0.764 | 0.188 | 1.61 |
+| slow | 0.997 | 0.499 | 0.142 | 0.857 | 0.999 | 0.214 | - |
+| slow_cold | 1.118 | 0.552 | 0.160 | 0.832 | 0.858 | 0.202 | 1.75 |
+| fast | 1.424 | 0.553 | 0.192 | 0.757 | 0.616 | 0.156 | - |
+| fast_hot | 1.693 | 0.650 | 0.155 | 1.066 | 0.750 | 0.155 | 2.40 |
+
+At typical the pair keeps about 43% of the variance, the first and the output inverters about 22%
+each and the mirror 10%: the output inverter lies after both rings and is not averaged at all, and a ring cannot
+average the errors that vary slowly around it (an analysis, not a run: a delay pattern that follows one
+turn of the ring moves each node with its neighbours). At fast_hot the pair's and the first inverter's shares are 1.4 to 1.6 times
+typical's (two to three times with the stronger 10/10 um rings, F28): the first inverter switches at about 0.53 VDD at every corner while the mirror output sits about VDD - 0.5 V, so
+at the fast corners its crossing falls near the mirror output's trough, where it is slow (docs/failures.md
+F28, with three fixes tried). The six full-swing checks at 0.6 V input (make phases_swing) pass only at
+typical 0.55 GHz with the rings (F29; pending phases_full_swing).
+
+The macro itself over the phase row's ten fixed-seed samples (`make phases_corners`, tools/phases_corners.py;
+tb_vco, vsg 0.8 V, extracted core, schematic buffers, 2026-12-26 10:21 to 10:48 UTC; the last line is the
+row's point on twice the record, `signoff sim signoff/jinvo.toml tb_vco --corner typ --samples 10 --at
+code=0 --at vsg=0.8 --at reclen=2`). The row (typical, code 0) is met, 4.21 degrees at worst against 6,
+over the design's 4-degree target; at typical's calibrated code, 3.87. "held phases" is the least and
+greatest of the eight phases' levels with en low (every phase high at every corner); idd and the held
+current are the nominal run's:
+
+| corner, point | samples | phase_err_deg worst / mean | over 6 deg | path sigma (ps) | phases_valid_ns | f (GHz) | idd_ma | idd_held_ma | held phases (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| fast_code_0.0_vsg_0.8 | 10 of 10 | 5.36 / 3.71 | 0 | 3.02 | 1.02 .. 1.16 | 1.4339 | 5.306 | 4.304 | 1.320 .. 1.320 |
+| fast_hot_code_0.0_vsg_0.8 | 10 of 10 | 12.29 / 5.02 | 2 | 4.66 | 0.54 .. 1.40 (2 none) | 1.3745 | 5.243 | 4.332 | 1.320 .. 1.320 |
+| slow_code_0.0_vsg_0.8 | 10 of 10 | 4.57 / 2.98 | 0 | 3.49 | 1.11 .. 1.15 | 1.0724 | 3.601 | 3.034 | 1.080 .. 1.080 |
+| slow_cold_code_0.0_vsg_0.8 | 10 of 10 | 4.36 / 3.04 | 0 | 3.50 | 1.05 .. 1.10 | 1.1187 | 3.678 | 3.083 | 1.080 .. 1.080 |
+| typ_code_0.0_vsg_0.8 | 10 of 10 | 4.21 / 2.71 | 0 | 2.81 | 0.87 .. 0.90 | 1.2360 | 4.363 | 3.779 | 1.200 .. 1.200 |
+| typ_code_8.0_vsg_0.8 | 10 of 10 | 3.87 / 2.42 | 0 | 3.20 | 0.99 .. 1.02 | 0.9978 | 4.146 | 3.779 | 1.200 .. 1.200 |
+| typ_code_0.0_reclen_2.0_vsg_0.8 | 10 of 10 | 4.20 / 2.71 | 0 | 2.80 | 0.87 .. 0.90 | 1.2361 | 4.363 | 3.779 | 1.200 .. 1.200 |
+
+The fourth cut on the same ten seeds gave 2.93 to 8.09 degrees at typical (the CI run of aa8e514) and
+4.47 to 13.24 at fast_hot (design review RV-31's scratch run); the added devices change the draws, so
+these compare as samples. At fast_hot two of the ten still exceed 6 degrees (F28).
+
+The rings load the pairs' drains and the clamps add a drain each, so the band moves a little: tb_vco
+without mismatch, vsg 0.8 V, from the DC point (`python3 tools/band_shift.py RUN_A RUN_B "fourth cut"
+"sixth cut"` on `signoff sim signoff/jinvo.toml tb_vco --corner typ,slow,slow_cold,fast,fast_hot --samples
+0 --at code=0,16,31 --at vsg=0.8` in this tree and in a work tree of commit 6dce97e, the fourth cut, with
+tb_vco.ctl recording the ring's nodes; 2026-12-26 10:39 to 11:11 UTC; the fourth cut's codes 0 and 31 are
+the runs that feed the eight-path bench):
+
+| corner | f(0) fourth cut, sixth cut, shift | f(16) fourth cut, sixth cut, shift | f(31) fourth cut, sixth cut, shift |
+|---|---|---|---|
+| typ | 1.2383, 1.2360 GHz, -0.2% | 0.8365, 0.8372 GHz, +0.1% | 0.6402, 0.6400 GHz, -0.0% |
+| slow | 1.0748, 1.0724 GHz, -0.2% | 0.7057, 0.7058 GHz, +0.0% | 0.5312, 0.5311 GHz, -0.0% |
+| slow_cold | 1.1196, 1.1187 GHz, -0.1% | 0.7315, 0.7315 GHz, +0.0% | 0.5499, 0.5495 GHz, -0.1% |
+| fast | 1.4372, 1.4339 GHz, -0.2% | 1.0080, 1.0089 GHz, +0.1% | 0.7864, 0.7863 GHz, -0.0% |
+| fast_hot | 1.3785, 1.3745 GHz, -0.3% | 0.9724, 0.9725 GHz, +0.0% | 0.7586, 0.7589 GHz, +0.0% |
+
+The band's top at slow (code 0) clears 1.00 GHz by 7.2% (7.5% before); the band bench's own figures
+(band_high, band_low) are in Results.
 
 ## Set-up
 
@@ -255,25 +374,31 @@ signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff
     make plots                                          # docs/plots/*.png (needs matplotlib; see Set-up)
     make bandshift                                      # the band on the first cut's schematic and extracted
     make margins CORNER=slow_cold VSG=0.6               # the tails' Vds - Vdsat (schematic diagnostic)
-    make d2s CORNER=typ [SAMPLES=100] [CELL=tests/cases/d2s/cand_b.spice]   # record: one buffer on its block bench
+    make d2s CORNER=typ [SAMPLES=100]                   # record: one buffer on its block bench (the fourth cut's)
+    make phases CORNER=typ [CODE=0] [SAMPLES=100] [L1=10 L2=10]  # record: the eight-path bench, the phases block
+    make phases_compare [SAMPLES=24] [RINGS="20,20 10,10 5,10"]  # record: ring settings at three corners and codes
+    make phases_swing                                   # record: the six full-swing checks on the eight-path bench
+    make phases_corners                                 # record: the macro's ten samples at every corner (code 0), typ code 8
+    make phases_shares CORNER=fast_hot                  # record: each stage's share of the spacing spread
     signoff sim benches/records.toml rails --corner fast --schematic         # record: the ring's supply currents (RV-20)
     make test                                           # the project's own tests (CI runs this)
     make signoff                                        # signoff run on every configuration in signoff/
 
 The test command is `make test`: tests/band_pick.sh (band_search on 17 band tables and its dead-ring
 and enable cases), tests/held_off.sh (design review DR-4: a ring held off gives no start-up value) and
-tests/test_measure.py (design review RV-2: the measurement code on synthetic records with known answers).
+tests/test_measure.py (design review RV-2: the measurement code on synthetic records with known answers)
+and tests/test_phases.py (the eight-path bench's figures and their spread on synthetic records).
 CI is `.ci/run`: it draws the core (make layout), runs `make test`, then `signoff run` on every
 configuration in signoff/ (jinvo.toml: every row, the model, logic and flow benches and three planted
 faults; ring.toml: the drawn core's DRC, LVS, extraction and its row ring_swing), then prints
-signoff/pending. make kvco, make plots, make d2s and the rails bench are records, not CI: their tables and plots are committed with
+signoff/pending. make kvco, make plots, make d2s, the make phases targets and the rails bench are records, not CI: their tables and plots are committed with
 the runs that made them named.
 
 ## Benches
 
 | bench | kind | what it runs | figures |
 |---|---|---|---|
-| tb_vco | deck benches/tb_vco.sp, post benches/tb_vco_post.py | the whole macro with its loads from the DC point, en rising at 2 ns; params code, vsg, reclen (record length) | start_ns, swing_min_mv, phase_err_deg, idd_ma, div_ratio, f_ghz, biasn_settle_ns, swing_drift_pct, DC point; records read by no row (a missing one prints its reason and fails nothing): path_delay_ps_ph0..ph7 with their mean, spread and sample sigma (design review RV-10), phases_valid_ns (RV-15), idd_held_ma (RV-11) |
+| tb_vco | deck benches/tb_vco.sp, post benches/tb_vco_post.py | the whole macro with its loads from the DC point, en rising at 2 ns; params code, vsg, reclen (record length) | start_ns, swing_min_mv, phase_err_deg, idd_ma, div_ratio, f_ghz, biasn_settle_ns, swing_drift_pct, DC point; records read by no row (a missing one prints its reason and fails nothing): path_delay_ps_ph0..ph7 with their mean, spread and sample sigma (design review RV-10), phases_valid_ns (RV-15), idd_held_ma (RV-11), held_ph0_v..held_ph7_v (RV-28); tb_vco.dat also holds the eight ring nodes, from which tools/phases_inputs.py takes the eight-path bench's input |
 | band | command benches/band.py | 32 codes at vsg 0.8 V (two ngspice processes of kicked runs, benches/kicked.py on benches/core_bench.inc), band_search in Icarus on the table, vsg 0.6 and 1.0 V at the picked code from the DC point | cal_freq_ghz, max_step_pct, f_min_ghz, f_max_ghz, tune_down_pct, tune_up_pct, f of every code |
 | ac_cell | deck benches/ac_cell.sp | the ring at its balanced DC point, each cell loaded as in the macro; per-cell AC gain and a transient | dc_gain, gain_at_45, f45_ghz, f_tran_ghz, f45_over_ftran |
 | model | command benches/model.py | 27 kicked runs in one ngspice process (17 for the fit, codes 4 and 28 at vsg 0.6 to 1.0 V for the check), the fit, model/vco_model.sv in Icarus at every point (benches/model_tb.sv), band_search around the model (benches/cal_tb.sv) | vsg_err_pct, missed_codes, fit_err_pct, the coefficients, cal_code |
@@ -283,6 +408,7 @@ the runs that made them named.
 | kvco | command benches/kvco.py (benches/records.toml: a record, not sign-off) | 160 kicked runs, 32 codes x vsg 0.6, 0.7, 0.8, 0.9, 1.0 V, three ngspice processes | f at every point, tuning and kvco at every code |
 | tail_margin | deck benches/tail_margin.sp (benches/diag.toml, schematic only, no rows) | the whole macro; each tail's Vds - Vdsat held and running | held and running margins |
 | d2s | deck benches/d2s_block.sp, post benches/d2s_post.py (benches/records.toml; make d2s CORNER=... [SAMPLES=N] [FIN= VPP= VCM=] [CELL=]) | one buffer driven as a ring node pair drives it (the code-0 input of benches/d2s_inputs.txt, written by tools/d2s_inputs.py from named tb_vco runs), the macro's loads, the bias block on biasn; tools/d2s_stats.py gives a mismatch run's spread | delay_a/b_ps, duty, stage shares, out_low_v, out_high_v, held_a/b_v, valid_ns, idd_ua, cin_p/n_ff; path_sigma_ps, path_worst_ps, apart_sigma_ps, together_sigma_ps |
+| phases | command benches/phases.py (benches/records.toml; make phases CORNER=... [CODE=0] [SAMPLES=N] [L1= L2=] [FIN= VPP= VCM=]) | the phases block (four buffers, two averaging rings) on the bias block, loaded as in the macro (50 fF, a kit inverter's input on every phase; on ph0 for the prescaler's clock pin), fed through 600 Ohm kit rppd the ring's eight nodes as recorded in a named tb_vco run at that corner and code (tests/cases/phases_in/, written by tools/phases_inputs.py from the runs its headers name), or synthetic near-sines 45 degrees apart (FIN, VPP, VCM); en low for 1.5 ns; benches/phases_post.py over 4 periods from en + 2 ns; tools/phases_stats.py gives a mismatch run's spread, tools/phases_shares.py each stage's share, tools/phases_compare.py the ring settings, tools/phases_swing.py the six full-swing checks | path_delay_ps_ph0..7, spacing_deg_0..7, phase_err_deg, out_low_v, out_high_v, s1/s2 levels, held_ph0..7_v, held_inner_mid_v, idd_ua, idd_held_ua; spacing_sigma_deg, spacing_mean_worst_deg, spacing_worst_deg, phase_err_worst_deg |
 | rails | deck benches/rail_currents.sp, post benches/rail_currents_post.py (benches/records.toml; --schematic) | the ring and its bias at their DC points with en low and high, for the drawn rails (design review RV-20) | held_ring_ma, held_hold_ma, held_tails_ma, held_c1_vdd_ma, run_ring_ma, run_cell_ma |
 
 Planted faults (each a patch to a copy, whose first lines say it is a deliberate test bug):

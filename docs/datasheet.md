@@ -30,7 +30,7 @@ Analog top: cells/vco.spice (`vco`); logic: rtl/band_search.sv (`band_search`).
 | vdd, vss | vco | supply | 1.08 to 1.32 V |
 | iref | vco | input | reference current, 50 uA into the pin (a current source from vdd) |
 | vctl | vco | input | tuning: vctl = vdd - vsg, vsg 0.6 to 1.0 V (0.8 V mid-point); decoupled to vdd inside the core (1 pF); the benches drive it through 1 kOhm |
-| en | vco, band_search | input | high: the ring runs; low: the ring is held (n1 pulled down), the prescaler reset, the search held in reset. en low saves little: the tails, the buffers and the bias stay on, 3.69 mA held against 4.27 mA running (typical, code 0, vsg 0.8 V; tb_vco's idd_held_ma and idd_ma in the CI run under Specification); there is no power-down mode |
+| en | vco, band_search | input | high: the ring runs; low: the ring is held (n1 pulled down), every phase held high (each buffer path's first-stage output clamped high, so no inner node sits at mid-rail), the prescaler reset, the search held in reset. Held levels and current (make phases_corners' nominal runs, code 0, vsg 0.8 V, 2026-12-26; tb_vco's held_ph0_v .. held_ph7_v and idd_held_ma): all eight phases at VDD at every corner; 3.78 mA at typical (4.36 running), 3.03 slow, 3.08 slow_cold, 4.30 fast, 4.33 fast_hot. en low saves little: the tails, the buffers and the bias stay on; there is no power-down mode |
 | b0 ... b4 | vco | input | band code, b0 the LSB: more code, more capacitance, lower frequency; CMOS levels (the benches drive each through a kit inverter) |
 | ph0 ... ph7 | vco | output | eight CMOS phases, 45 degrees apart in order (ph k rises an eighth of a period after ph k-1); each drives 50 fF and one small gate |
 | div8 | vco | output | ph0 divided by eight (ripple of three kit sg13g2_dfrbp_1), to band_search |
@@ -246,15 +246,20 @@ run named in its last line; the model bench in the CI run above fitted the same 
 
 ## Known limits
 
-- **Phase spacing (row phase, not met).** With mismatch, the worst adjacent-phase spacing error at code 0 is
-  8.09 degrees in one of the ten fixed-seed samples at typical, against 6 (the other nine 2.93 to 4.82;
-  extracted ring, schematic buffers; the CI run of 2026-12-26, 03:55 to 04:41 UTC (.ci/run on a clean clone of commit aa8e514 with an empty HOME, 8 cores)). The buffers' spread leaves no margin: three recorded
-  attempts with the fourth cut and three with the fifth cut's new topology did not bring it under with a
-  buffer that keeps full swing at every corner (docs/failures.md F17, F23, F24, F27; README, "The buffer:
-  fifth-cut candidates"). The row stays in signoff/pending. Without mismatch the spacing error is 0.06 to
-  0.45 degrees (the tb_vco runs without mismatch in the CI run of ea9f5e8, 2026-12-25 22:00 to 22:27 UTC:
-  codes 0 and 31 at every corner, and typical's tuning extremes).
-- **en low is not a power-down**: the macro draws 3.69 mA held against 4.27 mA running (typical, code 0).
+- **Phase spacing.** The row (typical, code 0, ten fixed-seed samples, limit 6 degrees) is met with the
+  sixth cut's averaging rings, worst 4.21 degrees (sample 6; mean 2.71), over the design's 4-degree target
+  (extracted ring, schematic buffers; make phases_corners, 2026-12-26). The product runs at every corner:
+  the same ten samples at code 0 give 4.57 (slow), 4.36 (slow_cold), 5.36 (fast) and 12.29 degrees at
+  fast_hot, where two samples exceed 6 (the fourth cut: six of ten); at typical's calibrated code (8)
+  3.87 degrees at worst (mean 2.42). At the fast corners the buffers' first inverter switches near the trough of the mirror
+  output that drives it (docs/failures.md F28; signoff/pending phases_spread). On the eight-path bench
+  (100 samples, code 0) the spacing's sigma is 1.61 degrees at typical, 1.75 at slow_cold and 2.40 at
+  fast_hot (README, "The phases: averaging rings").
+- **Full swing above the band** (docs/failures.md F29): with 0.6 V peak-to-peak synthetic inputs at 1.5 to
+  2.2 GHz the phases no longer swing within 10% of the rails (one of six checks passes); at the ring's own
+  frequencies (up to 1.73 GHz at fast, code 0, vsg 1.0 V) they do, but for one fast_hot sample of 100 at
+  code 0 (low level 0.145 V against 0.132). signoff/pending phases_full_swing.
+- **en low is not a power-down**: the macro draws 3.78 mA held against 4.36 mA running (typical, code 0).
 - **The held path** (design review RV-20): while en is low the hold-down on n1 sinks n1's load current, 1.57
   mA at fast, through the hold device's own source strips and n1's node wiring, which are drawn at signal
   widths (4.9 and 5.2 mA/um against 1 and 2): not sized for a long hold (signoff/pending rv20_held_path).
@@ -325,6 +330,12 @@ holds the present figures.
   mirror 3.5 ps, first inverter 2.1, output inverter 1.6. The fifth-cut candidates on the same bench:
   README, "The buffer: fifth-cut candidates".
 ```
+
+**phases** (the sixth cut: cells/phases.spice, the four fourth-cut buffers with their inner nodes on
+ports, an en clamp in every path and two averaging rings of 20 um rppd): the comparison of ring settings,
+the product's figures over 100 samples, each stage's share and the full-swing checks are in the README,
+"The phases: averaging rings", with the runs that made them (make phases, make phases_compare, make
+phases_swing, tools/phases_shares.py; the eight-path bench, schematic buffers).
 
 **prescaler** (schematic; block runs: clk from a pulse with 30 ps edges through a kit sg13g2_inv_2 with 50 fF on clk, en through two kit inverters from a 100 ps edge, div8 loaded by a kit inv_1 and 5 fF; 8 clk rises counted between every pair of div8 rises over 21 div8 periods; 2 ps max step):
 

@@ -9,7 +9,9 @@ loaded as in the macro (benches/phases_block.inc), fed the ring's eight nodes in
   ring record reaches.
 Parameters (signoff's --at): code (0), fin, vpp, vcm, and l1, l2 (the rings' rppd lengths in um, for the
 comparison of ring settings; left out, the block's own values run). One ngspice run in $SIGNOFF_DIR: en rises
-at 1.5 ns, the record lasts 3 ns more and WINDOW + 2 input periods; benches/phases_post.py prints the figures.
+at 1.5 ns (its edge ends at T_EN), the record lasts T_SETTLE more and WINDOW + 3 input periods (the post
+script's window starts 2 ns after en's 50% crossing, within a period, and ends a period before the record
+does); benches/phases_post.py prints the figures.
 Exits non-zero when ngspice fails, when the input file is missing or when a figure has no value.
 """
 import os
@@ -20,7 +22,8 @@ import sys
 ROOT = os.getcwd()
 WINDOW = 4            # periods measured by benches/phases_post.py (the inputs repeat exactly)
 T_EN = 1.6e-9         # en's edge ends here (benches/phases_block.inc)
-T_SETTLE = 2e-9       # after en: biasn is settled at the DC point already; the paths settle within 1.1 ns (valid_ns)
+T_SETTLE = 2e-9       # after en: biasn is settled at the DC point already; the paths settled within 1.1 ns
+                      # at typical (valid_ns of the bench's first run, on an 8-period window)
 STEP = "2p"           # as tb_vco
 
 

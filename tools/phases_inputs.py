@@ -20,7 +20,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import wave  # noqa: E402
 
-POINTS = 128          # a sample every 6.3 ps at 1.24 GHz: linear interpolation of the near-sine is within 0.1 mV
+POINTS = 128          # a sample every 6.3 ps at 1.24 GHz; linear interpolation of a 0.18 V sine errs by at
+                      # most about 0.05 mV at that step (an estimate: A (pi / POINTS)^2 / 2)
 NODES = ["p1", "n1", "p2", "n2", "p3", "n3", "p4", "n4"]
 OUT = os.path.join(ROOT, "tests", "cases", "phases_in")
 

@@ -4,7 +4,8 @@
 * match on the other seven phases (cells/vco.spice); the prescaler itself is left out, since it only
 * divides ph0 and, behind the buffer, loads no ring node. The whole macro (benches/macro_bench.inc) and
 * this bench gave the same frequency to six digits at codes 0, 16 and 31 (typical, extracted core) and
-* this one runs in 0.6 of the time (docs/failures.md F18).
+* this one runs in 0.6 of the time (docs/failures.md F18; runs of an earlier cut's netlists, not repeated
+* with the sixth cut's averaging rings, which both benches carry alike).
 * The buffers with their averaging rings (cells/phases.spice) and the seven phase dummies are the
 * macro's own subcircuits (cells/vco.spice); ph0 adds the clock-pin stand-in.
 * Parameters: code (band code), vsg (tuning drive), vdd (corner). The deck adds en.

@@ -99,7 +99,8 @@ xm8a out ya2 vss vss sg13_lv_nmos w=2.0u l=0.13u ng=2
 xm9a out ya2 vdd vdd sg13_lv_pmos w=5.2u l=0.18u ng=2
 * enable clamp: on while en is low, it holds ya1 high against the pair's whole tail current (about 80
 * to 105 uA over the corners, all through xm2a when inn is held high), so ya2 is low and out high.
-* Measured: every phase at VDD with en low at every corner in the macro (make phases_corners' nominal
+* 0.8/0.13 um was set by estimate (a triode drop of about a tenth of VDD at 105 uA at ss), not searched;
+* a smaller clamp would add less to ya1. Measured: every phase at VDD with en low at every corner in the macro (make phases_corners' nominal
 * runs) and on the eight-path bench with the ring's inputs still moving (the nearest inner node at least
 * 0.28 V from mid-rail over 100 samples at typical, slow_cold and fast_hot). Off while running (gate at
 * vdd) it adds its drain junction, under 1 fF, to ya1; every path carries the same clamp, so the eight

@@ -15,7 +15,7 @@
 #   make phases_swing                                      record: the six full-swing checks on the eight-path bench
 #   make phases_shares [CORNER=typ] [CODE=0] [SAMPLES=24]  record: each stage's share of the spacing spread
 #   make phases_corners                                    record: the macro's ten samples at code 0 at every corner, typ's code 8
-#   make phases_compare [SAMPLES=40] [RINGS="20,20 10,10 5,10"]  record: the ring settings over three corners and codes
+#   make phases_compare [SAMPLES=24] [RINGS="20,20 10,10 10,20 5,10"]  record: the ring settings over three corners and codes
 #   make kvco [CORNER=typ]                                 record: f over 32 codes x vsg 0.6..1.0 V, docs/kvco/CORNER.md
 #   make plots                                             docs/plots/*.png from docs/kvco/*.md and a tb_vco run at typ
 #   make flow                                              band_search through the stock OpenROAD flow, into build/flow/
@@ -150,9 +150,9 @@ phases_corners: | build/extracted/ring_merged.spice
 phases_shares:
 	python3 tools/phases_shares.py $(CORNER) $(PH_CODE) $(if $(filter command line,$(origin SAMPLES)),$(SAMPLES),24) all pair mirror tail inv1 inv2 rings
 
-RINGS ?= 20,20 10,10 5,10
+RINGS ?= 20,20 10,10 10,20 5,10
 phases_compare:
-	python3 tools/phases_compare.py $(if $(filter command line,$(origin SAMPLES)),$(SAMPLES),40) $(RINGS)
+	python3 tools/phases_compare.py $(if $(filter command line,$(origin SAMPLES)),$(SAMPLES),24) $(RINGS)
 
 KVCO_RUN = build/signoff/records.kvco.$(CORNER)
 TB_PLOT  ?= build/signoff/plots.tb_vco

@@ -39,6 +39,10 @@ before the record's end. The held window: 0.6 ns to 0.1 ns before en's 50% rise.
   valid_ns          en's 50% rise to wave.phases_valid's time (the first ph0 cycle from which every cycle
                     has its eight spacings within 6 deg of 45); a record, read by no row: where it has no
                     value its reason is printed ("valid_ns: no value (...)") and the exit code is left alone.
+                    On the records that benches/phases.py writes (about seven periods after en, so that
+                    a mismatch run stays short) there are never the 10 valid cycles phases_valid asks
+                    for, so valid_ns always gives its reason there; tb_vco's phases_valid_ns is the
+                    figure for the macro.
 Any other figure the run cannot give is not printed: "NAME: no value (reason)" is, and the script exits
 non-zero, listing them last. A record that cannot be read at all (no file, a cut or non-numeric line, a
 NaN, a missing column, a time column that does not increase, en never rising) prints "no value: ..." and

@@ -75,6 +75,9 @@ xb7 s2_7 s2_0 vss avg_link l={l2}
 * beside it (0.12 fF/um with its neighbours), 1.2 fF, half at each end (the 20 um resistor folded once
 * within the pitch). Every one of the sixteen links carries
 * this same load. The rppd's own capacitance to the substrate is in the kit's model.
+* Width 0.5 um (the kit model's default): for a given value the rppd's area, and so its capacitance to
+* the substrate, grows with the square of its width, so a narrow one keeps a 10 kOhm link within one
+* buffer pitch (about 20 um) at about 1 fF an end.
 .subckt avg_link a b vss l=10u
 xr a b vss rppd w=0.5u l={l}
 xwa a vss cparasitic c=0.6f

@@ -1,7 +1,8 @@
 """Spread of the eight-path bench (benches/phases_post.py) over a mismatch run.
 
 Usage: python3 tools/phases_stats.py RUN [RUN ...]
-A run is a folder under RUN, at any depth (RUN_GLOB), that holds one of LOGS; its figures are the
+A run is a folder RUN/spec/phases/NAME (RUN_GLOB, as signoff sim ... phases --out RUN writes it) that
+holds one of LOGS; its figures are the
 "name = number" lines of the first of LOGS present in it. For each RUN, prints:
   - the number of runs with figures and without; a run without is one whose log has no figures, a
     figure that is not a finite number, a "no value" line for any figure but valid_ns (a record, read by
@@ -44,7 +45,7 @@ FIGURES = phases_post.FIGURES + phases_post.RECORDS
 def run_folders(root):
     dirs = set()
     for name in LOGS:
-        for p in glob.glob(os.path.join(root, RUN_GLOB, name), recursive=True):
+        for p in glob.glob(os.path.join(root, RUN_GLOB, name)):
             dirs.add(os.path.dirname(p))
     return sorted(dirs)
 

@@ -252,7 +252,7 @@ eight nodes replayed, as recorded in the tb_vco runs named in each file of tests
 same seeds draw the same buffer devices in every setting (each sample's eight spacing errors correlate
 0.97 between the 20/20 and 10/10 um settings and 0.88 between 20/20 um and no rings, typical, code 0), so
 the settings are compared on the same draws.
-`make phases_compare SAMPLES=24` (tools/phases_compare.py; 24 fixed-seed samples a point, 2026-12-26
+`make phases_compare SAMPLES=24 RINGS="20,20 10,10 5,10"`, then `RINGS="10,20"` (tools/phases_compare.py; 24 fixed-seed samples a point, 2026-12-26
 09:36 to 10:07 UTC, schematic buffers): the spacing's sigma / the worst spacing in degrees; then the
 phases' worst low .. high level over the 24 samples (full swing: within 10% of the rails). Settings are
 the rppd lengths (0.5 um wide) of the first-stage / first-inverter rings: 10 um is about 5.3 kOhm, 20 um
@@ -379,7 +379,7 @@ signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff
     make margins CORNER=slow_cold VSG=0.6               # the tails' Vds - Vdsat (schematic diagnostic)
     make d2s CORNER=typ [SAMPLES=100]                   # record: one buffer on its block bench (the fourth cut's)
     make phases CORNER=typ [CODE=0] [SAMPLES=100] [L1=10 L2=10]  # record: the eight-path bench, the phases block
-    make phases_compare [SAMPLES=24] [RINGS="20,20 10,10 5,10"]  # record: ring settings at three corners and codes
+    make phases_compare [SAMPLES=24] [RINGS="20,20 10,10 10,20 5,10"]  # record: ring settings at three corners and codes
     make phases_swing                                   # record: the six full-swing checks on the eight-path bench
     make phases_corners                                 # record: the macro's ten samples at every corner (code 0), typ code 8
     make phases_shares CORNER=fast_hot                  # record: each stage's share of the spacing spread

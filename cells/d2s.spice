@@ -1,5 +1,5 @@
-* d2s -- differential-to-CMOS buffer for one ring node pair (sixth cut: the fourth cut's paths with their
-* inner nodes on ports for the averaging rings of cells/phases.spice, and an enable clamp; schematic)
+* d2s -- differential-to-CMOS buffer for one ring node pair (seventh cut: the sixth cut's paths, ports and
+* enable clamp, its stages re-set for the averaging rings of cells/phases.spice; schematic)
 *
 * Ports: vdd vss en biasn inp inn out outb ya1 ya2 yb1 yb2
 *   en        the macro's enable: while it is low a PMOS on each first-stage output holds that output
@@ -61,6 +61,15 @@
 * by the averaging rings of cells/phases.spice (README, "The phases: averaging rings"), which took the
 * phase row from 8.09 to 4.21 degrees over its ten fixed-seed samples (make phases_corners; the added
 * devices change the draws, so the two are compared as samples, not draw by draw).
+* The seventh cut re-sets the stages for the rings (docs/failures.md F29): with the sixth cut's sizes the
+* six full-swing checks passed only at typical 0.55 GHz, because above the band the first-stage output
+* swings 0.37 to 0.49 V pk-pk and sits off the first inverter's switching point (about 0.80 V against 0.70
+* at fast and fast_hot, 0.51 against 0.56 at slow and slow_cold: F28). A sweep of about 35 sizings on the
+* eight-path bench found every level knob (mirror ratio, either first-inverter device, the output PMOS at
+* 0.18u) trading fast against slow about 1:1; three did not: more tail current, a faster mirror and an
+* output PMOS at 0.13u. With those all six pass (least margin 0.021 V, slow 1.5 GHz) and the spacing's
+* sigma at fast_hot, code 0, falls from 2.27 to 1.90 degrees, at the cost of 0.16 degrees at typical
+* (1.62 to 1.78) and about 150 uA (24 fixed-seed samples each; README, "The phases: averaging rings").
 .subckt d2s vdd vss en biasn inp inn out outb ya1 ya2 yb1 yb2
 
 * ---- path A: out high while inp > inn ----
@@ -76,48 +85,59 @@ xm2a ya1 inn sa vss sg13_lv_nmos w=3.1u l=0.14u ng=4
 * by 50 mV. A wider mirror (1.5x, 2x) turned the diode node off too slowly and lost
 * full swing at 1.5 GHz slow; a longer one (0.4u) lost it at 1.5 GHz slow; a shorter one (0.24u)
 * kept it but raised the sigma to 3.4 ps and the input capacitance by 0.5 fF.
-xm3a da da vdd vdd sg13_lv_pmos w=3.8u l=0.31u ng=2
-xm4a ya1 da vdd vdd sg13_lv_pmos w=4.24u l=0.31u ng=2
-* tail: 19 um2 of gate for a small current spread; about 90 uA typ (85 slow, 103 slow_cold, 94 fast,
-* 79 fast_hot, with the first-cut bias: its length differs from the bias diode's, so the ratio moves
-* with corner).
-xm5a sa biasn vss vss sg13_lv_nmos w=11.8u l=1.6u ng=4
+* Seventh cut: L 0.24u at the sixth cut's W/L, a faster mirror for more first-stage swing above the band
+* (typical 2.2 GHz and fast 2 GHz margins about +0.1 V); ratio 1.184 (3.48/2.94) for the six checks with
+* the larger tail. Against 0.31u (ratio re-set, slow 1.5 GHz then lost by 0.09 V) it costs about 0.06
+* degrees of the spacing's sigma at typical (1.78 against 1.72, 24 samples).
+xm3a da da vdd vdd sg13_lv_pmos w=2.94u l=0.24u ng=2
+xm4a ya1 da vdd vdd sg13_lv_pmos w=3.48u l=0.24u ng=2
+* tail: 23 um2 of gate for a small current spread. 1.2 times the sixth cut's 11.8u: about 108 uA typ
+* (102 slow, 124 slow_cold, 113 fast, 95 fast_hot, by width from the sixth cut's measured 90, 85, 103, 94,
+* 79 with the first-cut bias: its length differs from the bias diode's, so the ratio moves with corner).
+* The added current swings the first-stage output more and sets it lower, which brought fast 2 GHz and
+* fast_hot 1.7 GHz back (13.2u left both about 0.06 V short); the block draws about 150 uA more at
+* typical, code 0 (2011 against 1861 uA, the eight-path bench's nominal run).
+xm5a sa biasn vss vss sg13_lv_nmos w=14.2u l=1.6u ng=4
 * first inverter: threshold near the middle of ya1's swing, where ya1 is steepest. The NMOS pulls ya2
 * down on the critical edge: long, for a small and L-insensitive threshold spread; 1.54u (third cut
 * 1.2u) for a faster ya2 fall, which brought the slow 1.5 GHz high level back (1.6u lost full swing
 * at 2 GHz fast; 2.4u and 1.7u/0.5u, mirror not reset, lost it and gave 4 - 5 ps). The strong PMOS
 * gives the fast ya2 rise that keeps full swing at 2 GHz fast (2.9u lost it at typ and fast; 3.9u left
 * no margin in the macro at fast_hot); 5u lost it at 1.5 GHz slow, and 6.2u/0.18u (for its length
-* spread, mirror not reset) lost it at 1.5 GHz slow and gave 5.3 ps.
-xm6a ya2 ya1 vss vss sg13_lv_nmos w=1.54u l=0.35u ng=2
+* spread, mirror not reset) lost it at 1.5 GHz slow and gave 5.3 ps. Seventh cut: NMOS 1.7u, a faster
+* ya2 fall at slow (slow 1.5 GHz margin +0.05 V).
+xm6a ya2 ya1 vss vss sg13_lv_nmos w=1.7u l=0.35u ng=2
 xm7a ya2 ya1 vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=2
 * output inverter: drives 50 fF, the 2 fF wire and one gate. The PMOS makes the rising edge the phase
 * row reads: L=0.18u halves its sensitivity to the length spread against 0.13u (6u/0.25u loaded ya2,
 * lost full swing at 2 GHz fast and gave 3.4 ps). Both devices 1.2x the third cut's, for the edges
 * the wire load slowed: the slow 1.5 GHz high level rose from 0.90 to 0.95 V on this alone.
+* Seventh cut: PMOS 6.2u/0.13u, stronger with less gate on ya2 than 5.2u/0.18u; it was the one knob that
+* moved slow without costing fast (slow 1.5 GHz: -0.32 V with 5.2u/0.18u, +0.03 V with 6.2u/0.13u).
+* Its length spread lies after both rings, unaveraged: 6.2u/0.15u gave 1.70 against 1.78 degrees at
+* typical but lost slow 1.5 GHz by 0.07 V; 7.5u/0.18u 1.67 degrees and lost four checks.
 xm8a out ya2 vss vss sg13_lv_nmos w=2.0u l=0.13u ng=2
-xm9a out ya2 vdd vdd sg13_lv_pmos w=5.2u l=0.18u ng=2
-* enable clamp: on while en is low, it holds ya1 high against the pair's whole tail current (about 80
-* to 105 uA over the corners, all through xm2a when inn is held high), so ya2 is low and out high.
-* 0.8/0.13 um was set by estimate (a triode drop of about a tenth of VDD at 105 uA at ss), not searched;
-* a smaller clamp would add less to ya1. Measured: every phase at VDD with en low at every corner in the macro (make phases_corners' nominal
-* runs) and on the eight-path bench with the ring's inputs still moving (the nearest inner node at least
-* 0.28 V from mid-rail over 100 samples at typical, slow_cold and fast_hot). Off while running (gate at
-* vdd) it adds its drain junction, under 1 fF, to ya1; every path carries the same clamp, so the eight
-* first-stage outputs stay alike.
-xm10a ya1 en vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+xm9a out ya2 vdd vdd sg13_lv_pmos w=6.2u l=0.13u ng=2
+* enable clamp: on while en is low, it holds ya1 high against the pair's whole tail current (about 95
+* to 124 uA over the corners, all through xm2a when inn is held high), so ya2 is low and out high.
+* The sixth cut's 0.8/0.13 um was set by estimate (a triode drop of about a tenth of VDD at 105 uA at ss);
+* with the seventh cut's larger tail it left an inner node 0.176 V from mid-rail at slow_cold (24 samples),
+* 1.0 um 0.261 V with the six checks' margins within 6 mV of 0.8 um's. Off while running (gate at vdd) it
+* adds its drain junction, under 1 fF, to ya1; every path carries the same clamp, so the eight
+* first-stage outputs stay alike. Held levels and the nearest inner node: README, "The phases: averaging rings".
+xm10a ya1 en vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
 
 * ---- path B: outb high while inn > inp (path A with inputs swapped) ----
 xm1b db inn sb vss sg13_lv_nmos w=3.1u l=0.14u ng=4
 xm2b yb1 inp sb vss sg13_lv_nmos w=3.1u l=0.14u ng=4
-xm3b db db vdd vdd sg13_lv_pmos w=3.8u l=0.31u ng=2
-xm4b yb1 db vdd vdd sg13_lv_pmos w=4.24u l=0.31u ng=2
-xm5b sb biasn vss vss sg13_lv_nmos w=11.8u l=1.6u ng=4
-xm6b yb2 yb1 vss vss sg13_lv_nmos w=1.54u l=0.35u ng=2
+xm3b db db vdd vdd sg13_lv_pmos w=2.94u l=0.24u ng=2
+xm4b yb1 db vdd vdd sg13_lv_pmos w=3.48u l=0.24u ng=2
+xm5b sb biasn vss vss sg13_lv_nmos w=14.2u l=1.6u ng=4
+xm6b yb2 yb1 vss vss sg13_lv_nmos w=1.7u l=0.35u ng=2
 xm7b yb2 yb1 vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=2
 xm8b outb yb2 vss vss sg13_lv_nmos w=2.0u l=0.13u ng=2
-xm9b outb yb2 vdd vdd sg13_lv_pmos w=5.2u l=0.18u ng=2
-xm10b yb1 en vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+xm9b outb yb2 vdd vdd sg13_lv_pmos w=6.2u l=0.13u ng=2
+xm10b yb1 en vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
 
 * ---- estimated wire loads (kit cparasitic; d2s stays schematic in this release, design review RV-3) ----
 * inputs: the route from the ring's node pins to the buffer beside the core, about 25 um of Metal2

@@ -14,7 +14,7 @@ and keeping the nearer, so the calibrated error is half a band step, not a whole
 State: the core (the ring with its eight capacitor banks) is drawn in KLayout Python from the kit's
 PCells (layout/ring.py), passes the kit's DRC with zero errors and LVS (Magic and netgen), and every
 bench simulates its extraction; bias, the buffers (with the two resistor rings that average their eight
-paths, the sixth cut) and the prescaler stay schematic, with estimated wire loads. The real-number model (model/vco_model.sv) is fitted to the extracted core at every corner; the
+paths, the sixth cut, with its stages re-set in the seventh) and the prescaler stay schematic, with estimated wire loads. The real-number model (model/vco_model.sv) is fitted to the extracted core at every corner; the
 band search's logic has its self-checking bench around that model, a reset test and a run through the
 kit's stock OpenROAD flow. The datasheet is docs/datasheet.md. What is not met or not built is listed in
 `signoff/pending`.
@@ -48,7 +48,7 @@ tuning").
 | cap_bank | cells/cap_bank.spice | 5 binary bits of whole units (2 x 2 um cap_cmim + 1 um NMOS switch) and a fixed 1.6 x 1.6 um cap_cmim (trimmed after extraction) |
 | ring | cells/ring.spice, layout/ring.py | four cells, c4 crossed back into c1, a bank on each of the eight nodes, enable hold-down on n1 with seven matching off devices, 1 pF vctl decoupling; drawn |
 | bias | cells/bias.spice | iref's diode copied 1:1 into a 1:3 PMOS mirror that feeds a 150 uA diode on biasn: a low-impedance bias line: biasn within 1% of its running value 2.4 to 3.8 ns after en (CI run under Results, tb_vco's biasn_settle_ns) |
-| d2s | cells/d2s.spice | two mirror-image NMOS-pair / mirror-load / two-inverter paths: out and outb; each path's first-stage and first-inverter outputs on ports; a PMOS on each first-stage output holds it high while en is low (sixth cut) |
+| d2s | cells/d2s.spice | two mirror-image NMOS-pair / mirror-load / two-inverter paths: out and outb; each path's first-stage and first-inverter outputs on ports; a PMOS on each first-stage output holds it high while en is low (sixth cut); stages re-set for the averaging rings, tails 1.2 times wider (seventh cut) |
 | phases | cells/phases.spice | the four d2s and two closed rings of eight kit rppd in phase order, one across the first-stage outputs and one across the first-inverter outputs, which average the paths' delays; every link one buffer pitch with the same wire; a parent of d2s, .included, never listed |
 | prescaler | cells/prescaler.spice | ripple divide-by-eight of three kit sg13g2_dfrbp_1, reset while en is low |
 | vco | cells/vco.spice | the analog top: bias, ring, the phases block, prescaler, phase dummies |
@@ -160,11 +160,12 @@ and 31, typ, slow_cold and fast; at least 300 mV): least 647.9 mV (slow_cold, co
 met on the extracted core (the same CI run's signoff run signoff/ring.toml, which also gave zero DRC
 errors, an LVS match and the layout fault caught by LVS: SIGNOFF PASS).
 
-Known limits (docs/failures.md): the row phase is met with the sixth cut's averaging rings, but over
-the design's 4-degree target (4.21 degrees at worst; "The phases: averaging rings" below); at the fast
-corners the buffers' first inverter switches near the trough of its input, so at fast_hot two of the
-row's ten samples exceed 6 degrees at code 0 (F28; no row binds there), and above the band the phases
-lose full swing with the rings (F29); both stand in signoff/pending (phases_spread, phases_full_swing). C0 is
+Known limits (docs/failures.md): the row phase is met with the averaging rings and the seventh cut's
+buffers, but over the design's 4-degree target (4.53 degrees at worst in make phases_corners' run; "The
+phases: averaging rings" below); the same ten samples stay within 6 degrees at code 0 at every corner
+(F28, in part: on the eight-path bench 2 of 100 fast_hot samples exceed 6), and the spacing's sigma
+misses its 1.0-degree target at every corner, as the macro's 4.502 mA at typical, code 0, misses the
+4.45 mA design target (limit 4.6); these stand in signoff/pending (phases_spread). C0 is
 about 13 fF a node above the first cut's schematic (estimated from the periods at codes 0 and 31, F16):
 the drawn wiring is about 32 fF a node against a 10 fF estimate and the fixed MIM could give back only 16
 fF (F16), so 1.00 GHz now lies near the band's top at slow (code 2), which clears it by 7.1% (band_high 1.071 GHz). The
@@ -233,11 +234,11 @@ linear is slow, and a slow stage's delay follows its own current; at slow_cold (
 self-biased inverter barely amplifies; a pre-amp linear over the ring's 0.71 V swing with enough gain
 needs more current than the 4.6 mA row leaves; a current-steering duty loop runs out of range.
 
-## The phases: averaging rings (sixth cut)
+## The phases: averaging rings
 
 The phase spacing's spread is the buffers' mismatch (design review RV-21: with the kit's mismatch off on
-every buffer device the row reads at most 1.08 degrees). The sixth cut keeps the fourth cut's paths and
-joins them: cells/phases.spice holds the four buffers and two closed rings of kit rppd, one across the
+every buffer device the row reads at most 1.08 degrees). The sixth cut kept the fourth cut's paths and
+joined them: cells/phases.spice holds the four buffers and two closed rings of kit rppd, one across the
 eight first-stage outputs (s1, the mirrors' outputs) and one across the eight first-inverter outputs (s2),
 each in phase order (ph0's node to ph1's ... ph7's and back), so that each node is pulled toward its
 neighbours' mean and the errors that alternate from phase to phase shrink (RV-22). Each link is one buffer
@@ -245,98 +246,135 @@ pitch with the same estimated wire (the four buffers placed as a closed loop, RV
 PMOS in every path holds its first-stage output high, so every phase sits high and no inner node at
 mid-rail (RV-28; tb_vco's held_ph0_v .. held_ph7_v).
 
-The settings are compared on the eight-path bench (`make phases`, benches/phases.py): the phases block on
-the bias block, loaded as in the macro, fed through 600 Ohm kit rppd one settled period of the ring's
-eight nodes replayed, as recorded in the tb_vco runs named in each file of tests/cases/phases_in/
-(nominal, vsg 0.8 V, extracted core with the fourth-cut buffers, written by tools/phases_inputs.py). The
-same seeds draw the same buffer devices in every setting (each sample's eight spacing errors correlate
-0.97 between the 20/20 and 10/10 um settings and 0.88 between 20/20 um and no rings, typical, code 0), so
-the settings are compared on the same draws.
-`make phases_compare SAMPLES=24 RINGS="20,20 10,10 5,10"`, then `RINGS="10,20"` (tools/phases_compare.py; 24 fixed-seed samples a point, 2026-12-26
-09:36 to 10:07 UTC, schematic buffers): the spacing's sigma / the worst spacing in degrees; then the
-phases' worst low .. high level over the 24 samples (full swing: within 10% of the rails). Settings are
-the rppd lengths (0.5 um wide) of the first-stage / first-inverter rings: 10 um is about 5.3 kOhm, 20 um
-about 10.4 kOhm.
+The seventh cut (this release) keeps the pair, the topology and the rings and re-sets the buffer's stages
+for the averaging (cells/d2s.spice; docs/failures.md F29): with the sixth cut's sizes the six full-swing
+checks passed only at typical 0.55 GHz, because above the band the first-stage output swings too little
+about a level that sits off the first inverter's switching point at the fast and slow corners (F28).
+Tails 1.2 times wider (14.2 um), the mirror at 0.24 um (ratio 1.184), the first inverter's NMOS at 1.7 um,
+the output PMOS at 6.2/0.13 um and the clamps at 1.0 um; each size's reason is beside it. Two other
+seventh-cut candidates, a level-independent comparator in place of the first inverter and a replica loop
+that trims every mirror, were run and dropped (F28, fixes 4 and 5).
 
-| corner, code (f) | 20 / 20 um | 10 / 10 um | 10 / 20 um | 5 / 10 um |
-|---|---|---|---|---|
-| typ, 0 (1.24 GHz) | 1.62 / 5.16; -0.010 .. 1.223 V | 1.49 / 5.24; 0.001 .. 1.220 V | 1.57 / 5.29; -0.008 .. 1.222 V | 1.53 / 5.53; 0.037 .. 1.215 V |
-| typ, 8 (1.00) | 1.48 / 4.47; -0.010 .. 1.222 V | 1.35 / 4.61; -0.009 .. 1.219 V | 1.42 / 4.59; -0.010 .. 1.221 V | 1.40 / 4.92; -0.007 .. 1.217 V |
-| typ, 31 (0.64) | 1.48 / 4.54; -0.008 .. 1.219 V | 1.32 / 4.25; -0.007 .. 1.214 V | 1.37 / 4.08; -0.008 .. 1.217 V | 1.35 / 4.60; -0.006 .. 1.213 V |
-| slow_cold, 0 (1.12) | 1.80 / 5.63; -0.007 .. 1.106 V | 1.78 / 5.75; 0.032 .. 1.072 V | 1.80 / 5.82; -0.007 .. 1.095 V | 2.90 / 8.76; -0.003 .. 0.581 V |
-| slow_cold, 4 (0.99) | 1.69 / 5.22; -0.015 .. 1.111 V | 1.60 / 5.29; -0.004 .. 1.099 V | 1.66 / 5.40; -0.015 .. 1.108 V | 2.03 / 5.86; -0.009 .. 0.850 V |
-| slow_cold, 31 (0.55) | 1.64 / 4.75; -0.013 .. 1.106 V | 1.48 / 4.93; -0.011 .. 1.100 V | 1.52 / 4.87; -0.012 .. 1.104 V | 1.63 / 5.10; -0.010 .. 1.098 V |
-| fast_hot, 0 (1.38) | 2.27 / 7.01; 0.107 .. 1.333 V | 3.21 / 12.60; 0.592 .. 1.331 V | 2.45 / 7.39; 0.336 .. 1.332 V | no value: 5 of 24 samples with a phase missing its rising edge |
-| fast_hot, 14 (1.01) | 1.48 / 4.01; -0.006 .. 1.332 V | 1.40 / 4.27; -0.001 .. 1.330 V | 1.44 / 4.15; -0.005 .. 1.331 V | 1.52 / 4.74; 0.086 .. 1.328 V |
-| fast_hot, 31 (0.76) | 1.40 / 3.76; -0.005 .. 1.330 V | 1.31 / 3.68; -0.003 .. 1.328 V | 1.35 / 3.54; -0.005 .. 1.329 V | 1.39 / 3.97; -0.001 .. 1.327 V |
+The six full-swing checks (`make phases_swing`, tools/phases_swing.py; 0.6 V peak-to-peak synthetic
+near-sines, nominal, 2026-12-26 14:45 UTC): all six pass, where the sixth cut passed one.
 
-Without rings (the same bench, the rings' lines left out, the same 24 seeds): typical, code 0, 2.15 / 7.38;
-fast_hot, code 0, 3.38 / 9.82; full swing kept. Stronger rings average more at typical (10/10 um is
-0.13 to 0.16 degrees better there) but take the first-stage outputs' swing where it is smallest: at
-fast_hot, code 0, 10/10 um and 10/20 um let a phase's low level rise to 0.59 and 0.34 V, and 5/10 um
-left a phase without a rising edge in 5 of 24 samples and lost the high level at slow_cold (0.58 V).
-**20/20 um is the product's setting**: the only one that kept every phase within 10% of the rails in
-every sample at all nine points.
+| check | phases' low / high (V) | margin (V) | s1 low .. high (V) | s2 low .. high (V) | block current (uA) | sixth cut's margin (V) |
+|---|---|---|---|---|---|---|
+| typ 0.55 GHz | -0.008 / 1.213 | 0.128 | 0.257 .. 1.119 | 0.003 .. 1.193 | 1472 | 0.128 |
+| typ 2.2 GHz | 0.070 / 1.214 | 0.050 | 0.397 .. 0.852 | 0.110 .. 1.104 | 2670 | -0.427 |
+| fast 2 GHz | 0.034 / 1.334 | 0.098 | 0.513 .. 1.060 | 0.000 .. 1.147 | 3047 | -0.531 |
+| slow 1.5 GHz | -0.003 / 0.993 | 0.021 | 0.244 .. 0.810 | 0.138 .. 1.054 | 1762 | -0.497 |
+| slow_cold 1.7 GHz | 0.014 / 1.039 | 0.067 | 0.194 .. 0.838 | 0.087 .. 1.057 | 2045 | -0.410 |
+| fast_hot 1.7 GHz | 0.043 / 1.329 | 0.089 | 0.559 .. 1.058 | 0.018 .. 1.114 | 2770 | -0.378 |
 
-The product's setting over 100 fixed seeds (`make phases CORNER=... SAMPLES=100`, code 0, 2026-12-26):
+The ring settings are compared on the eight-path bench (`make phases`, benches/phases.py): the phases
+block on the bias block, loaded as in the macro, fed through 600 Ohm kit rppd one settled period of the
+ring's eight nodes replayed, as recorded in the tb_vco runs named in each file of tests/cases/phases_in/
+(nominal, vsg 0.8 V, extracted core with the fourth-cut buffers, whose pair and input load the sixth and
+seventh cuts keep; written by tools/phases_inputs.py). The same seeds draw the same buffer devices in
+every setting (each sample's eight spacing errors correlated 0.97 between the 20/20 and 10/10 um
+settings and 0.88 between 20/20 um and no rings, sixth cut, typical, code 0), so the settings are
+compared on the same draws. `make phases_compare SAMPLES=24 RINGS="20,20 10,10 40,40"` (tools/phases_compare.py;
+24 fixed-seed samples a point, 2026-12-26 15:12 to 15:38 UTC, seventh-cut schematic buffers): the
+spacing's sigma / the worst spacing in degrees; then the phases' worst low .. high level over the 24
+samples (full swing: within 10% of the rails) and the block's mean current. Settings are the rppd
+lengths (0.5 um wide) of the first-stage / first-inverter rings: 10 um is about 5.3 kOhm, 20 um about
+10.4 kOhm, 40 um about 21 kOhm.
 
-| corner | spacing sigma | largest mean of a spacing | worst of 100 | samples over 4 / over 6 deg | path sigma | phases' worst low / high | block current |
-|---|---|---|---|---|---|---|---|
-| typ | 1.61 deg | 0.34 deg | 5.16 deg | 13 / 0 | 3.11 ps | -0.009 / 1.223 V | 1861 uA |
-| slow_cold | 1.75 deg | 0.29 deg | 5.63 deg | 16 / 0 | 3.84 ps | -0.003 / 1.105 V | 1594 uA |
-| fast_hot | 2.40 deg | 0.51 deg | 12.3 deg | 50 / 9 | 4.49 ps | 0.145 / 1.333 V | 2320 uA |
+| corner, code (f) | 20 / 20 um (the product) | 10 / 10 um | 40 / 40 um |
+|---|---|---|---|
+| typ, 0 (1.24 GHz) | 1.78 / 5.34; -0.011 .. 1.216 V; 2014 uA | 1.61 / 4.74; -0.009 .. 1.214 V; 2066 uA | 2.11 / 6.62; -0.011 .. 1.217 V; 2005 uA |
+| typ, 8 (0.99 GHz) | 1.69 / 5.05; -0.010 .. 1.215 V; 1819 uA | 1.50 / 4.42; -0.009 .. 1.212 V; 1885 uA | 2.01 / 6.26; -0.011 .. 1.216 V; 1797 uA |
+| typ, 31 (0.64 GHz) | 1.62 / 4.85; -0.008 .. 1.212 V; 1537 uA | 1.46 / 4.13; -0.007 .. 1.209 V; 1625 uA | 1.89 / 5.85; -0.009 .. 1.215 V; 1493 uA |
+| slow_cold, 0 (1.12 GHz) | 1.95 / 5.58; -0.016 .. 1.107 V; 1729 uA | 1.79 / 5.51; -0.003 .. 1.102 V; 1752 uA | 2.38 / 7.24; -0.018 .. 1.109 V; 1734 uA |
+| slow_cold, 4 (0.99 GHz) | 1.87 / 5.31; -0.017 .. 1.106 V; 1625 uA | 1.70 / 5.30; -0.013 .. 1.102 V; 1660 uA | 2.28 / 7.00; -0.019 .. 1.108 V; 1622 uA |
+| slow_cold, 31 (0.55 GHz) | 1.79 / 5.17; -0.014 .. 1.101 V; 1278 uA | 1.54 / 4.88; -0.012 .. 1.095 V; 1344 uA | 2.14 / 6.61; -0.016 .. 1.105 V; 1247 uA |
+| fast_hot, 0 (1.38 GHz) | 1.90 / 5.35; 0.001 .. 1.328 V; 2482 uA | 1.76 / 4.79; 0.031 .. 1.327 V; 2566 uA | 2.29 / 6.79; -0.001 .. 1.328 V; 2460 uA |
+| fast_hot, 14 (1.01 GHz) | 1.61 / 4.70; -0.004 .. 1.327 V; 2144 uA | 1.49 / 3.89; -0.003 .. 1.325 V; 2260 uA | 1.87 / 5.70; -0.005 .. 1.327 V; 2098 uA |
+| fast_hot, 31 (0.76 GHz) | 1.54 / 4.35; -0.004 .. 1.326 V; 1925 uA | 1.42 / 3.85; -0.002 .. 1.324 V; 2061 uA | 1.80 / 5.21; -0.004 .. 1.327 V; 1862 uA |
+
+The frequencies are the recorded inputs' (the fourth cut's ring; the macro with the seventh cut runs about
+1% lower, below). **20/20 um stays the product's setting.** With the seventh-cut buffers 10/10 um averages
+more (0.12 to 0.25 degrees less sigma at every point) and keeps full swing on the ring's own input at all
+nine points, but it loses five of the six full-swing checks (tools/phases_swing.py in a work tree with the
+block's rings at 10/10 um, 2026-12-26 15:32 UTC: margins 0.126, -0.003, -0.009, -0.258, -0.182 and -0.035
+V in the order of the table above; 10/20 um loses two, slow 1.5 GHz by 0.132 V and slow_cold 1.7 GHz by
+0.075 V), and it draws 23 to 136 uA more, which would take the macro's current at typical, code 0, to
+about 4.55 mA against the 4.6 mA limit (an estimate from the block's current; not run in the macro).
+40/40 um costs 0.26 to 0.43 degrees at every point. The sixth cut's own comparison (four settings, 20/20,
+10/10, 10/20 and 5/10 um, 2026-12-26 09:36 to 10:07 UTC; its table is in the README of commit e820109)
+chose 20/20 um too: with those buffers it was the only setting that kept every phase within 10% of the
+rails at all nine points.
+
+The product over 100 fixed seeds (`make phases CORNER=... SAMPLES=100`, code 0, 2026-12-26 14:48 to 15:12
+UTC; the sixth cut's figures, on the same bench and seeds, in brackets; "nearest inner node" is the least,
+over the samples, of the inner nodes' distance from mid-rail with en low):
+
+| corner | spacing sigma | largest mean of a spacing | worst of 100 | samples over 4 / over 6 deg | path sigma | phases' worst low / high | nearest inner node, en low | block current |
+|---|---|---|---|---|---|---|---|---|
+| typ | 1.78 deg (1.61) | 0.41 deg (0.34) | 5.60 deg (5.16) | 17 / 0 (13 / 0) | 3.26 ps (3.11) | -0.011 / 1.216 V | 0.426 V | 2012 uA (1861) |
+| slow_cold | 1.91 deg (1.75) | 0.40 deg (0.29) | 6.14 deg (5.63) | 20 / 1 (16 / 0) | 4.04 ps (3.84) | -0.014 / 1.107 V | 0.250 V | 1727 uA (1594) |
+| fast_hot | 1.92 deg (2.40) | 0.50 deg (0.51) | 6.20 deg (12.3) | 30 / 2 (50 / 9) | 3.21 ps (4.49) | 0.003 / 1.328 V (0.145) | 0.547 V | 2480 uA (2320) |
 
 The design targets at typical, code 0 (sigma at most 1.0 degree, worst of 100 at most 4) are missed
-(signoff/pending, phases_spread). Why, from each stage's share (tools/phases_shares.py: the kit's
-mismatch left on one group of devices at a time, 24 samples, code 0: `python3 tools/phases_shares.py
-CORNER 0 24 pair mirror tail inv1 inv2 rings`, which make phases_shares runs with the group all added; the
-product's rings, 2026-12-26 10:38 to 11:10 UTC; the spacing's sigma in degrees):
+(signoff/pending, phases_spread): the seventh cut traded 0.17 degrees at typical and 0.16 at slow_cold for
+full swing above the band and 0.48 at fast_hot, where the worst of 100 fell from 12.3 to 6.20 degrees.
 
-| corner | pair | mirror | tail | first inverter | output inverter | rings' resistors | all (100 samples, make phases) |
+Why, from each stage's share (tools/phases_shares.py: the kit's mismatch left on one group of devices at a
+time, 24 samples, code 0: `python3 tools/phases_shares.py CORNER 0 24 all pair mirror tail inv1 inv2
+rings`, as make phases_shares runs it; the product's rings; the spacing's sigma in degrees). The seventh
+cut at typical and fast_hot (2026-12-26 15:38 to 15:47 UTC); the sixth cut's at every corner (10:38 to
+11:10 UTC), the seventh's at slow, slow_cold and fast not run:
+
+| cut, corner | pair | mirror | tail | first inverter | output inverter | rings' resistors | all |
 |---|---|---|---|---|---|---|---|
-| typ | 1.057 | 0.499 | 0.190 | 0.747 | 0.764 | 0.188 | 1.61 |
-| slow | 0.997 | 0.499 | 0.142 | 0.857 | 0.999 | 0.214 | - |
-| slow_cold | 1.118 | 0.552 | 0.160 | 0.832 | 0.858 | 0.202 | 1.75 |
-| fast | 1.424 | 0.553 | 0.192 | 0.757 | 0.616 | 0.156 | - |
-| fast_hot | 1.693 | 0.650 | 0.155 | 1.066 | 0.750 | 0.155 | 2.40 |
+| seventh, typ | 1.158 | 0.634 | 0.102 | 0.669 | 0.988 | 0.175 | 1.785 (24) |
+| seventh, fast_hot | 1.278 | 0.641 | 0.104 | 0.725 | 1.032 | 0.151 | 1.900 (24) |
+| sixth, typ | 1.057 | 0.499 | 0.190 | 0.747 | 0.764 | 0.188 | 1.61 (100) |
+| sixth, slow | 0.997 | 0.499 | 0.142 | 0.857 | 0.999 | 0.214 | - |
+| sixth, slow_cold | 1.118 | 0.552 | 0.160 | 0.832 | 0.858 | 0.202 | 1.75 (100) |
+| sixth, fast | 1.424 | 0.553 | 0.192 | 0.757 | 0.616 | 0.156 | - |
+| sixth, fast_hot | 1.693 | 0.650 | 0.155 | 1.066 | 0.750 | 0.155 | 2.40 (100) |
 
-At typical the pair keeps about 43% of the variance, the first and the output inverters about 22%
-each and the mirror 10%: the output inverter lies after both rings and is not averaged at all, and a ring cannot
-average the errors that vary slowly around it (an analysis, not a run: a delay pattern that follows one
-turn of the ring moves each node with its neighbours). At fast_hot the pair's and the first inverter's shares are 1.4 to 1.6 times
-typical's (two to three times with the stronger 10/10 um rings, F28): the first inverter switches at about 0.53 VDD at every corner while the mirror output sits about VDD - 0.5 V, so
-at the fast corners its crossing falls near the mirror output's trough, where it is slow (docs/failures.md
-F28, with three fixes tried). The six full-swing checks at 0.6 V input (make phases_swing) pass only at
-typical 0.55 GHz with the rings (F29; pending phases_full_swing).
+With the seventh cut the pair's and the first inverter's shares at fast_hot are 1.10 and 1.08 times
+typical's (the sixth cut's 1.60 and 1.43): the first stage's output now sits where the first inverter
+switches at the fast corners too (F28). What the seventh cut lost at typical is mostly the output
+inverter's (0.99 against 0.76 degrees: its PMOS at 0.13 um, whose length spread lies after both rings and
+is not averaged) and the mirror's (0.63 against 0.50: the shorter mirror). The pair alone keeps about 1.16
+degrees at typical, above the 1.0-degree target for the whole: a ring cannot average errors that vary
+slowly around it (an analysis, not a run: a delay pattern that follows one turn of the ring moves each
+node with its neighbours), and a larger pair loads the ring (cells/d2s.spice's header), so the target is
+beyond this topology (pending phases_spread).
 
 The macro itself over the phase row's ten fixed-seed samples (`make phases_corners`, tools/phases_corners.py;
-tb_vco, vsg 0.8 V, extracted core, schematic buffers, 2026-12-26 10:21 to 10:48 UTC; the last line is the
+tb_vco, vsg 0.8 V, extracted core, schematic buffers, 2026-12-26 14:36 to 15:01 UTC; the last line is the
 row's point on twice the record, `signoff sim signoff/jinvo.toml tb_vco --corner typ --samples 10 --at
-code=0 --at vsg=0.8 --at reclen=2`). The row (typical, code 0) is met, 4.21 degrees at worst against 6,
-over the design's 4-degree target; at typical's calibrated code, 3.87. "held phases" is the least and
-greatest of the eight phases' levels with en low (every phase high at every corner); idd and the held
-current are the nominal run's:
+code=0 --at vsg=0.8 --at reclen=2`, 15:01 to 15:08 UTC). The row (typical, code 0) is met, 4.53 degrees at
+worst against 6, over the design's 4-degree target; at typical's calibrated code, 4.41. Every corner's ten
+samples are within 6 degrees. "held phases" is the least and greatest of the eight phases' levels with en
+low (every phase high at every corner); idd and the held current are the nominal run's:
 
 | corner, point | samples | phase_err_deg worst / mean | over 6 deg | path sigma (ps) | phases_valid_ns | f (GHz) | idd_ma | idd_held_ma | held phases (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| fast_code_0.0_vsg_0.8 | 10 of 10 | 5.36 / 3.71 | 0 | 3.02 | 1.02 .. 1.16 | 1.4339 | 5.306 | 4.304 | 1.320 .. 1.320 |
-| fast_hot_code_0.0_vsg_0.8 | 10 of 10 | 12.29 / 5.02 | 2 | 4.66 | 0.54 .. 1.40 (2 none) | 1.3745 | 5.243 | 4.332 | 1.320 .. 1.320 |
-| slow_code_0.0_vsg_0.8 | 10 of 10 | 4.57 / 2.98 | 0 | 3.49 | 1.11 .. 1.15 | 1.0724 | 3.601 | 3.034 | 1.080 .. 1.080 |
-| slow_cold_code_0.0_vsg_0.8 | 10 of 10 | 4.36 / 3.04 | 0 | 3.50 | 1.05 .. 1.10 | 1.1187 | 3.678 | 3.083 | 1.080 .. 1.080 |
-| typ_code_0.0_vsg_0.8 | 10 of 10 | 4.21 / 2.71 | 0 | 2.81 | 0.87 .. 0.90 | 1.2360 | 4.363 | 3.779 | 1.200 .. 1.200 |
-| typ_code_8.0_vsg_0.8 | 10 of 10 | 3.87 / 2.42 | 0 | 3.20 | 0.99 .. 1.02 | 0.9978 | 4.146 | 3.779 | 1.200 .. 1.200 |
-| typ_code_0.0_reclen_2.0_vsg_0.8 | 10 of 10 | 4.20 / 2.71 | 0 | 2.80 | 0.87 .. 0.90 | 1.2361 | 4.363 | 3.779 | 1.200 .. 1.200 |
+| fast_code_0.0_vsg_0.8 | 10 of 10 | 4.85 / 3.15 | 0 | 2.61 | 0.99 .. 1.12 | 1.4199 | 5.460 | 4.447 | 1.320 .. 1.320 |
+| fast_hot_code_0.0_vsg_0.8 | 10 of 10 | 4.90 / 3.24 | 0 | 2.79 | 0.53 .. 1.35 | 1.3642 | 5.383 | 4.452 | 1.320 .. 1.320 |
+| slow_code_0.0_vsg_0.8 | 10 of 10 | 4.35 / 2.90 | 0 | 3.55 | 1.03 .. 1.07 | 1.0638 | 3.712 | 3.127 | 1.080 .. 1.080 |
+| slow_cold_code_0.0_vsg_0.8 | 10 of 10 | 4.93 / 3.15 | 0 | 3.67 | 0.99 .. 1.05 | 1.1079 | 3.802 | 3.195 | 1.080 .. 1.080 |
+| typ_code_0.0_vsg_0.8 | 10 of 10 | 4.53 / 2.85 | 0 | 2.99 | 0.81 .. 0.84 | 1.2237 | 4.502 | 3.905 | 1.200 .. 1.200 |
+| typ_code_8.0_vsg_0.8 | 10 of 10 | 4.41 / 2.81 | 0 | 3.52 | 0.93 .. 0.97 | 0.9899 | 4.291 | 3.905 | 1.200 .. 1.200 |
+| typ_code_0.0_reclen_2.0_vsg_0.8 | 10 of 10 | 4.52 / 2.85 | 0 | 2.98 | 0.81 .. 0.84 | 1.2238 | 4.502 | 3.905 | 1.200 .. 1.200 |
 
-The fourth cut on the same ten seeds gave 2.93 to 8.09 degrees at typical (the CI run of aa8e514) and
-4.47 to 13.24 at fast_hot (design review RV-31's scratch run); the added devices change the draws, so
-these compare as samples. At fast_hot two of the ten still exceed 6 degrees (F28).
+The sixth cut on the same ten seeds (make phases_corners, 2026-12-26 10:21 to 10:48 UTC): 4.21 degrees at
+typical, code 0 (4.20 on twice the record), 3.87 at code 8, 4.57 slow, 4.36 slow_cold, 5.36 fast and 12.29
+at fast_hot with two samples over 6; the fourth cut 2.93 to 8.09 at typical (the CI run of aa8e514) and
+4.47 to 13.24 at fast_hot (design review RV-31's scratch run). The added and resized devices change the
+draws, so the cuts compare as samples, not draw by draw.
 
-The rings load the pairs' drains and the clamps add a drain each, so the band moves a little: tb_vco
-without mismatch, vsg 0.8 V, from the DC point (`python3 tools/band_shift.py RUN_A RUN_B "fourth cut"
-"sixth cut"` on `signoff sim signoff/jinvo.toml tb_vco --corner typ,slow,slow_cold,fast,fast_hot --samples
-0 --at code=0,16,31 --at vsg=0.8` in this tree and in a work tree of commit 6dce97e, the fourth cut, with
-tb_vco.ctl recording the ring's nodes; 2026-12-26 10:39 to 11:11 UTC; the fourth cut's codes 0 and 31 are
-the runs that feed the eight-path bench):
+The band. The sixth cut's rings and clamps moved it by -0.1 to -0.3% at code 0 and by nothing at codes 16
+and 31 (tb_vco without mismatch, vsg 0.8 V, from the DC point: `python3 tools/band_shift.py RUN_A RUN_B
+"fourth cut" "sixth cut"` on `signoff sim signoff/jinvo.toml tb_vco --corner typ,slow,slow_cold,fast,fast_hot
+--samples 0 --at code=0,16,31 --at vsg=0.8` in this tree and in a work tree of commit 6dce97e, 2026-12-26
+10:39 to 11:11 UTC):
 
 | corner | f(0) fourth cut, sixth cut, shift | f(16) fourth cut, sixth cut, shift | f(31) fourth cut, sixth cut, shift |
 |---|---|---|---|
@@ -346,8 +384,13 @@ the runs that feed the eight-path bench):
 | fast | 1.4372, 1.4339 GHz, -0.2% | 1.0080, 1.0089 GHz, +0.1% | 0.7864, 0.7863 GHz, -0.0% |
 | fast_hot | 1.3785, 1.3745 GHz, -0.3% | 0.9724, 0.9725 GHz, +0.0% | 0.7586, 0.7589 GHz, +0.0% |
 
-The band's top at slow (code 0) clears 1.00 GHz by 7.2% (7.5% before); the band bench's own figures
-(band_high, band_low) are in Results.
+The seventh cut moves f(0) by -0.7 to -1.0% (the nominal runs of make phases_corners above against the
+sixth cut's, vsg 0.8 V): typ 1.2360 to 1.2237 GHz, slow 1.0724 to 1.0638, slow_cold 1.1187 to 1.1079,
+fast 1.4339 to 1.4199, fast_hot 1.3745 to 1.3642. Its larger tails and shorter mirror change the pairs'
+operating point and so the load they put on the ring nodes (a reading, not split by run); codes 16 and 31
+were not rerun in the macro this way (the band bench's band_low, code 31, is in Results). The band's top at
+slow (code 0) now clears 1.00 GHz by 6.4% (7.2% with the sixth cut); giving C0 back is the issue "Jinvo's
+core redrawn for its margins".
 
 ## Set-up
 

@@ -30,7 +30,7 @@ Analog top: cells/vco.spice (`vco`); logic: rtl/band_search.sv (`band_search`).
 | vdd, vss | vco | supply | 1.08 to 1.32 V |
 | iref | vco | input | reference current, 50 uA into the pin (a current source from vdd) |
 | vctl | vco | input | tuning: vctl = vdd - vsg, vsg 0.6 to 1.0 V (0.8 V mid-point); decoupled to vdd inside the core (1 pF); the benches drive it through 1 kOhm |
-| en | vco, band_search | input | high: the ring runs; low: the ring is held (n1 pulled down), every phase held high (each buffer path's first-stage output clamped high, so no inner node sits at mid-rail), the prescaler reset, the search held in reset. Held levels and current (make phases_corners' nominal runs, code 0, vsg 0.8 V, 2026-12-26; tb_vco's held_ph0_v .. held_ph7_v and idd_held_ma): all eight phases at VDD at every corner; 3.78 mA at typical (4.36 running), 3.03 slow, 3.08 slow_cold, 4.30 fast, 4.33 fast_hot. en low saves little: the tails, the buffers and the bias stay on; there is no power-down mode |
+| en | vco, band_search | input | high: the ring runs; low: the ring is held (n1 pulled down), every phase held high (each buffer path's first-stage output clamped high, so no inner node sits at mid-rail), the prescaler reset, the search held in reset. Held levels and current (make phases_corners' nominal runs, code 0, vsg 0.8 V, 2026-12-26 14:36 UTC, the seventh cut; tb_vco's held_ph0_v .. held_ph7_v and idd_held_ma): all eight phases at VDD at every corner; 3.905 mA at typical (4.502 running), 3.127 slow, 3.195 slow_cold, 4.447 fast, 4.452 fast_hot. en low saves little: the tails, the buffers and the bias stay on; there is no power-down mode |
 | b0 ... b4 | vco | input | band code, b0 the LSB: more code, more capacitance, lower frequency; CMOS levels (the benches drive each through a kit inverter) |
 | ph0 ... ph7 | vco | output | eight CMOS phases, 45 degrees apart in order (ph k rises an eighth of a period after ph k-1); each drives 50 fF and one small gate |
 | div8 | vco | output | ph0 divided by eight (ripple of three kit sg13g2_dfrbp_1), to band_search |
@@ -247,19 +247,19 @@ run named in its last line; the model bench in the CI run above fitted the same 
 ## Known limits
 
 - **Phase spacing.** The row (typical, code 0, ten fixed-seed samples, limit 6 degrees) is met with the
-  sixth cut's averaging rings, worst 4.21 degrees (sample 6; mean 2.71), over the design's 4-degree target
-  (extracted ring, schematic buffers; make phases_corners, 2026-12-26). The product runs at every corner:
-  the same ten samples at code 0 give 4.57 (slow), 4.36 (slow_cold), 5.36 (fast) and 12.29 degrees at
-  fast_hot, where two samples exceed 6 (the fourth cut: six of ten); at typical's calibrated code (8)
-  3.87 degrees at worst (mean 2.42). At the fast corners the buffers' first inverter switches near the trough of the mirror
-  output that drives it (docs/failures.md F28; signoff/pending phases_spread). On the eight-path bench
-  (100 samples, code 0) the spacing's sigma is 1.61 degrees at typical, 1.75 at slow_cold and 2.40 at
-  fast_hot (README, "The phases: averaging rings").
-- **Full swing above the band** (docs/failures.md F29): with 0.6 V peak-to-peak synthetic inputs at 1.5 to
-  2.2 GHz the phases no longer swing within 10% of the rails (one of six checks passes); at the ring's own
-  frequencies (up to 1.73 GHz at fast, code 0, vsg 1.0 V) they do, but for one fast_hot sample of 100 at
-  code 0 (low level 0.145 V against 0.132). signoff/pending phases_full_swing.
-- **en low is not a power-down**: the macro draws 3.78 mA held against 4.36 mA running (typical, code 0).
+  averaging rings and the seventh cut's buffers, worst 4.53 degrees (mean 2.85), over the design's 4-degree
+  target (extracted ring, schematic buffers; make phases_corners, 2026-12-26 14:36 to 15:01 UTC). The
+  product runs at every corner: the same ten samples at code 0 give 4.35 (slow), 4.93 (slow_cold), 4.85
+  (fast) and 4.90 degrees (fast_hot; the sixth cut 12.29, two samples over 6); at typical's calibrated
+  code (8) 4.41 at worst (mean 2.81). On the eight-path bench (100 samples, code 0) the spacing's sigma is
+  1.78 degrees at typical, 1.91 at slow_cold and 1.92 at fast_hot, against a 1.0-degree design target,
+  and 1 and 2 of the 100 samples exceed 6 degrees at slow_cold and fast_hot (README, "The phases:
+  averaging rings"; signoff/pending phases_spread).
+- **Full swing above the band**: with 0.6 V peak-to-peak synthetic inputs at 0.55 to 2.2 GHz every phase
+  swings within 10% of the rails in all six checks, least margin 21 mV (slow, 1.5 GHz; make phases_swing,
+  2026-12-26 14:45 UTC; docs/failures.md F29, fixed by the seventh cut).
+- **en low is not a power-down**: the macro draws 3.905 mA held against 4.502 mA running (typical, code 0;
+  make phases_corners' nominal run).
 - **The held path** (design review RV-20): while en is low the hold-down on n1 sinks n1's load current, 1.57
   mA at fast, through the hold device's own source strips and n1's node wiring, which are drawn at signal
   widths (4.9 and 5.2 mA/um against 1 and 2): not sized for a long hold (signoff/pending rv20_held_path).
@@ -287,7 +287,9 @@ at the 45-degree point at least 1.29 (fast_hot, vsg 1.0 V); ring common mode 0.9
 typical (tb_vco, code 0). These were taken with the first-cut buffers and bias; the results table above
 holds the present figures.
 
-**d2s** (the fourth-cut buffer, schematic, with its estimated wire loads):
+**d2s** (the fourth-cut buffer's design runs, schematic, with its estimated wire loads; the sixth cut kept
+its sizes, and the seventh cut's re-set was run on the eight-path bench, below under phases, not on these
+benches):
 
 ```
   whole macro, schematic ring with its estimated wire loads (as of the brief), signoff sim of
@@ -331,8 +333,8 @@ holds the present figures.
   README, "The buffer: fifth-cut candidates".
 ```
 
-**phases** (the sixth cut: cells/phases.spice, the four fourth-cut buffers with their inner nodes on
-ports, an en clamp in every path and two averaging rings of 20 um rppd): the comparison of ring settings,
+**phases** (cells/phases.spice: the four buffers with their inner nodes on ports and an en clamp in every
+path, the sixth cut, their stages re-set in the seventh; two averaging rings of 20 um rppd): the comparison of ring settings,
 the product's figures over 100 samples, each stage's share and the full-swing checks are in the README,
 "The phases: averaging rings", with the runs that made them (make phases, make phases_compare, make
 phases_swing, tools/phases_shares.py; the eight-path bench, schematic buffers).

@@ -78,7 +78,8 @@
 * and the pair switches sharply; 4 fingers gave less input capacitance than 2 at the same area.
 xm1a da inp sa vss sg13_lv_nmos w=3.1u l=0.14u ng=4
 xm2a ya1 inn sa vss sg13_lv_nmos w=3.1u l=0.14u ng=4
-* mirror: L=0.31u, where the length spread costs little. The output side's width (1.12x the diode
+* mirror (the fourth cut's reasons, at L=0.31u; the seventh cut's below): L=0.31u, where the length
+* spread costs little. The output side's width (1.12x the diode
 * side) sets ya1's level against the first inverter's threshold: it is the value of largest least
 * swing margin over the six checks (golden search over 3.8 - 4.45u). The margin is narrow at 0.6 V
 * pk-pk input: 4.197u misses the slow 1.5 GHz high level by 1 mV, 4.292u the typ 2.2 GHz low level
@@ -96,7 +97,8 @@ xm4a ya1 da vdd vdd sg13_lv_pmos w=3.48u l=0.24u ng=2
 * 79 with the first-cut bias: its length differs from the bias diode's, so the ratio moves with corner).
 * The added current swings the first-stage output more and sets it lower, which brought fast 2 GHz and
 * fast_hot 1.7 GHz back (13.2u left both about 0.06 V short); the block draws about 150 uA more at
-* typical, code 0 (2011 against 1861 uA, the eight-path bench's nominal run).
+* typical, code 0 (2011 against 1861 uA, the eight-path bench's nominal run with the 0.8 um clamps;
+* the macro: 4.502 against 4.363 mA, make phases_corners' nominal runs).
 xm5a sa biasn vss vss sg13_lv_nmos w=14.2u l=1.6u ng=4
 * first inverter: threshold near the middle of ya1's swing, where ya1 is steepest. The NMOS pulls ya2
 * down on the critical edge: long, for a small and L-insensitive threshold spread; 1.54u (third cut
@@ -108,7 +110,8 @@ xm5a sa biasn vss vss sg13_lv_nmos w=14.2u l=1.6u ng=4
 * ya2 fall at slow (slow 1.5 GHz margin +0.05 V).
 xm6a ya2 ya1 vss vss sg13_lv_nmos w=1.7u l=0.35u ng=2
 xm7a ya2 ya1 vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=2
-* output inverter: drives 50 fF, the 2 fF wire and one gate. The PMOS makes the rising edge the phase
+* output inverter (the fourth cut's reasons; the seventh cut's PMOS below): drives 50 fF, the 2 fF wire
+* and one gate. The PMOS makes the rising edge the phase
 * row reads: L=0.18u halves its sensitivity to the length spread against 0.13u (6u/0.25u loaded ya2,
 * lost full swing at 2 GHz fast and gave 3.4 ps). Both devices 1.2x the third cut's, for the edges
 * the wire load slowed: the slow 1.5 GHz high level rose from 0.90 to 0.95 V on this alone.

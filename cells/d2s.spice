@@ -95,7 +95,7 @@ xm4a ya1 da vdd vdd sg13_lv_pmos w=3.48u l=0.24u ng=2
 * tail: 23 um2 of gate for a small current spread. 1.2 times the sixth cut's 11.8u: about 108 uA typ
 * (102 slow, 124 slow_cold, 113 fast, 95 fast_hot, by width from the sixth cut's measured 90, 85, 103, 94,
 * 79 with the first-cut bias: its length differs from the bias diode's, so the ratio moves with corner).
-* The added current swings the first-stage output more and sets it lower, which brought fast 2 GHz and
+* The added current swings the first-stage output wider, mostly downward, which brought fast 2 GHz and
 * fast_hot 1.7 GHz back (13.2u left both about 0.06 V short); the block draws about 150 uA more at
 * typical, code 0 (2011 against 1861 uA, the eight-path bench's nominal run with the 0.8 um clamps;
 * the macro: 4.502 against 4.363 mA, make phases_corners' nominal runs).

@@ -338,8 +338,10 @@ cut at typical and fast_hot (2026-12-26 15:37 to 15:47 UTC); the sixth cut's at 
 | sixth, fast_hot | 1.693 | 0.650 | 0.155 | 1.066 | 0.750 | 0.155 | 2.40 (100) |
 
 With the seventh cut the pair's and the first inverter's shares at fast_hot are 1.10 and 1.08 times
-typical's (the sixth cut's 1.60 and 1.43): the first stage's output now sits where the first inverter
-switches at the fast corners too (F28). What the seventh cut lost at typical is mostly the output
+typical's (the sixth cut's 1.60 and 1.43): the larger tails widen the first stage's output at the fast
+corners, mostly downward (fast_hot 1.7 GHz check: 0.559 .. 1.058 V against 0.611 .. 1.030 V), so the
+first inverter's crossing sits less near its trough (F28), though its mid-level is still about 0.81 V.
+What the seventh cut lost at typical is mostly the output
 inverter's (0.99 against 0.76 degrees: its PMOS at 0.13 um, whose length spread lies after both rings and
 is not averaged) and the mirror's (0.63 against 0.50: the shorter mirror). The pair alone keeps about 1.16
 degrees at typical, above the 1.0-degree target for the whole: a ring cannot average errors that vary

@@ -123,12 +123,18 @@ xm8a out ya2 vss vss sg13_lv_nmos w=2.0u l=0.13u ng=2
 xm9a out ya2 vdd vdd sg13_lv_pmos w=6.2u l=0.13u ng=2
 * enable clamp: on while en is low, it holds ya1 high against the pair's whole tail current (about 95
 * to 124 uA over the corners, all through xm2a when inn is held high), so ya2 is low and out high.
-* The sixth cut's 0.8/0.13 um was set by estimate (a triode drop of about a tenth of VDD at 105 uA at ss);
-* with the seventh cut's larger tail it left an inner node 0.176 V from mid-rail at slow_cold (24 samples),
-* 1.0 um 0.261 V with the six checks' margins within 6 mV of 0.8 um's. Off while running (gate at vdd) it
-* adds its drain junction, under 1 fF, to ya1; every path carries the same clamp, so the eight
-* first-stage outputs stay alike. Held levels and the nearest inner node: README, "The phases: averaging rings".
-xm10a ya1 en vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
+* The sixth cut's 0.8/0.13 um was set by estimate (a triode drop of about a tenth of VDD at 105 uA at ss).
+* With the seventh cut's larger tail the worst held case is a fully steered pair at slow_cold (the held
+* ring leaves buffer 1's pair steered; on the eight-path bench, code 31, whose slow input steers the pairs
+* fully within the held window): ya1 then sat 0.164 V from mid-rail with 1.0/0.13 um (nominal; 0.107 V
+* over 100 samples), 0.310 V with 1.4 um, 0.389 V with 2.0 um in two fingers, 0.347 V with 1.6 um in two
+* fingers. Two fingers share one drain, so the junction on ya1 is about that of one 0.8 um finger: 1.6 um
+* in two fingers keeps the six checks' margins within 5 mV of 1.0 um's (slow 1.5 GHz 0.016 V against
+* 0.021), where 2.0 um in one finger lost slow 1.5 GHz (-0.014 V) (work-tree runs, 2026-12-26 16:50 to
+* 17:00 UTC). Off while running (gate at vdd) it adds its drain junction, under 1 fF, to ya1; every path
+* carries the same clamp, so the eight first-stage outputs stay alike. Held levels and the nearest inner
+* node: README, "The phases: averaging rings".
+xm10a ya1 en vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=2
 
 * ---- path B: outb high while inn > inp (path A with inputs swapped) ----
 xm1b db inn sb vss sg13_lv_nmos w=3.1u l=0.14u ng=4
@@ -140,7 +146,7 @@ xm6b yb2 yb1 vss vss sg13_lv_nmos w=1.7u l=0.35u ng=2
 xm7b yb2 yb1 vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=2
 xm8b outb yb2 vss vss sg13_lv_nmos w=2.0u l=0.13u ng=2
 xm9b outb yb2 vdd vdd sg13_lv_pmos w=6.2u l=0.13u ng=2
-xm10b yb1 en vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
+xm10b yb1 en vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=2
 
 * ---- estimated wire loads (kit cparasitic; d2s stays schematic in this release, design review RV-3) ----
 * inputs: the route from the ring's node pins to the buffer beside the core, about 25 um of Metal2

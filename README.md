@@ -387,14 +387,24 @@ and 31 (tb_vco without mismatch, vsg 0.8 V, from the DC point: `python3 tools/ba
 | fast | 1.4372, 1.4339 GHz, -0.2% | 1.0080, 1.0089 GHz, +0.1% | 0.7864, 0.7863 GHz, -0.0% |
 | fast_hot | 1.3785, 1.3745 GHz, -0.3% | 0.9724, 0.9725 GHz, +0.0% | 0.7586, 0.7589 GHz, +0.0% |
 
-The seventh cut moves f(0) by -0.7 to -1.0% (the nominal runs of make phases_corners above against the
-sixth cut's, vsg 0.8 V): typ 1.2360 to 1.2237 GHz, slow 1.0724 to 1.0638, slow_cold 1.1187 to 1.1079,
-fast 1.4339 to 1.4199, fast_hot 1.3745 to 1.3642. Its larger tails and shorter mirror change the pairs'
-operating point and so the load they put on the ring nodes (a reading, not split by run; the fourth cut's
-block bench gave 0.5 fF more input capacitance with a 0.24 um mirror, cells/d2s.spice); codes 16 and 31
-were not rerun in the macro this way (the band bench's band_low, code 31, is in Results). The band's top at
-slow (code 0) now clears 1.00 GHz by 6.4% (7.2% with the sixth cut); giving C0 back is the issue "Jinvo's
-core redrawn for its margins".
+The seventh cut moves the band by -0.8 to -1.0% at code 0, -0.5 to -0.6% at code 16 and -0.3 to -0.4% at
+code 31 (the same tb_vco command at commit 3038a3d, whose cells are f06cba8's, with --out build/band_seventh,
+against the sixth cut's runs above in build/band_after: `python3 tools/band_shift.py build/band_after
+build/band_seventh "sixth cut" "seventh cut"`; the seventh cut's runs 2026-12-26 16:27 to 16:31 UTC). Its larger tails and
+shorter mirror change the pairs' operating point and so the load they put on the ring nodes (a reading, not
+split by run; the fourth cut's block bench gave 0.5 fF more input capacitance with a 0.24 um mirror,
+cells/d2s.spice):
+
+| corner | f(0) sixth cut, seventh cut, shift | f(16) sixth cut, seventh cut, shift | f(31) sixth cut, seventh cut, shift |
+|---|---|---|---|
+| typ | 1.2360, 1.2237 GHz, -1.0% | 0.8372, 0.8326 GHz, -0.5% | 0.6400, 0.6380 GHz, -0.3% |
+| slow | 1.0724, 1.0638 GHz, -0.8% | 0.7058, 0.7024 GHz, -0.5% | 0.5311, 0.5297 GHz, -0.3% |
+| slow_cold | 1.1187, 1.1079 GHz, -1.0% | 0.7315, 0.7282 GHz, -0.5% | 0.5495, 0.5480 GHz, -0.3% |
+| fast | 1.4339, 1.4199 GHz, -1.0% | 1.0089, 1.0025 GHz, -0.6% | 0.7863, 0.7834 GHz, -0.4% |
+| fast_hot | 1.3745, 1.3642 GHz, -0.8% | 0.9725, 0.9663 GHz, -0.6% | 0.7589, 0.7560 GHz, -0.4% |
+
+The band's top at slow (code 0) now clears 1.00 GHz by 6.4% (7.2% with the sixth cut; the band bench's
+band_high, 1.062 GHz, under Results); giving C0 back is the issue "Jinvo's core redrawn for its margins".
 
 ## Set-up
 

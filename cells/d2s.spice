@@ -67,7 +67,7 @@
 * at fast and fast_hot, 0.51 against 0.56 at slow and slow_cold: F28). A sweep of about 35 sizings on the
 * eight-path bench found every level knob (mirror ratio, either first-inverter device, the output PMOS at
 * 0.18u) trading fast against slow about 1:1; three did not: more tail current, a faster mirror and an
-* output PMOS at 0.13u. With those all six pass (least margin 0.021 V, slow 1.5 GHz) and the spacing's
+* output PMOS at 0.13u. With those all six pass (least margin 0.016 V, slow 1.5 GHz, with the 1.6 um clamps below) and the spacing's
 * sigma at fast_hot, code 0, falls from 2.27 to 1.90 degrees, at the cost of 0.16 degrees at typical
 * (1.62 to 1.78) and about 150 uA (24 fixed-seed samples each; README, "The phases: averaging rings").
 .subckt d2s vdd vss en biasn inp inn out outb ya1 ya2 yb1 yb2

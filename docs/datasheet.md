@@ -201,7 +201,7 @@ codes by five values of vsg at each corner, is in docs/kvco/.
 
 **The eight phases** over two periods at typical, code 16, vsg 0.8 V, from the DC point with en rising
 (tb_vco, extracted core, no mismatch; `signoff sim signoff/jinvo.toml tb_vco --corner typ --samples 0`, record of
-2026-12-26 16:22 UTC, the seventh cut: 0.833 GHz, spacing error 0.10 degrees, 4.15 mA; make plots).
+2026-12-26 16:22 UTC, the seventh cut with its first 1.0 um clamps, off while it runs: 0.833 GHz, spacing error 0.10 degrees, 4.15 mA; make plots).
 
 ![the eight phases](plots/phases.png)
 
@@ -249,7 +249,8 @@ run named in its last line; the model bench in the CI run above fitted the same 
 
 - **Phase spacing.** The row (typical, code 0, ten fixed-seed samples, limit 6 degrees) is met with the
   averaging rings and the seventh cut's buffers, worst 4.53 degrees (mean 2.85), over the design's 4-degree
-  target (extracted ring, schematic buffers; make phases_corners, 2026-12-26 14:45 to 15:05 UTC). The
+  target (extracted ring, schematic buffers; make phases_corners, 2026-12-26 14:45 to 15:05 UTC, with the
+  first 1.0 um clamps, off while the ring runs; the CI run of cfd45a4 gives 4.54 with the 1.6 um ones). The
   product runs at every corner: the same ten samples at code 0 give 4.35 (slow), 4.93 (slow_cold), 4.85
   (fast) and 4.90 degrees (fast_hot; the sixth cut 12.29, two samples over 6); at typical's calibrated
   code (8) 4.41 at worst (mean 2.81). On the eight-path bench (100 samples, code 0) the spacing's sigma is

@@ -272,8 +272,9 @@ near-sines, nominal, 2026-12-26 16:56 UTC, the clamps at 1.6 um): all six pass, 
 The ring settings are compared on the eight-path bench (`make phases`, benches/phases.py): the phases
 block on the bias block, loaded as in the macro, fed through 600 Ohm kit rppd one settled period of the
 ring's eight nodes replayed, as recorded in the tb_vco runs named in each file of tests/cases/phases_in/
-(nominal, vsg 0.8 V, extracted core with the fourth-cut buffers, whose pair and input load the sixth and
-seventh cuts keep; written by tools/phases_inputs.py). The same seeds draw the same buffer devices in
+(nominal, vsg 0.8 V, extracted core with the fourth-cut buffers, whose pair the sixth and seventh cuts
+keep; the seventh cut loads the ring nodes a little more, so the macro runs 0.3 to 1.0% lower than these
+records, below; written by tools/phases_inputs.py). The same seeds draw the same buffer devices in
 every setting (each sample's eight spacing errors correlated 0.97 between the 20/20 and 10/10 um
 settings and 0.88 between 20/20 um and no rings, sixth cut, typical, code 0), so the settings are
 compared on the same draws. `make phases_compare SAMPLES=24 RINGS="20,20 10,10 40,40"` (tools/phases_compare.py;

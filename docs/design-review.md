@@ -50,7 +50,7 @@ build/signoff/NAME/report.json after the run.
 | RV-20: the core's supply rails carried three times the kit's current density | layout/ring.py: vdd Metal1 2.0 um with Metal2 2.0 um over it (Via1 every 0.6 um), vss Metal1 1.3 um with a Metal4 strap 2.0 um and a Metal1-Metal4 stack every 1 um clear of the stubs, the spine Metal1 1.5 um with Metal4 over it, the hold row's rail doubled on Metal2 to Metal4 from n1's hold to the spine, the pins moved to the rails' left ends; currents from benches/rail_currents.sp (records bench rails). The held path through the hold-down itself (its source strips, n1's node wiring) is not a supply path and stays over the limit: signoff/pending rv20_held_path. | README, "Supply paths": every supply and ground segment within its limit at the fast corners, running and held (worst: the hold row's Metal1 at 83%); `signoff run signoff/ring.toml --only drc,lvs` (2026-12-26 01:50): DRC clean, LVS match; node capacitances 32.07 to 32.91 fF (make layout, tools/node_caps.py). The CI run of aa8e514: signoff run signoff/ring.toml SIGNOFF PASS (DRC clean, LVS match, ring_swing 645.7 to 731.8 mV), every row of signoff/jinvo.toml on the extracted core with these rails met but phase. | handled for the rails; the held path open (pending) |
 | RV-21: the spread's split, measured in the macro | Candidates are judged on all eight paths together: the eight-path bench (benches/phases.py, make phases) feeds the four buffers with their rings the ring's recorded nodes; tools/phases_stats.py gives the spacing's sigma and worst over a mismatch run, tools/phases_shares.py each stage's share. | make phases at typical, slow_cold and fast_hot, code 0, 100 fixed seeds (README, "The phases: averaging rings"), the seventh cut: sigma 1.78, 1.91 and 1.92 degrees (the sixth cut 1.61, 1.75, 2.40); the shares at typical and fast_hot (seventh cut) and at every corner (sixth) in the same section. | handled (the bench); the targets it measures against are missed: pending phases_spread |
 | RV-22: averaging at the buffers' inner nodes | The sixth cut: cells/phases.spice, the four d2s with two closed rings of rppd across the first-stage and first-inverter outputs in phase order; values chosen by the recorded comparison of four settings (RV-29), and checked again with the seventh cut's buffers over three settings. | make phases_compare SAMPLES=24, both cuts (README's comparison table): the product's 20/20 um rings took the sixth cut's spacing sigma from 2.15 to 1.62 degrees at typical, code 0, and 3.38 to 2.27 at fast_hot, code 0 (no rings on the same draws); with the seventh cut 20/20 um stays (10/10 um averages 0.12 to 0.25 degrees more but loses five of the six full-swing checks). The row over its ten samples (typical, code 0, extracted core; make phases_corners, 2026-12-26 14:45 to 15:05 UTC): 1.21 to 4.53 degrees with the seventh cut (the sixth 1.09 to 4.21, the fourth 2.93 to 8.09), 4.52 on twice the record (tb_vco ... --at reclen=2) | handled |
-| RV-23: CI time | The sixth cut's own cost recorded; bringing CI within 30 minutes is the issue "Jinvo's core redrawn for its margins", since the sixth cut did not push a clean-clone run past 35 minutes. | The README's run-seconds table: the CI run of 2026-12-26, 17:14 to 17:51 UTC (clean clone of cfd45a4, the seventh cut, empty HOME, 8 cores): 36 min 36 s, 13,071 run-seconds; f06cba8 two hours earlier on the same machine, the same benches: 30 min 7 s, 10,588 (every bench about 20% faster); 93a5079, the sixth cut: 32 min 47 s, 11,665. | open (pending ci_time) |
+| RV-23: CI time | The sixth and seventh cuts' own cost recorded; bringing CI within 30 minutes is the issue "Jinvo's core redrawn for its margins", since the sixth cut did not push a clean-clone run past 35 minutes. | The README's run-seconds table: the CI run of 2026-12-26, 17:14 to 17:51 UTC (clean clone of cfd45a4, the seventh cut, empty HOME, 8 cores): 36 min 36 s, 13,071 run-seconds; f06cba8 two hours earlier on the same machine, the same benches: 30 min 7 s, 10,588 (every bench about 20% faster); 93a5079, the sixth cut: 32 min 47 s, 11,665. | open (pending ci_time) |
 | RV-24: a pending row spoke of a person | The phase row's pending line is gone with the row met; every pending line says what is measured and what stands. | signoff/pending. | handled |
 | RV-25: sample 6 is two paths, not one device | docs/failures.md F17 notes it: ph3 11.5 ps late and ph4 8 ps early against that sample's mean, two 2 to 3 sigma paths side by side. | The CI run of aa8e514's path_delay_ps_ph* (datasheet, the mismatch samples' table of that run). | handled |
 | RV-26: the current column mixed bases | Current stated from nominal runs at codes 0 and 31. | tb_vco at typical, nominal, extracted core, vsg 0.8 V (make phases_corners' nominal run at code 0, 2026-12-26 14:45 UTC): 4.502 mA at code 0 with the seventh cut (limit 4.6; over the 4.45 design target, pending phases_spread; the sixth cut 4.363 mA at code 0 and 3.829 at code 31, the fourth 4.27 and 3.71); the CI run of cfd45a4's row current: 3.983..4.502 mA (Results) | handled (the basis); the seventh cut misses the design target |

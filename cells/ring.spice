@@ -39,16 +39,28 @@ xb3p p3 vss b0 b1 b2 b3 b4 cap_bank
 xb3n n3 vss b0 b1 b2 b3 b4 cap_bank
 xb4p p4 vss b0 b1 b2 b3 b4 cap_bank
 xb4n n4 vss b0 b1 b2 b3 b4 cap_bank
-* Enable hold-down on n1, gate enb: it must pull n1 well below p1 against the load (about 0.65 kOhm at vsg 0.8 V):
-* W = 4 um at L = 0.13 um sinks about 0.8 mA at 1.08 V.
-xh1n n1 enb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-* Identical hold devices, always off, on the other seven outputs: equal node capacitance.
-xh1p p1 vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xh2p p2 vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xh2n n2 vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xh3p p3 vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xh3n n3 vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xh4p p4 vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xh4n n4 vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+* Enable hold-down on n1, gate enb: a switch (4 um at 0.13 um, 8 fingers) in series with a kit rppd
+* (2 x 3 um, about 0.4 kOhm), so that n1 is held at a fraction of VDD set by the ratio of two rppd (the
+* hold's and the load's): about 0.46 V at typical, 0.40 to 0.51 V over the corners (benches/rail_currents.sp).
+* Low enough that c2..c4 steer fully (p2 - n2 at least 0.16 V, p4 - n4 0.48 V, at slow_cold), and high
+* enough that c1's own pair never conducts backwards from its tail into n1 (it did at fast with a plain
+* 4 um switch, which pulled n1 to 0.27 V: docs/failures.md F31). It sinks 0.9 mA at fast (1.4 mA before).
+xrh1n n1 hx1n vss rppd w=2u l=3u
+xh1n hx1n enb vss vss sg13_lv_nmos w=4u l=0.13u ng=8
+* Identical holds, always off, on the other seven outputs: equal node capacitance.
+xrh1p p1 hx1p vss rppd w=2u l=3u
+xh1p hx1p vss vss vss sg13_lv_nmos w=4u l=0.13u ng=8
+xrh2p p2 hx2p vss rppd w=2u l=3u
+xh2p hx2p vss vss vss sg13_lv_nmos w=4u l=0.13u ng=8
+xrh2n n2 hx2n vss rppd w=2u l=3u
+xh2n hx2n vss vss vss sg13_lv_nmos w=4u l=0.13u ng=8
+xrh3p p3 hx3p vss rppd w=2u l=3u
+xh3p hx3p vss vss vss sg13_lv_nmos w=4u l=0.13u ng=8
+xrh3n n3 hx3n vss rppd w=2u l=3u
+xh3n hx3n vss vss vss sg13_lv_nmos w=4u l=0.13u ng=8
+xrh4p p4 hx4p vss rppd w=2u l=3u
+xh4p hx4p vss vss vss sg13_lv_nmos w=4u l=0.13u ng=8
+xrh4n n4 hx4n vss rppd w=2u l=3u
+xh4n hx4n vss vss vss sg13_lv_nmos w=4u l=0.13u ng=8
 * No estimated wire loads: the core is drawn (layout/ring.py) and its wiring comes from the extraction.
 .ends ring_core

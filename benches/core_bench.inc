@@ -8,6 +8,9 @@
 * with the sixth cut's averaging rings, which both benches carry alike).
 * The buffers with their averaging rings (cells/phases.spice) and the seven phase dummies are the
 * macro's own subcircuits (cells/vco.spice); ph0 adds the clock-pin stand-in.
+* The buffers' output inverters and the phase loads stay (design review RV-30): without the output
+* inverters and their loads f moved by +167 to +822 ppm at codes 31 to 0, and without the loads alone by
+* -29 to +25 ppm (typical, extracted core; docs/failures.md F31, tests/cases/buffers_freq.inc).
 * Parameters: code (band code), vsg (tuning drive), vdd (corner). The deck adds en.
 .include benches/supplies.inc
 .include benches/code_bits.inc

@@ -1,11 +1,12 @@
 """model -- the real-number model's fit, its check against the transistors and its band search, at one
 corner (signoff command bench; Jinvo - architecture, "Model").
 
-1. One ngspice process steps 27 short kicked runs of the oscillator (benches/kicked.py at a 10 ps step,
-   with the core as signoff supplies it, extracted once drawn): 17 for the fit -- codes 0, 8, 16, 24, 31 at vsg 0.8 V;
+1. Two ngspice processes side by side step 27 short kicked runs of the oscillator (benches/kicked.py at a
+   10 ps step, with the core as signoff supplies it, extracted once drawn): 17 for the fit -- codes 0, 8, 16, 24, 31 at vsg 0.8 V;
    codes 0 and 31 at 0.6 and 1.0 V; code 16 at 0.6, 0.7, 0.9 and 1.0 V; code 16 at vdd +-5% and at
    temperature +-20 C -- and 10 for the check: codes 4 and 28 at vsg 0.6, 0.7, 0.8, 0.9 and 1.0 V, which
-   the fit never sees.
+   the fit never sees. Each run starts from its own reset, so how the points are split over the processes
+   (about equal simulated time in each) moves no figure.
 2. The fit of model/vco_model.sv's equation,
        T = (t0 + t1*(1 + r*code)*h(vsg)) * (1 + kv*(vdd - vdd_c)) * (1 + kt*(temp - temp_c)),
        h(vsg) = 1 + h1*x + h2*x^2 + h3*x^3,  x = vsg - 0.8 V,
@@ -22,6 +23,7 @@ corner (signoff command bench; Jinvo - architecture, "Model").
 
 Exits non-zero when a simulation fails or gives no value.
 """
+import concurrent.futures
 import math
 import os
 import re
@@ -52,6 +54,11 @@ FIT = ([dict(code=c, vsg=0.8) for c in (0, 8, 16, 24, 31)]
        + [dict(code=16, vsg=0.8, temp=TEMP + 20), dict(code=16, vsg=0.8, temp=TEMP - 20)])
 CHECK = [dict(code=c, vsg=v) for c in (4, 28) for v in VSG_SWEEP]
 POINTS = FIT + CHECK
+# Two ngspice processes: the bench and its planted fault (bank_bit2_half) run at every corner, and signoff
+# gives each planted fault two of the eight cores, so the fault's five model runs go in three waves;
+# split, each wave takes about half as long (docs/failures.md F31). Each run resets the circuit, so a
+# point gives the same f in either process.
+PROCESSES = 2
 
 
 def nominal(p):
@@ -85,6 +92,34 @@ def fit_core(pts, periods):
     return dict(t0_ps=t0, t1_ps=t1, r=r, h1=t1h1 / t1, h2=t1h2 / t1, h3=t1h3 / t1)
 
 
+def split(n):
+    """POINTS' indices in n lists of about equal simulated time: longest runs first, each to the least loaded
+    list; each list then in POINTS' order."""
+    load = [0.0] * n
+    out = [[] for _ in range(n)]
+    for i in sorted(range(len(POINTS)), key=lambda i: -kicked.run_length(POINTS[i]["code"], POINTS[i]["vsg"])):
+        k = load.index(min(load))
+        out[k].append(i)
+        load[k] += kicked.run_length(POINTS[i]["code"], POINTS[i]["vsg"])
+    return [sorted(o) for o in out]
+
+
+def transistors():
+    """[(f_ghz, n_settled, pp)] at every point, in POINTS' order, from PROCESSES ngspice processes."""
+    groups = split(PROCESSES)
+
+    def one(k):
+        return kicked.sweep(RUN, f"model_points_{k}", f"model points at {CORNER}: {len(groups[k])} of the 17 for "
+                            "the fit and the 10 for the check", [POINTS[i] for i in groups[k]], VDD, TEMP, step=STEP)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        got = list(pool.map(one, range(PROCESSES)))
+    meas = [None] * len(POINTS)
+    for group, res in zip(groups, got):
+        for i, m in zip(group, res):
+            meas[i] = m
+    return meas
+
+
 def icarus(name, sources, plusargs):
     exe = os.path.join(RUN, name + ".vvp")
     comp = subprocess.run(["iverilog", "-g2012", "-o", exe] + [os.path.join(ROOT, s) for s in sources],
@@ -101,8 +136,7 @@ def icarus(name, sources, plusargs):
 
 
 # 1. the transistors
-meas = kicked.sweep(RUN, "model_points", f"model points at {CORNER}: 17 for the fit, 10 for the check",
-                    POINTS, VDD, TEMP, step=STEP)
+meas = transistors()
 f_tr = [m[0] for m in meas]
 for i, (p, m) in enumerate(zip(POINTS, meas)):
     print(f"# point {i:2d}: code {p['code']:2d} vsg {p['vsg']:.1f} vdd {p.get('vdd', VDD):.4g} "

@@ -30,15 +30,16 @@ CODES = range(32)
 
 
 def sweep():
-    """f(code) at vsg 0.8 V: two ngspice processes of 16 codes each (even and odd codes, so both take
-    about as long), run side by side."""
-    halves = {"band_sweep_even": list(CODES)[0::2], "band_sweep_odd": list(CODES)[1::2]}
+    """f(code) at vsg 0.8 V: four ngspice processes of 8 codes each (every fourth code, so all take
+    about as long), run side by side; each code's run starts from its own initial condition, so the
+    split changes no figure."""
+    halves = {f"band_sweep_{k}": list(CODES)[k::4] for k in range(4)}
 
     def one(name):
         codes = halves[name]
         return kicked.sweep(RUN, name, f"band sweep: codes {codes[0]}..{codes[-1]} at vsg 0.8 V, kicked",
                             [dict(code=c, vsg=0.8) for c in codes], VDD, TEMP)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(halves)) as pool:
         got = dict(zip(halves, pool.map(one, halves)))
     table = {}
     for name, codes in halves.items():

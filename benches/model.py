@@ -54,11 +54,11 @@ FIT = ([dict(code=c, vsg=0.8) for c in (0, 8, 16, 24, 31)]
        + [dict(code=16, vsg=0.8, temp=TEMP + 20), dict(code=16, vsg=0.8, temp=TEMP - 20)])
 CHECK = [dict(code=c, vsg=v) for c in (4, 28) for v in VSG_SWEEP]
 POINTS = FIT + CHECK
-# Two ngspice processes: the bench and its planted fault (bank_bit2_half) run at every corner, and signoff
-# gives each planted fault two of the eight cores, so the fault's five model runs go in three waves;
-# split, each wave takes about half as long (docs/failures.md F31). Each run resets the circuit, so a
-# point gives the same f in either process.
-PROCESSES = 2
+# Three ngspice processes: the bench and its planted fault (bank_bit2_half) run at every corner, and
+# signoff gives each planted fault two of the eight cores, so the fault's five model runs go in three
+# waves; split, each wave takes about a third as long (docs/failures.md F31). Each run resets the circuit,
+# so a point gives the same f in any process.
+PROCESSES = 3
 
 
 def nominal(p):

@@ -13,7 +13,7 @@
 * area >= 1.3 um2 hold. Switch: W = 0.5 um, L = 0.13 um, about 2.8 kOhm on at 1.2 V, R_on*C about 18 ps
 * (0.09 rad at 0.8 GHz, near the band's bottom, where most switches are on). The 1 um switch of the first
 * cut left twice the off capacitance in C0: halving it raised the band's top by 7.4% at slow (band bench,
-* docs/failures.md F31), the margin the drawn wiring had taken (design review RV-12).
+* docs/failures.md F32), the margin the drawn wiring had taken (design review RV-12).
 xc0 node m0 cap_cmim w=2u l=2u m=1
 xs0 m0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1
 xc1 node m1 cap_cmim w=2u l=2u m=2

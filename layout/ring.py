@@ -2,17 +2,21 @@
 # kit's PCells (library SG13_dev), with every wire a rectangle at coordinates computed here.
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ring.py -rd out=build/layout/ring.gds
 #
-# Floorplan, bottom to top: the eight capacitor banks (bank_strip, p1 n1 p2 n2 p3 n3 p4 n4 left to right);
-# a row of eight hold devices, each beside its node's bank pad; the node bus (eight Metal3 tracks between
-# two vss tracks); the four delay cells in one row; vctl's decoupling MIM and the enable inverter on the left.
-# Layers: in a cell, horizontal wires on Metal1/Metal2 and the node stubs vertical on Metal3; in the bus,
-# the tracks horizontal on Metal3 and the stubs vertical on Metal2; vss on Metal1, vdd to the inverter on
-# Metal4, the MIMs on Metal5/TopMetal1.
-# Node wiring, made equal by construction: every node has two stubs up (its driver's drains, its reader's
-# gates, both ending at the cells' lower edge) and two down (its hold's drain, its bank's pad), so that
-# stub length and crossings add up to the same on every track; every track has the same length (the
-# longest span, n2's), placed over its own stubs; the crossing of c4 back into c1 is only which of c1's
-# gate stubs the p4 and n4 tracks take.
+# Floorplan (design review RV-12; "the core" below): the four cells in a 2 x 2 block about a channel,
+# every link one cell long: c1 (turned over) and c3 in the upper row, c2 and c4 (a half turn round) in the
+# lower, all stubs to the channel, all vdd rails out. Bottom to top: a strip of four banks (p2 n2 p4 n4),
+# the lower row, the channel (eight equal Metal3 node tracks between two vss tracks), the upper row, a
+# strip of four banks turned over (p1 n1 n3 p3); each bank straight over or under its node's driver. On
+# the left: vctl, biasn, vdd and vss down the side, the five bit lines, the enable inverter, vctl's MIM.
+# Every node has one stub from each row (its driver's drain stub and its reader's gate stub), a track of
+# the same length over them, the same Metal4 stub up to its bank and the same hold under its driver, so
+# the nodes are alike by construction; the crossing of c4 back into c1 is only which of c1's gate stubs
+# the p4 and n4 tracks take. The eight node pins are on the tracks; equal routes to the phases block are
+# left to that block's drawing.
+# Layers: in a cell, horizontal wires on Metal1/Metal2, the node stubs vertical on Metal3, vctl on Metal3,
+# the bank stubs on Metal4; in the channel, tracks horizontal on Metal3 and stubs vertical on Metal2; vss
+# on Metal1 with Metal4 straps, vdd on Metal1/Metal2 rails and a Metal5 vertical, the MIMs on
+# Metal5/TopMetal1. The held current (README, "Current paths") runs inside c1 on paths drawn for it.
 try:
     import pya as db            # inside klayout -zz -r
 except ImportError:

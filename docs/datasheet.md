@@ -30,7 +30,7 @@ Analog top: cells/vco.spice (`vco`); logic: rtl/band_search.sv (`band_search`).
 | vdd, vss | vco | supply | 1.08 to 1.32 V |
 | iref | vco | input | reference current, 50 uA into the pin (a current source from vdd) |
 | vctl | vco | input | tuning: vctl = vdd - vsg, vsg 0.6 to 1.0 V (0.8 V mid-point); decoupled to vdd inside the core (1 pF); the benches drive it through 1 kOhm |
-| en | vco, band_search | input | high: the ring runs; low: the ring is held (n1 pulled down), every phase held high (each buffer path's first-stage output clamped high, so no inner node sits at mid-rail), the prescaler reset, the search held in reset. Held levels and current (make phases_corners' nominal runs, code 0, vsg 0.8 V, 2026-12-26 14:45 UTC, the seventh cut with its first 1.0 um clamps; the CI run of cfd45a4, with the 1.6 um clamps, gives the same currents within 0.01 mA; tb_vco's held_ph0_v .. held_ph7_v and idd_held_ma): all eight phases at VDD at every corner; 3.905 mA at typical (4.502 running), 3.127 slow, 3.195 slow_cold, 4.447 fast, 4.452 fast_hot. en low saves little: the tails, the buffers and the bias stay on; there is no power-down mode |
+| en | vco, band_search | input | high: the ring runs; low: the ring is held (n1 pulled down), every phase held high (each buffer path's first-stage output clamped high, so no inner node sits at mid-rail), the prescaler reset, the search held in reset. Held levels and current (tb_vco at code 0, vsg 0.8 V, the redrawn core, 2026-12-26 19:41 to 19:57 UTC, --out build/band15/after; held_ph0_v .. held_ph7_v and idd_held_ma): all eight phases at VDD at every corner; 3.791 mA at typical (4.580 running), 2.999 slow, 3.040 slow_cold, 4.583 fast, 4.396 fast_hot (the hold-down now holds n1 at a ratio of two rppd, so buffer 1's pair is no longer starved: more at fast, less at typical than the 3.905 and 4.447 mA before). en low saves little: the tails, the buffers and the bias stay on; there is no power-down mode |
 | b0 ... b4 | vco | input | band code, b0 the LSB: more code, more capacitance, lower frequency; CMOS levels (the benches drive each through a kit inverter) |
 | ph0 ... ph7 | vco | output | eight CMOS phases, 45 degrees apart in order (ph k rises an eighth of a period after ph k-1); each drives 50 fF and one small gate |
 | div8 | vco | output | ph0 divided by eight (ripple of three kit sg13g2_dfrbp_1), to band_search |
@@ -229,47 +229,55 @@ run named in its last line; the model bench in the CI run above fitted the same 
 
 | coefficient | typ | slow | slow_cold | fast | fast_hot |
 |---|---|---|---|---|---|
-| t0_ps (ps) | 269.1 | 305 | 270.3 | 237.5 | 266.4 |
-| t1_ps (ps) | 537.2 | 622.2 | 619.7 | 456.9 | 457 |
-| r | 0.04539 | 0.04936 | 0.04827 | 0.04084 | 0.04189 |
-| h1 | -1.565 | -1.435 | -1.895 | -1.677 | -1.313 |
-| h2 | -0.07699 | -0.3182 | -0.3741 | 0.5105 | 0.2977 |
-| h3 | 7.316 | 6.426 | 10.88 | 7.375 | 4.759 |
-| kv (1/V) | 0.01558 | 0.01837 | 0.08497 | 0.02089 | -0.0168 |
-| kt (1/C) | 0.0003177 | 0.0002295 | 0.0005088 | 0.0004634 | 0.0002659 |
+| t0_ps (ps) | 275.9 | 317.7 | 285.7 | 241.3 | 264.1 |
+| t1_ps (ps) | 486.9 | 554.6 | 552.3 | 418.5 | 423.2 |
+| r | 0.05192 | 0.05677 | 0.05569 | 0.04662 | 0.04717 |
+| h1 | -1.584 | -1.469 | -1.945 | -1.687 | -1.311 |
+| h2 | -0.04806 | -0.2909 | -0.3421 | 0.5265 | 0.3047 |
+| h3 | 7.386 | 6.608 | 11.3 | 7.372 | 4.638 |
+| kv (1/V) | 0.02395 | 0.04359 | 0.1145 | 0.0269 | -0.01449 |
+| kt (1/C) | 0.0003042 | 0.0002049 | 0.0004985 | 0.0004538 | 0.0002518 |
 | vdd_c (V) | 1.2 | 1.08 | 1.08 | 1.32 | 1.32 |
 | temp_c (C) | 27 | 85 | -20 | -20 | 85 |
-| fit_err_pct (its run) | 0.247 | 0.366 | 0.387 | 0.260 | 0.290 |
-| vsg_err_pct (its run) | 0.322 | 0.218 | 0.292 | 0.479 | 0.354 |
-| cal_code (its run) | 8 | 2 | 4 | 16 | 14 |
+| fit_err_pct (its run) | 0.512 | 0.701 | 0.719 | 0.433 | 0.421 |
+| vsg_err_pct (its run) | 0.328 | 0.500 | 0.508 | 0.471 | 0.347 |
+| cal_code (its run) | 9 | 4 | 5 | 17 | 16 |
 | missed_codes (its run) | 0 | 0 | 0 | 0 | 0 |
-| fitted (make model) | 2026-12-25 21:08 UTC, d0d323c | 2026-12-25 21:08 UTC, d0d323c | 2026-12-25 21:08 UTC, d0d323c | 2026-12-25 21:09 UTC, d0d323c | 2026-12-25 21:08 UTC, d0d323c |
+| fitted (make model) | 2026-12-26 19:59 UTC, d19fdc2 | 2026-12-26 19:59 UTC, d19fdc2 | 2026-12-26 19:59 UTC, d19fdc2 | 2026-12-26 20:00 UTC, d19fdc2 | 2026-12-26 19:59 UTC, d19fdc2 |
 
 ## Known limits
 
 - **Phase spacing.** The row (typical, code 0, ten fixed-seed samples, limit 6 degrees) is met with the
-  averaging rings and the seventh cut's buffers, worst 4.53 degrees (mean 2.85), over the design's 4-degree
-  target (extracted ring, schematic buffers; make phases_corners, 2026-12-26 14:45 to 15:05 UTC, with the
-  first 1.0 um clamps, off while the ring runs; the CI run of cfd45a4 gives 4.54 with the 1.6 um ones). The
-  product runs at every corner: the same ten samples at code 0 give 4.35 (slow), 4.93 (slow_cold), 4.85
-  (fast) and 4.90 degrees (fast_hot; the sixth cut 12.29, two samples over 6); at typical's calibrated
-  code (8) 4.41 at worst (mean 2.81). On the eight-path bench (100 samples, code 0) the spacing's sigma is
+  averaging rings and the seventh cut's buffers, over the design's 4-degree target (the CI run under
+  Specification). On the redrawn core the same ten samples give 4.43 degrees at worst at typical, code 0
+  (mean 3.52), 4.81 (slow), 4.94 (slow_cold), 4.62 (fast) and 5.19 degrees (fast_hot), and 4.06 at
+  typical's calibrated code (9) (make phases_corners, 2026-12-26 20:06 to 20:25 UTC; extracted ring,
+  schematic buffers). On the eight-path bench (100 samples, code 0, fed the earlier core's recorded nodes;
+  not rerun on the redrawn core) the spacing's sigma is
   1.78 degrees at typical, 1.91 at slow_cold and 1.93 at fast_hot, against a 1.0-degree design target,
   and 1 and 2 of the 100 samples exceed 6 degrees at slow_cold and fast_hot (README, "The phases:
   averaging rings"; signoff/pending phases_spread).
 - **Full swing above the band**: with 0.6 V peak-to-peak synthetic inputs at 0.55 to 2.2 GHz every phase
   swings within 10% of the rails in all six checks, least margin 16 mV (slow, 1.5 GHz; make phases_swing,
   2026-12-26 16:56 UTC; docs/failures.md F29, fixed by the seventh cut).
-- **en low is not a power-down**: the macro draws 3.905 mA held against 4.502 mA running (typical, code 0;
-  make phases_corners' nominal run).
-- **The held path** (design review RV-20): while en is low the hold-down on n1 sinks n1's load current, 1.57
-  mA at fast, through the hold device's own source strips and n1's node wiring, which are drawn at signal
-  widths (4.9 and 5.2 mA/um against 1 and 2): not sized for a long hold (signoff/pending rv20_held_path).
-- **C0 above its schematic value** (docs/failures.md F16): the drawn wiring is about 32 fF a node; 1.00 GHz
-  lies near the band's top at slow (code 2; the band's top 1.073 GHz, 7.3% above).
-- **Prescaler** (docs/failures.md F6): divides by eight up to about 1.6 GHz at slow_cold (block runs, under
-  "Design runs behind the sizes"); the extracted core runs at most 1.44 GHz there (code 0, vsg 1.0 V, make
-  kvco), and the band search counts at vsg 0.8 V.
+- **en low is not a power-down**: the macro draws 3.791 mA held against 4.580 mA running (typical, code 0;
+  tb_vco, 2026-12-26 19:41 UTC, build/band15/after).
+- **The held path** (design review RV-20): while en is low the hold-down (a switch in series with a 2 x 3
+  um rppd) holds n1 at 0.46 to 0.51 V and sinks 0.90 mA at fast (0.71 mA typical); every held and running
+  path of the drawn core is within the kit's current densities, the input pairs' PCell strips at 99% while
+  held at fast_hot (README, "Current paths"; benches/rail_currents.sp, 2026-12-26 19:38 UTC).
+- **Node wiring** (docs/failures.md F32): 31.3 fF a node extracted against a 16 fF design target, about 11 fF
+  of it the banks' own plates and the pairs' strips beside the tail, which no placement moves
+  (signoff/pending node_wiring). The band's margin came back from the bank switches (0.5 um).
+- **Prescaler and buffers at the top of the tuning range** (docs/failures.md F6, F33): div8 divides by
+  eight up to about 1.6 GHz at slow_cold in block runs (under "Design runs behind the sizes"); the band
+  search counts at vsg 0.8 V, where the band's top is 1.141 GHz at slow and 1.188 at slow_cold and div8
+  divides at every corner (the function row). At code 0 and vsg 1.0 V the redrawn core runs at 1.369 GHz
+  at slow and 1.507 GHz at slow_cold with 0.50 and 0.43 V of ring swing: there div8 does not divide and,
+  at slow_cold, the phases lose cycles (tb_vco, 2026-12-26 19:53 UTC, build/band15/vsg10). At typical,
+  code 0, vsg 1.0 V (1.578 GHz) both work (the function_typ row). Code 0 at vsg 1.0 V at the slow corners
+  lies outside the macro's use: the search picks codes 4 and 5 there, where vsg 1.0 V gives 1.217 GHz
+  (slow) and 1.304 GHz (slow_cold), div8 divides and the phases are whole (tb_vco, 2026-12-26 20:09 UTC).
 - **Tail margin** (docs/failures.md F4): the ring tails' running Vds - Vdsat at vsg 0.6 V is +28 mV (slow)
   and +44 mV (slow_cold) on the schematic, against a 50 mV design target (no row).
 - **The model** is a frequency model: it gives no swing, phase error or current, and its start-up delay

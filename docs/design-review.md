@@ -7,7 +7,7 @@ mismatch, then its core drawn and extracted"; RV-5's model fault, RV-6's model b
 DR-5 to DR-7's runs in the issue "Jinvo's model, the rest of its logic through the OpenROAD flow, and its
 datasheet"), RV-10 to RV-20 (issue "Jinvo's eight phases within 6 degrees over mismatch: a fast buffer
 that cancels its own offset") and RV-21 to RV-31 (issue "Jinvo's eight phases averaged: two resistor rings
-across the buffers' inner nodes, the phase row met with margin"), each with the run that shows it handled and its status. The rows DR-1 to
+across the buffers' inner nodes, the phase row met with margin"), each with the run that shows it handled and its status; RV-12, RV-20, RV-23 and RV-30 carry the runs of the issue "Jinvo's core redrawn for its margins". The rows DR-1 to
 DR-10 and the second review's case quote the first cut's schematic runs; RV-1 to RV-7 say of each figure
 whether it comes from the schematic or the extracted core, and name the run. "signoff run" is `signoff
 run signoff/jinvo.toml` (or signoff/ring.toml) as CI runs it; its figures are in
@@ -39,7 +39,7 @@ build/signoff/NAME/report.json after the run.
 | RV-9: the logic bench runs once and cannot see every corner's fit | make model writes each corner's coefficients to tests/cases/model_CORNER.txt (tools/save_model.py: generated, naming the command, date, commit and run); the logic bench reads them there, never from another bench's run folder, and counts a missing or unreadable file as a failure. | The logic bench prints its cases by corner (cases_typ ... cases_fast_hot, 14 each, and 5 reset cases; the CI run of 2026-12-25, 21:11 to 21:37 UTC (.ci/run on a clean clone of commit 5ff4901)); the model bench's own search is the live check at each corner (row search). | handled |
 | RV-10: the phase error is the buffer's delay | tb_vco_post.py prints path_delay_ps_ph0..ph7 (each buffer path's delay from its ring stage's differential crossing to its phase's rising VDD/2 crossing; ph0..ph3 after d1..d4 rising, ph4..ph7 after d1..d4 falling), path_delay_mean_ps, path_delay_spread_ps and path_delay_sigma_ps; a record that fails no run; tests in tests/test_measure.py. The fix, a fast converter: a block bench for one buffer (benches/d2s_block.sp, make d2s, records.toml) and a recorded comparison of five fifth-cut candidates on it against the fourth cut (README, "The buffer: fifth-cut candidates"): none both beat the fourth cut's spread and kept full swing at every corner (failures.md F23, F24, F27), so the fourth cut stays. | Block bench (make d2s CORNER=typ SAMPLES=100, 2026-12-26): the fourth cut's path delay 299.7 ps, its spread apart 3.22 ps; the candidates' figures in the README. In the macro (tb_vco, typical, code 0, the CI run of 2026-12-26, 03:55 to 04:41 UTC on a clean clone of aa8e514; tools/phase_figures.py, in the datasheet): mean path delay 306.8 ps, the eight within 0.79 ps without mismatch; over the ten samples they spread 8.3 to 19.4 ps (sigma 3.0 to 5.7 ps). | figure printed; the fix not reached: phase pending (F17) |
 | RV-11: en low saves little | tb_vco_post.py prints idd_held_ma (the supply current from 0.5 ns to 0.1 ns before en); the datasheet's pin table states what en low costs. A power-down mode is later work. | The CI run of aa8e514: idd_held_ma 3.69 mA against idd_ma 4.27 mA (typical, code 0), 2.91 to 4.79 mA held over the corners; stated in the datasheet's pin table and Known limits. | handled (figure and statement); no power-down |
-| RV-12: the core's wiring took the band's margin | The buffer stays the fourth cut, so its input capacitance, part of C0, is unchanged; the rails of RV-20 add about 0.56 fF of wiring a node (tools/node_caps.py: 32.42 fF mean against 31.86). | f at codes 0 and 31 at every corner in the CI run's tb_vco against make bandshift's extracted column of 2026-12-25 (README, "Band: schematic and extracted"): -0.29 to -0.31% at code 0, -0.15 to -0.17% at code 31 (code 16 not rerun); every band row met at every corner; the band's top at slow 1.073 GHz, 7.3% above 1.00 GHz (7.6% before). | handled: C0 not raised by the buffers; the band rows met at every corner |
+| RV-12: the core's wiring took the band's margin | The core redrawn (issue "Jinvo's core redrawn for its margins", layout/ring.py): the cells in a 2 x 2 block about a channel, every link one cell long, equal tracks of 29.3 um (49.6 before), no two complementary tracks side by side, the cells' drain and gate straps spread; each bank over or under its driver. Three placements recorded (README, "The drawn core"): 32.42, 33.56 and 31.32 fF a node against a 16 fF target, out of a placement's reach (docs/failures.md F32: about 11 fF of every node is the bank's own plates and the pair's PCell strips beside the tail). The margin came back from the bank: its switches at 0.5 um, whose off drains had held about 25 fF of C0. | Band bench at slow and slow_cold, 2026-12-26 19:32 to 19:37 UTC (work runs): band_high at slow 1.089 GHz with 1 um switches, 1.170 with 0.5 um; band_step 3.35 and 3.55% at slow_cold. f at codes 0, 16 and 31 at every corner before and after: README, "Band: schematic and extracted" (make bandshift's runs and tools/band_shift.py). Every band row at every corner: the CI run under Results. | handled: the band's ends clear 1.00 GHz by the README's figures; the wiring target missed, best reached (pending node_wiring) |
 | RV-13: CI's time | This issue adds no work to CI: the buffer stays the fourth cut, the rails add shapes but no devices or capacitors to the extraction (455 either way), and the new benches (d2s, rails) are records in benches/records.toml outside CI. | The CI run of 2026-12-26, 03:55 to 04:41 UTC (clean clone of aa8e514, empty HOME, 8 cores): exit 0, 46 min 2 s and 17,081 run-seconds (README, the runs x seconds tables): over both limits. The logic and flow benches, untouched by this issue, took 2.1 and 1.75 times their seconds of the CI run of 5ff4901, and the logic bench alone on the idle machine 123 s against 66: the machine ran at about half its earlier speed. | not met on this machine (signoff/pending, ci_time) |
 | RV-14: the phase budget took the peak-to-peak for the peak | The budget redone with the ring's differential peak (0.355 V) and crossing slope (2.8 V/ns): the fourth cut's pair offset costs about 3.0 ps a path in the macro, 2.1 ps of its 3.14 ps on the block bench's linear estimate; the later stages the rest (cells/d2s.spice header, failures.md F17). Each candidate's stage shares are printed by the block bench (share1..share3). | Block bench, make d2s at typical (A1 100 samples: shares' sigma 1.3, 1.7, 2.0 ps; B 100 samples: 2.6, 1.6, 1.5 ps; the fourth cut: pair and mirror 3.5, first inverter 2.1, output inverter 1.6 ps (100 samples)). | handled (the budget and the shares); the phase row still pending |
 | RV-15: an AC-coupled buffer at enable | Every AC-coupled candidate shorts each self-bias resistor while en is low and releases it 2 to 4 ns after en (an rhigh-MIM delay squared by two inverters); its outputs are forced high by a NAND with the release, never left at a trip point. tb_vco prints phases_valid_ns (en to every edge present and every spacing within 6 degrees from then on, with at least 10 cycles). | Candidates on the block bench: valid_ns 6.8 ns (A1, typical, 100 samples) and 6.7 ns (B); in the macro, A1 4.1 ns and B 7.3 ns (tb_vco, typical, code 0). The product (fourth cut, not AC-coupled): the CI run of aa8e514: phases_valid_ns 0.66 to 1.74 ns in every run without mismatch at every corner, 0.82 to 0.84 ns in nine of the ten samples (sample 6 none: its spacing error stays over 6 degrees); phase_err_deg on twice the record (signoff sim ... --at reclen=2, typical, code 0, ten samples, 2026-12-26): 2.93 to 8.09, the row's own worst sample. | handled |
@@ -47,7 +47,7 @@ build/signoff/NAME/report.json after the run.
 | RV-17: averaging neighbouring phases cannot work | Dropped: no candidate averages phases. | - | closed |
 | RV-18: CI's room and a buffer in nearly every run | Each candidate's seconds recorded (README, the comparison): tb_vco at typical, code 0, on one core: A0 134 s, A1 139 s, B 133 s, C2 129 s (C1 not run alone); band at typical: A1 452 s (one core), B 425 s (three cores). The fourth cut stays and adds no work, so no first-stage stand-in was built for the frequency benches; with CI over its limits on this machine (RV-13) it is the next step, once shown to give the same f to six digits. | The CI run of 2026-12-26, 03:55 to 04:41 UTC (clean clone of aa8e514, empty HOME, 8 cores): exit 0, 46 min 2 s and 17,081 run-seconds (README, the runs x seconds tables): over both limits. The logic and flow benches, untouched by this issue, took 2.1 and 1.75 times their seconds of the CI run of 5ff4901, and the logic bench alone on the idle machine 123 s against 66: the machine ran at about half its earlier speed. | handled |
 | RV-19: make tb said "schematic" of an extracted run | benches/tb_summary.py names the netlist from the run's cells.spice as tools/results_table.py does ("extracted core; bias, d2s schematic"; "netlist unknown" where none is found). | `make tb CORNER=slow TEMP=-20` (the case RV-19 tried) on the CI's clean clone of aa8e514 with an empty HOME, 2026-12-26 04:42: "tb_vco at slow code=16.0 temp=-20.0 vsg=0.8 (extracted core; bias, d2s schematic)", and the new figures under it (phases valid 1.3 ns, path delay 392.43 ps mean, spread 0.69 ps); signoff's own line there still says "met on the schematic" (its word for a run with any schematic block). | handled |
-| RV-20: the core's supply rails carried three times the kit's current density | layout/ring.py: vdd Metal1 2.0 um with Metal2 2.0 um over it (Via1 every 0.6 um), vss Metal1 1.3 um with a Metal4 strap 2.0 um and a Metal1-Metal4 stack every 1 um clear of the stubs, the spine Metal1 1.5 um with Metal4 over it, the hold row's rail doubled on Metal2 to Metal4 from n1's hold to the spine, the pins moved to the rails' left ends; currents from benches/rail_currents.sp (records bench rails). The held path through the hold-down itself (its source strips, n1's node wiring) is not a supply path and stays over the limit: signoff/pending rv20_held_path. | README, "Supply paths": every supply and ground segment within its limit at the fast corners, running and held (worst: the hold row's Metal1 at 83%); `signoff run signoff/ring.toml --only drc,lvs` (2026-12-26 01:50): DRC clean, LVS match; node capacitances 32.07 to 32.91 fF (make layout, tools/node_caps.py). The CI run of aa8e514: signoff run signoff/ring.toml SIGNOFF PASS (DRC clean, LVS match, ring_swing 645.7 to 731.8 mV), every row of signoff/jinvo.toml on the extracted core with these rails met but phase. | handled for the rails; the held path open (pending) |
+| RV-20: the core's supply rails carried three times the kit's current density | The rails as before (vdd Metal1 2.0 um with Metal2 over it, vss Metal1 1.3 um with a Metal4 strap, both carried to the verticals on the left on via arrays); and the held path (issue "Jinvo's core redrawn for its margins"): the hold-down a switch in series with a 2 x 3 um rppd, so that n1 is held at a ratio of two rppd and c1's pair no longer conducts backwards (F32), sinking 0.90 mA at fast (1.42 to 1.57 before); drawn in each cell under each output, its current from the load down a 0.9 um Metal3 stub with six and eight cuts of each via, the switch's sources out at both ends, the PMOS drains on Metal2, the pair's risers at 0.5 um. | README, "Current paths": every held and running path within the kit's densities at the fast corners (the worst: the pairs' PCell strips at 99% while held, as in every steered cell), from benches/rail_currents.sp at typ, slow_cold, fast and fast_hot (2026-12-26 19:38 UTC); the held state at each of them in the README's table; start-up at every corner in the CI run under Results. `signoff run signoff/ring.toml --only drc,lvs`: DRC clean, LVS match. | handled (the pending row rv20_held_path is gone) |
 | RV-21: the spread's split, measured in the macro | Candidates are judged on all eight paths together: the eight-path bench (benches/phases.py, make phases) feeds the four buffers with their rings the ring's recorded nodes; tools/phases_stats.py gives the spacing's sigma and worst over a mismatch run, tools/phases_shares.py each stage's share. | make phases at typical, slow_cold and fast_hot, code 0, 100 fixed seeds (README, "The phases: averaging rings"), the seventh cut: sigma 1.78, 1.91 and 1.92 degrees (the sixth cut 1.61, 1.75, 2.40); the shares at typical and fast_hot (seventh cut) and at every corner (sixth) in the same section. | handled (the bench); the targets it measures against are missed: pending phases_spread |
 | RV-22: averaging at the buffers' inner nodes | The sixth cut: cells/phases.spice, the four d2s with two closed rings of rppd across the first-stage and first-inverter outputs in phase order; values chosen by the recorded comparison of four settings (RV-29), and checked again with the seventh cut's buffers over three settings. | make phases_compare SAMPLES=24, both cuts (README's comparison table): the product's 20/20 um rings took the sixth cut's spacing sigma from 2.15 to 1.62 degrees at typical, code 0, and 3.38 to 2.27 at fast_hot, code 0 (no rings on the same draws); with the seventh cut 20/20 um stays (10/10 um averages 0.12 to 0.25 degrees more but loses five of the six full-swing checks). The row over its ten samples (typical, code 0, extracted core; make phases_corners, 2026-12-26 14:45 to 15:05 UTC): 1.21 to 4.53 degrees with the seventh cut (the sixth 1.09 to 4.21, the fourth 2.93 to 8.09), 4.52 on twice the record (tb_vco ... --at reclen=2) | handled |
 | RV-23: CI time | The sixth and seventh cuts' own cost recorded; bringing CI within 30 minutes is the issue "Jinvo's core redrawn for its margins", since the sixth cut did not push a clean-clone run past 35 minutes. | The README's run-seconds table: the CI run of 2026-12-26, 17:14 to 17:51 UTC (clean clone of cfd45a4, the seventh cut, empty HOME, 8 cores): 36 min 36 s, 13,071 run-seconds; f06cba8 two hours earlier on the same machine, the same benches: 30 min 7 s, 10,588 (every bench about 20% faster); 93a5079, the sixth cut: 32 min 47 s, 11,665. | open (pending ci_time) |

@@ -86,13 +86,13 @@ def label(c, layer, text, x, y, w=0.3):
 # wiring is outn's mirrored, and inn's is inp's moved: every node sees the same, whichever gates it drives.
 # Held and running currents (README, "Current paths"; the process specification's "Maximum Current
 # Densities": Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, 0.4 mA a via cut): while en is low the hold on
-# c1's outn sinks that load's whole current (1.6 mA at fast: rppd about 1.0, PMOS about 0.6), and every
-# other cell carries its tail current on one side as DC. So the paths are drawn for it on both sides of
-# every cell alike: the rppd's lower head down a riser its own width, six cuts of each via into the
-# node's head pad and a 0.9 um Metal3 stub straight down to the hold; the PMOS's drain and source strips
-# each with a Via1 every micron to a 0.4 um Metal2 strip (vctl runs on Metal3 so that the sources go
-# up to the vdd rail on it); the drain straps 0.45 um; the pair's risers 0.5 um; the tail node's strap
-# doubled on Metal2; the hold with 12 fingers so that no strip of its carries more than Metal1 takes.
+# c1's outn sinks that load's current (0.9 mA at fast: rppd about 0.7, PMOS about 0.2), and every cell
+# carries its tail current on one side as DC. So the paths are drawn for it on both sides of every cell
+# alike: the rppd's lower head down a riser its own width, six cuts of each via into the node's head pad
+# and a 0.9 um Metal3 stub straight down to the hold's resistor; the PMOS's drain strip with a Via1 every
+# micron to a Metal2 strip (its sources carry a finger each, on Metal1); the drain straps 0.45 um; the
+# pair's risers 0.5 um; the tail node's strap down to the tail on five links; the hold's switch with its
+# sources out at both ends, so that no strip of it carries more than Metal1 takes.
 YT, YP, YM = 1.9, 6.35, 13.45        # tail, pair and loads (pmos and rppd) lower active edges
 HX = [-5.67 + 3.0 * i for i in range(4)]          # pair halves' left edges: A B A B, 0.66 um apart
 # Rails (README's current-path table): vdd Metal1 2.0 um with Metal2 2.0 um over it, Via1 cuts every
@@ -310,7 +310,7 @@ def delay_cell():
     box(c, 'Metal2', ROW_SPAN[0], BIASN_Y - 0.15, ROW_SPAN[1], BIASN_Y + 0.15)      # biasn line
     box(c, 'Metal3', ROW_SPAN[0], VCTL_Y - 0.15, ROW_SPAN[1], VCTL_Y + 0.15)        # vctl line
 
-    # input stubs, Metal3, from their strap down through the hold row; all four leave on Metal2
+    # input stubs, Metal3, from their strap down past the holds; all four leave on Metal2
     for k, yk in (('inp', GATE_Y['A']), ('inn', GATE_Y['B'])):
         x = STUB_X[k]
         box(c, 'Metal3', x - 0.15, EXIT_Y, x + 0.15, yk + 0.15)

@@ -9,6 +9,9 @@ benches/model.py, the flow's threads), every other run one. Design review RV-23:
 import os
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from run_seconds import run_span  # noqa: E402  (the same reading of a run's span)
+
 PROCS = {"band": 4, "model": 3, "flow": 2}
 
 
@@ -20,13 +23,9 @@ def spans(spec, cfg):
             continue
         for point in sorted(os.listdir(folder)):
             p = os.path.join(folder, point)
-            if not os.path.isdir(p):
-                continue
-            start = [os.path.getmtime(os.path.join(p, f)) for f in ("run.sp", "header.spice")
-                     if os.path.exists(os.path.join(p, f))]
-            end = [os.path.getmtime(os.path.join(p, f)) for f in os.listdir(p) if f.endswith(".log")]
-            if start and end:
-                out.append((cfg, bench, min(start), max(end)))
+            span = run_span(p) if os.path.isdir(p) else None
+            if span:
+                out.append((cfg, bench) + span)
     return out
 
 

@@ -10,6 +10,15 @@ import os
 import sys
 
 
+def run_span(p):
+    """(start, end) of the run in folder p: its deck (or the command's header) written, its last log
+    written; None if the folder holds neither."""
+    start = [os.path.getmtime(os.path.join(p, f)) for f in ("run.sp", "header.spice")
+             if os.path.exists(os.path.join(p, f))]
+    end = [os.path.getmtime(os.path.join(p, f)) for f in os.listdir(p) if f.endswith(".log")]
+    return (min(start), max(end)) if start and end else None
+
+
 def table_rows(spec, label):
     rows, total = [], 0.0
     for bench in sorted(os.listdir(spec)):
@@ -19,30 +28,31 @@ def table_rows(spec, label):
         times = []
         for point in sorted(os.listdir(folder)):
             p = os.path.join(folder, point)
-            if not os.path.isdir(p):
-                continue
-            start = [os.path.getmtime(os.path.join(p, f)) for f in ("run.sp", "header.spice")
-                     if os.path.exists(os.path.join(p, f))]
-            end = [os.path.getmtime(os.path.join(p, f)) for f in os.listdir(p) if f.endswith(".log")]
-            if start and end:
-                times.append(max(end) - min(start))
+            span = run_span(p) if os.path.isdir(p) else None
+            if span:
+                times.append(span[1] - span[0])
         if times:
             total += sum(times)
             rows.append(f"| {label}{bench} | {len(times)} | {min(times):.0f}..{max(times):.0f} | {sum(times):.0f} |")
     return rows, total
 
 
-run = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/jinvo"
-print("| bench | runs | seconds a run (least..greatest) | run-seconds |")
-print("|---|---|---|---|")
-rows, total = table_rows(os.path.join(run, "spec"), "")
-print("\n".join(rows))
-faults = os.path.join(run, "faults")
-if os.path.isdir(faults):
-    for name in sorted(os.listdir(faults)):
-        spec = os.path.join(faults, name, "run", "spec")
-        if os.path.isdir(spec):
-            rows, t = table_rows(spec, f"fault {name}: ")
-            print("\n".join(rows))
-            total += t
-print(f"| all | | | {total:.0f} |")
+def main():
+    run = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/jinvo"
+    print("| bench | runs | seconds a run (least..greatest) | run-seconds |")
+    print("|---|---|---|---|")
+    rows, total = table_rows(os.path.join(run, "spec"), "")
+    print("\n".join(rows))
+    faults = os.path.join(run, "faults")
+    if os.path.isdir(faults):
+        for name in sorted(os.listdir(faults)):
+            spec = os.path.join(faults, name, "run", "spec")
+            if os.path.isdir(spec):
+                rows, t = table_rows(spec, f"fault {name}: ")
+                print("\n".join(rows))
+                total += t
+    print(f"| all | | | {total:.0f} |")
+
+
+if __name__ == "__main__":
+    main()

@@ -25,7 +25,7 @@ xs3 m3 b3 vss vss sg13_lv_nmos w=0.5u l=0.13u m=8
 xc4 node m4 cap_cmim w=2u l=2u m=16
 xs4 m4 b4 vss vss sg13_lv_nmos w=0.5u l=0.13u m=16
 * Fixed share of C0: the first cut's 3.6 x 3.6 um (about 20 fF) was the room that the drawn wiring
-* spends (design review RV-7). The extracted core carries about 32 fF of wiring a node where the schematic
+* spends (design review RV-7). The extracted core carries about 31 fF of wiring a node where the schematic
 * estimated 10 fF, so the fixed MIM is trimmed to the smallest the bank's drawing keeps (1.6 x 1.6 um,
 * about 4 fF); C0 still ends above its schematic value (docs/failures.md F16). Being MIM, it moves with
 * the unit over the cap corners.

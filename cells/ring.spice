@@ -41,10 +41,10 @@ xb4p p4 vss b0 b1 b2 b3 b4 cap_bank
 xb4n n4 vss b0 b1 b2 b3 b4 cap_bank
 * Enable hold-down on n1, gate enb: a switch (4 um at 0.13 um, 8 fingers) in series with a kit rppd
 * (2 x 3 um, about 0.4 kOhm), so that n1 is held at a fraction of VDD set by the ratio of two rppd (the
-* hold's and the load's): about 0.46 V at typical, 0.40 to 0.51 V over the corners (benches/rail_currents.sp).
+* hold's and the load's): about 0.46 V at typical, 0.46 to 0.51 V over the corners (benches/rail_currents.sp).
 * Low enough that c2..c4 steer fully (p2 - n2 at least 0.16 V, p4 - n4 0.48 V, at slow_cold), and high
 * enough that c1's own pair never conducts backwards from its tail into n1 (it did at fast with a plain
-* 4 um switch, which pulled n1 to 0.27 V: docs/failures.md F32). It sinks 0.9 mA at fast (1.4 mA before).
+* 4 um switch, which pulled n1 to 0.27 V: docs/failures.md F32). It sinks 0.9 mA at fast (a plain switch 1.4 to 1.6).
 xrh1n n1 hx1n vss rppd w=2u l=3u
 xh1n hx1n enb vss vss sg13_lv_nmos w=4u l=0.13u ng=8
 * Identical holds, always off, on the other seven outputs: equal node capacitance.

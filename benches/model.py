@@ -1,7 +1,7 @@
 """model -- the real-number model's fit, its check against the transistors and its band search, at one
 corner (signoff command bench; Jinvo - architecture, "Model").
 
-1. Two ngspice processes side by side step 27 short kicked runs of the oscillator (benches/kicked.py at a
+1. Three ngspice processes side by side step 27 short kicked runs of the oscillator (benches/kicked.py at a
    10 ps step, with the core as signoff supplies it, extracted once drawn): 17 for the fit -- codes 0, 8, 16, 24, 31 at vsg 0.8 V;
    codes 0 and 31 at 0.6 and 1.0 V; code 16 at 0.6, 0.7, 0.9 and 1.0 V; code 16 at vdd +-5% and at
    temperature +-20 C -- and 10 for the check: codes 4 and 28 at vsg 0.6, 0.7, 0.8, 0.9 and 1.0 V, which

@@ -567,9 +567,9 @@ the runs that made them named.
 | bench | kind | what it runs | figures |
 |---|---|---|---|
 | tb_vco | deck benches/tb_vco.sp, post benches/tb_vco_post.py | the whole macro with its loads from the DC point, en rising at 2 ns; params code, vsg, reclen (record length) | start_ns, swing_min_mv, phase_err_deg, idd_ma, div_ratio, f_ghz, biasn_settle_ns, swing_drift_pct, DC point; records read by no row (a missing one prints its reason and fails nothing): path_delay_ps_ph0..ph7 with their mean, spread and sample sigma (design review RV-10), phases_valid_ns (RV-15), idd_held_ma (RV-11), held_ph0_v..held_ph7_v (RV-28); tb_vco.dat also holds the eight ring nodes, from which tools/phases_inputs.py takes the eight-path bench's input |
-| band | command benches/band.py | 32 codes at vsg 0.8 V (two ngspice processes of kicked runs, benches/kicked.py on benches/core_bench.inc), band_search in Icarus on the table, vsg 0.6 and 1.0 V at the picked code from the DC point | cal_freq_ghz, max_step_pct, f_min_ghz, f_max_ghz, tune_down_pct, tune_up_pct, f of every code |
+| band | command benches/band.py | 32 codes at vsg 0.8 V (four ngspice processes of kicked runs, benches/kicked.py on benches/core_bench.inc), band_search in Icarus on the table, vsg 0.6 and 1.0 V at the picked code from the DC point | cal_freq_ghz, max_step_pct, f_min_ghz, f_max_ghz, tune_down_pct, tune_up_pct, f of every code |
 | ac_cell | deck benches/ac_cell.sp | the ring at its balanced DC point, each cell loaded as in the macro; per-cell AC gain and a transient | dc_gain, gain_at_45, f45_ghz, f_tran_ghz, f45_over_ftran |
-| model | command benches/model.py | 27 kicked runs in two ngspice processes side by side (17 for the fit, codes 4 and 28 at vsg 0.6 to 1.0 V for the check), the fit, model/vco_model.sv in Icarus at every point (benches/model_tb.sv), band_search around the model (benches/cal_tb.sv) | vsg_err_pct, missed_codes, fit_err_pct, the coefficients, cal_code |
+| model | command benches/model.py | 27 kicked runs in three ngspice processes side by side (17 for the fit, codes 4 and 28 at vsg 0.6 to 1.0 V for the check), the fit, model/vco_model.sv in Icarus at every point (benches/model_tb.sv), band_search around the model (benches/cal_tb.sv) | vsg_err_pct, missed_codes, fit_err_pct, the coefficients, cal_code |
 | logic | command benches/logic.py (no corners) | benches/logic_tb.sv: band_search around every corner's fitted model (tests/cases/model_*.txt), 14 cases a corner (start-up, en late, en toggled, rst_n mid-search, dead ring, revival, no clk_ref, target outside the band, the DR-6 sweep across a step); benches/reset_tb.sv: every output known after reset with every flop starting unknown | failures, cases, unknown_outputs, wrong_zone_pct |
 | flow | command benches/flow.py (no corners) | rtl/band_search.sv through the stock OpenROAD flow (flow/config.mk, flow/constraint.sdc, flow/flow.tcl), timed at the slow and fast Liberty corners with a 5% derate | setup_slack_ns, hold_slack_ns, route_violations, slack per clock and corner |
 | ring_alone | deck benches/ring_alone.sp, post benches/ring_alone_post.py (signoff/ring.toml) | the drawn ring alone with its schematic bias and its loads (benches/ring_loads.inc), from the DC point | swing_min_mv, start_ns, f_ghz |

@@ -34,7 +34,7 @@ build/signoff/NAME/report.json after the run.
 | RV-6: CI's 30 minutes would not hold with the extracted core | Magic extracts every finger and bank unit as a device (434 transistors in the ring); whole-macro runs took 2.7 times as long as on the schematic. tools/merge_parallel.py (make layout) merges exactly identical parallel devices with m (131 devices): the same circuit, same figures to every printed digit (tb_vco at typical, codes 0, 16 and 31: f 1.2414, 0.83778, 0.64096 GHz either way), in about half the time; signoff/jinvo.toml and signoff/ring.toml simulate it (`extracted`), DRC and LVS read the GDS. The two configurations run one after the other. | The README's runs x seconds table: the CI run of commit b1d54ca on a clean clone took 22 minutes on 8 cores (signoff/jinvo.toml spec 988 s, its fault 162 s; signoff/ring.toml spec 104 s). | handled (22 of 30 minutes, before the next issue's model bench) |
 | RV-7: re-centring the band after extraction would push the slow_cold step over 4% | The fixed MIM is trimmed, never enlarged to re-centre; but the drawn wiring is about 32 fF a node against the schematic's 10 fF estimate, so even the smallest fixed MIM the bank keeps (1.6 um, about 4 fF, down from 20 fF) leaves C0 about 13 fF above the schematic's (failures.md F16). The band moved down: 1.00 GHz now lies near the band's top at slow (code 2 of 31). | make bandshift (the band at codes 0, 16 and 31 on the first cut's schematic and on the extracted core, every corner) and the band bench in the signoff run: the table in the README. Largest step at most 3.34% (slow_cold), the band's top clears 1.00 GHz by 7.6% at slow. | handled in part: C0 not held (F16); every band row met |
 | RV-5 (the model issue's part): a circuit fault that moves a model figure | tests/faults/bank_bit2_half.patch: bank bit 2 drawn and netlisted with half its units, one patch to cells/cap_bank.spice and layout/ring.py, rebuilt by make layout ([[fault]] bank_bit2_half in signoff/jinvo.toml, fails spec:model_vsg). LVS still matches, so the extraction carries it. | Scratch run on a patched copy, typical (make layout, then `signoff sim signoff/jinvo.toml model --corner typ`, 2026-12-25): vsg_err_pct 5.64 (limit 3), code 4 read 5.6% faster than the model fitted at codes 0, 8, 16, 24 and 31. the CI run of 2026-12-25, 21:11 to 21:37 UTC (.ci/run on a clean clone of commit 5ff4901): "caught by spec:model_vsg: 6.244 % (at most 3) at slow_cold; 5 values from 5.017 to 6.244, 5 outside"; the logic fault "caught by spec:logic_bench: 53 (at most 0)"; the bias fault again by cell_dc_gain (1.29 at fast_hot, vsg 1.0 V). | handled |
-| RV-6 (the model issue's part): CI's 30 minutes with the model bench and its fault | The model bench is one ngspice process a corner (two side by side since failures.md F31) stepping 27 short kicked runs with alterparam (benches/kicked.py); the frequency benches run without the prescaler (benches/core_bench.inc: same f to six digits, 0.6 of the time, failures.md F18), which also brought the band bench from about 650 s to about 200 s a corner; run lengths follow the corner's process. | README, runs x seconds: the CI run of 2026-12-25, 21:11 to 21:37 UTC (.ci/run on a clean clone of commit 5ff4901) took 25 min 51 s on 8 cores (signoff/jinvo.toml's spec 920 s, its three faults 577 s; signoff/ring.toml beside it). The run before these changes took 36 min 42 s (failures.md F22). | handled |
+| RV-6 (the model issue's part): CI's 30 minutes with the model bench and its fault | The model bench is one ngspice process a corner (three side by side since failures.md F31) stepping 27 short kicked runs with alterparam (benches/kicked.py); the frequency benches run without the prescaler (benches/core_bench.inc: same f to six digits, 0.6 of the time, failures.md F18), which also brought the band bench from about 650 s to about 200 s a corner; run lengths follow the corner's process. | README, runs x seconds: the CI run of 2026-12-25, 21:11 to 21:37 UTC (.ci/run on a clean clone of commit 5ff4901) took 25 min 51 s on 8 cores (signoff/jinvo.toml's spec 920 s, its three faults 577 s; signoff/ring.toml beside it). The run before these changes took 36 min 42 s (failures.md F22). | handled |
 | RV-8: a separable model cannot follow tuning that grows with code | model/vco_model.sv: T = (t0 + t1*(1 + r*code)*h(vsg)) times the supply and temperature factors; fitted on codes 0, 8, 16, 24, 31 at 0.8 V, codes 0 and 31 at 0.6 and 1.0 V, code 16 at 0.6 to 1.0 V; h a cubic (a quadratic missed by 1.7%, failures.md F19). | Row model_vsg at every corner, on codes 4 and 28 that the fit never sees (vsg 0.6 to 1.0 V): 0.22% (slow) to 0.48% (fast) against 3%, fit error at most 0.39% (the CI run of 2026-12-25, 21:11 to 21:37 UTC (.ci/run on a clean clone of commit 5ff4901); the same figures from make model at each corner, 2026-12-25 21:08, in tests/cases). | handled |
 | RV-9: the logic bench runs once and cannot see every corner's fit | make model writes each corner's coefficients to tests/cases/model_CORNER.txt (tools/save_model.py: generated, naming the command, date, commit and run); the logic bench reads them there, never from another bench's run folder, and counts a missing or unreadable file as a failure. | The logic bench prints its cases by corner (cases_typ ... cases_fast_hot, 14 each, and 5 reset cases; the CI run of 2026-12-25, 21:11 to 21:37 UTC (.ci/run on a clean clone of commit 5ff4901)); the model bench's own search is the live check at each corner (row search). | handled |
 | RV-10: the phase error is the buffer's delay | tb_vco_post.py prints path_delay_ps_ph0..ph7 (each buffer path's delay from its ring stage's differential crossing to its phase's rising VDD/2 crossing; ph0..ph3 after d1..d4 rising, ph4..ph7 after d1..d4 falling), path_delay_mean_ps, path_delay_spread_ps and path_delay_sigma_ps; a record that fails no run; tests in tests/test_measure.py. The fix, a fast converter: a block bench for one buffer (benches/d2s_block.sp, make d2s, records.toml) and a recorded comparison of five fifth-cut candidates on it against the fourth cut (README, "The buffer: fifth-cut candidates"): none both beat the fourth cut's spread and kept full swing at every corner (failures.md F23, F24, F27), so the fourth cut stays. | Block bench (make d2s CORNER=typ SAMPLES=100, 2026-12-26): the fourth cut's path delay 299.7 ps, its spread apart 3.22 ps; the candidates' figures in the README. In the macro (tb_vco, typical, code 0, the CI run of 2026-12-26, 03:55 to 04:41 UTC on a clean clone of aa8e514; tools/phase_figures.py, in the datasheet): mean path delay 306.8 ps, the eight within 0.79 ps without mismatch; over the ten samples they spread 8.3 to 19.4 ps (sigma 3.0 to 5.7 ps). | figure printed; the fix not reached: phase pending (F17) |

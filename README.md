@@ -646,8 +646,14 @@ there. In the run above it reads:
 | 26 | 4 | 8 | jinvo fault: ac_cell 2, jinvo fault: model 2 |
 
 The first eight minutes still carry 23 processes: signoff starts the five band runs (four processes each)
-together, ahead of the rest, so the seconds of every run that shares those minutes grow with them. The
-frequency benches' trim that RV-30 allowed was tried and refused (F31). Design review RV-23.
+together, ahead of the rest, so the seconds of every run that shares those minutes grow with them; and
+once the ring's runs end, the macro's six run slots leave two cores idle. The frequency benches' trim that
+RV-30 allowed was tried and refused (F31). The last clean-clone run, of 92db8dc (the same netlists and
+benches; later commits change docs, comments and tools only), 2026-12-26 22:21 to 22:58 UTC, gave every
+row the same figure and SIGNOFF PASS for both configurations, but took 37 min 2 s and 13,534 run-seconds
+(11,948 and 1,586): the machine ran about a third slower than an hour before (the macro's spec phase 1855 s
+against 1375, at the same load), so CI's time on this machine spans 28 to 37 minutes with these benches,
+and the 30 minutes are not held with margin (pending ci_time). Design review RV-23.
 
 ## Documents
 

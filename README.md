@@ -110,7 +110,7 @@ The band's margin came back from the banks' switches (below, "Band: schematic an
 
 Current paths (design review RV-20). Each path's worst segment, from layout/ring.py's drawing and the
 ring's currents (`signoff sim benches/records.toml rails --corner C --schematic` at typ, slow_cold, fast
-and fast_hot, 2026-12-26 19:38 UTC, on the schematic ring, whose DC currents the extraction's
+and fast_hot, 2026-12-26 19:36 UTC, on the schematic ring, whose DC currents the extraction's
 capacitances do not change; held is the DC point with en low, running each tail's mean with en high, half
 of it on each side). Where two layers run together the current is split by their sheet resistance
 (Metal1 110, Metal2 to Metal4 88 mOhm/sq: the kit's Magic extraction rules, typical). Limits: the kit's
@@ -149,8 +149,8 @@ load's) and not pulled to ground, so c1's own pair never conducts back from its 
 
 So the state the ring starts from is known at every corner: n1 below p1 by 0.14 to 0.31 V, every later
 stage steered the same way (its differential 0.16 to 0.54 V), c1's n1 half of the pair off. From it the
-ring starts within the startup row's limit at every corner (Results; the tb_vco runs of make bandshift's
-successor below give 0.75 to 1.82 ns at codes 0, 16 and 31 over the five corners).
+ring starts within the startup row's limit at every corner (Results; the tb_vco runs behind the band
+table below, build/band15/after, give 0.75 to 1.82 ns at codes 0, 16 and 31 over the five corners).
 
 ## Results
 

@@ -266,7 +266,7 @@ run named in its last line; the model bench in the CI run above fitted the same 
 - **The held path** (design review RV-20): while en is low the hold-down (a switch in series with a 2 x 3
   um rppd) holds n1 at 0.46 to 0.51 V and sinks 0.90 mA at fast (0.71 mA typical); every held and running
   path of the drawn core is within the kit's current densities, the input pairs' PCell strips at 99% while
-  held at fast_hot (README, "Current paths"; benches/rail_currents.sp, 2026-12-26 19:38 UTC).
+  held at fast_hot (README, "Current paths"; benches/rail_currents.sp, 2026-12-26 19:36 UTC).
 - **Node wiring** (docs/failures.md F32): 31.3 fF a node extracted against a 16 fF design target, about 11 fF
   of it the banks' own plates and the pairs' strips beside the tail, which no placement moves
   (signoff/pending node_wiring). The band's margin came back from the bank switches (0.5 um).

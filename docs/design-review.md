@@ -47,7 +47,7 @@ build/signoff/NAME/report.json after the run.
 | RV-17: averaging neighbouring phases cannot work | Dropped: no candidate averages phases. | - | closed |
 | RV-18: CI's room and a buffer in nearly every run | Each candidate's seconds recorded (README, the comparison): tb_vco at typical, code 0, on one core: A0 134 s, A1 139 s, B 133 s, C2 129 s (C1 not run alone); band at typical: A1 452 s (one core), B 425 s (three cores). The fourth cut stays and adds no work, so no first-stage stand-in was built for the frequency benches; with CI over its limits on this machine (RV-13) it is the next step, once shown to give the same f to six digits. | The CI run of 2026-12-26, 03:55 to 04:41 UTC (clean clone of aa8e514, empty HOME, 8 cores): exit 0, 46 min 2 s and 17,081 run-seconds (README, the runs x seconds tables): over both limits. The logic and flow benches, untouched by this issue, took 2.1 and 1.75 times their seconds of the CI run of 5ff4901, and the logic bench alone on the idle machine 123 s against 66: the machine ran at about half its earlier speed. | handled |
 | RV-19: make tb said "schematic" of an extracted run | benches/tb_summary.py names the netlist from the run's cells.spice as tools/results_table.py does ("extracted core; bias, d2s schematic"; "netlist unknown" where none is found). | `make tb CORNER=slow TEMP=-20` (the case RV-19 tried) on the CI's clean clone of aa8e514 with an empty HOME, 2026-12-26 04:42: "tb_vco at slow code=16.0 temp=-20.0 vsg=0.8 (extracted core; bias, d2s schematic)", and the new figures under it (phases valid 1.3 ns, path delay 392.43 ps mean, spread 0.69 ps); signoff's own line there still says "met on the schematic" (its word for a run with any schematic block). | handled |
-| RV-20: the core's supply rails carried three times the kit's current density | The rails as before (vdd Metal1 2.0 um with Metal2 over it, vss Metal1 1.3 um with a Metal4 strap, both carried to the verticals on the left on via arrays); and the held path (issue "Jinvo's core redrawn for its margins"): the hold-down a switch in series with a 2 x 3 um rppd, so that n1 is held at a ratio of two rppd and c1's pair no longer conducts backwards (F32), sinking 0.90 mA at fast (1.42 to 1.57 before); drawn in each cell under each output, its current from the load down a 0.9 um Metal3 stub with six and eight cuts of each via, the switch's sources out at both ends, the PMOS drains on Metal2, the pair's risers at 0.5 um. | README, "Current paths": every held and running path within the kit's densities at the fast corners (the worst: the pairs' PCell strips at 99% while held, as in every steered cell), from benches/rail_currents.sp at typ, slow_cold, fast and fast_hot (2026-12-26 19:38 UTC); the held state at each of them in the README's table; start-up at every corner in the CI run under Results. `signoff run signoff/ring.toml --only drc,lvs`: DRC clean, LVS match. | handled (the pending row rv20_held_path is gone) |
+| RV-20: the core's supply rails carried three times the kit's current density | The rails as before (vdd Metal1 2.0 um with Metal2 over it, vss Metal1 1.3 um with a Metal4 strap, both carried to the verticals on the left on via arrays); and the held path (issue "Jinvo's core redrawn for its margins"): the hold-down a switch in series with a 2 x 3 um rppd, so that n1 is held at a ratio of two rppd and c1's pair no longer conducts backwards (F32), sinking 0.90 mA at fast (1.42 to 1.57 before); drawn in each cell under each output, its current from the load down a 0.9 um Metal3 stub with six and eight cuts of each via, the switch's sources out at both ends, the PMOS drains on Metal2, the pair's risers at 0.5 um. | README, "Current paths": every held and running path within the kit's densities at the fast corners (the worst: the pairs' PCell strips at 99% while held, as in every steered cell), from benches/rail_currents.sp at typ, slow_cold, fast and fast_hot (2026-12-26 19:36 UTC); the held state at each of them in the README's table; start-up at every corner in the CI run under Results. `signoff run signoff/ring.toml --only drc,lvs`: DRC clean, LVS match. | handled (the pending row rv20_held_path is gone) |
 | RV-21: the spread's split, measured in the macro | Candidates are judged on all eight paths together: the eight-path bench (benches/phases.py, make phases) feeds the four buffers with their rings the ring's recorded nodes; tools/phases_stats.py gives the spacing's sigma and worst over a mismatch run, tools/phases_shares.py each stage's share. | make phases at typical, slow_cold and fast_hot, code 0, 100 fixed seeds (README, "The phases: averaging rings"), the seventh cut: sigma 1.78, 1.91 and 1.92 degrees (the sixth cut 1.61, 1.75, 2.40); the shares at typical and fast_hot (seventh cut) and at every corner (sixth) in the same section. | handled (the bench); the targets it measures against are missed: pending phases_spread |
 | RV-22: averaging at the buffers' inner nodes | The sixth cut: cells/phases.spice, the four d2s with two closed rings of rppd across the first-stage and first-inverter outputs in phase order; values chosen by the recorded comparison of four settings (RV-29), and checked again with the seventh cut's buffers over three settings. | make phases_compare SAMPLES=24, both cuts (README's comparison table): the product's 20/20 um rings took the sixth cut's spacing sigma from 2.15 to 1.62 degrees at typical, code 0, and 3.38 to 2.27 at fast_hot, code 0 (no rings on the same draws); with the seventh cut 20/20 um stays (10/10 um averages 0.12 to 0.25 degrees more but loses five of the six full-swing checks). The row over its ten samples (typical, code 0, extracted core; make phases_corners, 2026-12-26 14:45 to 15:05 UTC): 1.21 to 4.53 degrees with the seventh cut (the sixth 1.09 to 4.21, the fourth 2.93 to 8.09), 4.52 on twice the record (tb_vco ... --at reclen=2) | handled |
 | RV-23: CI time | The sixth and seventh cuts' own cost recorded; then (issue "Jinvo's core redrawn for its margins"): the frequency benches' trim that RV-30 allowed, tried and refused (F31); the model bench in three ngspice processes and the band's sweep in four, every figure the same; make test beside signoff run; the cores shared out between the two configurations in .ci/run (the ring a quarter of the run slots), after tools/ci_load.py showed the first clean-clone run of the redrawn core at 29 processes on 8 cores for ten minutes. | README's run-seconds table: the CI run of 2026-12-26, 20:59 to 21:27 UTC (clean clone of c318420, empty HOME, 8 cores), 28 min 0 s and 10,259 run-seconds (jinvo 8,903, ring 1,356); the clean clone of bb1945b (the same netlists, both configurations at -j 8), 28 min 12 s and 14,177; cfd45a4 (the seventh cut, before), 36 min 36 s and 13,071; the last, 92db8dc (the same netlists and benches), 2026-12-26 22:21 to 22:58 UTC, 37 min 2 s and 13,534, the machine a third slower. | open: 28 to 37 minutes on this machine, the run-seconds over 10,000 (pending ci_time) |

@@ -36,5 +36,5 @@ at the corner named, from the runs named.
 | F29 | The six full-swing checks on the eight-path bench (tools/phases_swing.py, make phases_swing: eight synthetic near-sines at 0.6 V differential peak-to-peak about the ring's common mode, nominal; full swing is every phase within 10% of the rails) fail with the averaging rings: with the product's 20/20 um rings only typical 0.55 GHz passes; typical 2.2 GHz, fast 2.0 GHz and fast_hot 1.7 GHz lose the low level (0.55, 0.66 and 0.51 V), slow 1.5 GHz and slow_cold 1.7 GHz the high level (0.48 and 0.56 V). Without rings the same bench passes four (margins 0.077 to 0.133 V) and misses typical 2.2 GHz by 16 mV and slow 1.5 GHz by 8 mV; with the first ring alone five fail (margins -0.03 to -0.26 V); with weaker rings (40/40 um, about 21 kOhm) five fail as with 20/20 (runs 2026-12-26 10:16 to 10:18, build/phases_swing and build/swing_*). | At 1.5 to 2.2 GHz and 0.6 V input the first-stage outputs swing only about +-0.18 V about the first inverter's switching point (0.46 to 0.82 V at typical 2.2 GHz), so that inverter never turns its NMOS off and its output reaches about 1.05 to 1.10 V, the output inverter's margin the fourth cut's sizes left at 9 mV (F17). Each ring takes part of it: the first ring about 15% of the first-stage swing at these frequencies, and the second ring pulls each first-inverter output's short high pulse (high for 37% of a period at 2.2 GHz) toward its mostly low neighbours, its top from 1.10 to 0.95 V even through 21 kOhm links. At the frequencies the ring itself reaches (its recorded nodes at code 0, 1.07 to 1.44 GHz over the corners, 100 fixed-seed samples each at typical, slow_cold and fast_hot) every phase keeps full swing but one fast_hot sample, whose low level is 0.145 V against 0.132. | The sixth cut's stages re-set for the rings (the seventh cut, cells/d2s.spice): about 35 sizings on the eight-path bench in a work tree (2026-12-26 13:45 to 14:40 UTC) found the rings a minor part (40 um links moved the margins by at most 0.04 V) and every level knob (mirror ratio, either first-inverter device, the output PMOS at 0.18 um) trading fast against slow about 1:1; three did not: tails 1.2 times wider (14.2 um), the mirror at 0.24 um (same W/L, ratio 1.184) and the output PMOS at 6.2/0.13 um, with the first inverter's NMOS at 1.7 um. make phases_swing (2026-12-26 14:45 UTC, 1.0 um clamps): six of six pass, margins 0.128, 0.050, 0.098, 0.021, 0.067 and 0.089 V; with the 1.6 um clamps of F30 (16:56 UTC) 0.128, 0.050, 0.097, 0.016, 0.063 and 0.088 V (typical 0.55 and 2.2, fast 2.0, slow 1.5, slow_cold and fast_hot 1.7 GHz). Cost: about 140 uA (the macro's 4.502 mA at typical, code 0, against 4.363; limit 4.6, design target 4.45) and the spacing's sigma at typical, 1.78 degrees against 1.61 over 100 samples (the output PMOS's length spread, after both rings: 0.15 um gave 1.70 on 24 samples but lost slow 1.5 GHz by 0.07 V). | fixed by the seventh cut (its costs: the current's design target and typical's spread, pending phases_spread) |
 | F30 | The seventh cut's en clamp at slow_cold: with en low, the nearest inner node sat 0.107 V from mid-rail over 100 fixed-seed samples on the eight-path bench at slow_cold, code 31 (make phases CORNER=slow_cold CODE=31 SAMPLES=100, 2026-12-26 16:42 to 16:46 UTC; 0.164 V nominal), against 0.25 V and more at code 0; every phase still at VDD. | The clamp holds each first-stage output high against the pair's whole tail current when the pair is fully steered the other way: in the macro the held ring leaves buffer 1's pair steered (design review RV-28), and on the bench the slow code-31 input steers the pairs fully within the held window. The seventh cut's tails carry 1.2 times the current (about 124 uA at slow_cold) through the same 1.0/0.13 um clamp, whose triode drop then brings ya1 near mid-rail; the code-0 runs, whose fast input never steers a pair fully in the window, did not show it. | The clamp at 1.6 um in two fingers (cells/d2s.spice: two fingers share one drain, so ya1's junction stays about one 0.8 um finger's): 0.347 V from mid-rail nominal at slow_cold, code 31 (1.4 um in one finger 0.310 V, 2.0 um in two 0.389 V), the six full-swing checks within 5 mV of the 1.0 um clamp's (slow 1.5 GHz 0.016 V); 2.0 and 3.0 um in one finger lost slow 1.5 GHz (-0.014 and -0.057 V) (work-tree runs, 2026-12-26 16:50 to 17:00 UTC). 100-sample figures with it: README, "The phases: averaging rings". | fixed |
 | F31 | CI over its 30 minutes (36 min 36 s on the clean clone of cfd45a4, README's run-seconds table), and the trim that design review RV-30 allowed for it fails its test: the frequency benches with each buffer path's output inverter and its load left out (both averaging rings kept; tests/cases/buffers_freq.inc) moved f at typical, extracted core, vsg 0.8 V, from 1.221296 to 1.222300 GHz at code 0 (+822 ppm), 0.832057 to 0.832303 at code 16 (+295 ppm), 0.637891 to 0.637998 at code 31 (+167 ppm), every one of the 32 codes by +167 to +822 ppm and the tuning runs at the picked code by +286 ppm (0.6 V) and +1038 ppm (1.0 V); cal_freq 0.988788 against 0.989198 GHz. Leaving out only the loads (the user's 50 fF and the kit inverters' inputs, output inverters kept) moved f by +24.9, -29.3 and -27.5 ppm at codes 0, 16 and 31. Neither gives the same f to six digits. The band bench at typical took 261 s (513 CPU-s) whole, 201 s (392) with the trim, the loads alone 37.5 against 41.8 s for three points (band bench and scratch configuration including signoff/jinvo.toml, `signoff sim ... --corner typ`, work tree, 2026-12-26 19:10 to 19:22 UTC, nothing else running). | The ring sees a buffer only through its pair's gates, yet what hangs on the later nets still reaches the ring nodes: the output inverters' gates (about 1.1 um2) load each first-inverter output, which sits on the second averaging ring, and the outputs' edges come back through the output inverters' gate-drain capacitance; at least the loads' effect (25 to 29 ppm) shows the path is real, and the output inverters' ten times larger one that it is not second-order at six digits (the path itself not measured). Where CI's time goes: the spec phase is CPU-bound (about 14,000 run-seconds of runs in 1,275 s on 8 cores); the planted faults' phase is not: signoff gives each of the three faults 8 // 3 = 2 cores, so bank_bit2_half's five model runs (246 to 381 s each, one ngspice process) queue on two slots for most of its 815 s while the other cores idle (F22); and make test (about 90 s on one core) ran ahead of signoff. The band bench's two processes are balanced (even and odd codes, 227 and 230 s of sweep at typical, then 30 s of tuning). KLU in place of Sparse gave the same f to ten digits and saved 4% (48.6 against 50.5 s, typical; the kit's start-up file warns that KLU does not serve every simulation): not taken. | The trim not taken: benches/core_bench.inc keeps the buffers whole with their loads. The model bench steps its 27 points in two ngspice processes side by side (benches/model.py, split by simulated time, 294 and 307 ns at typical): each point runs from its own reset, and every figure it prints and model_coeffs.txt came out byte for byte the same (typical: 250 s whole against 154 s, CPU 249 against 290 s; slow: 248 against 128 s, CPU 246 against 243 s, other work sharing the machine during the slow pair; work tree, 2026-12-26 19:22 to 19:39 UTC), so the fault's five runs take about 0.6 of their time on the same two slots; since then three processes, and the band bench's sweep in four (every fourth code: band_table.txt and every row identical at typical to the two-process run, work tree, 2026-12-26 19:43 to 19:47 UTC). .ci/run runs make test beside signoff run, its log and exit read after, and shares the cores out between the configurations (design review RV-23). No accuracy setting, run length or figure changed. | open: CI's time is judged by a clean-clone run (pending ci_time): c318420 took 28 min 0 s, within 30, and 10,259 run-seconds, 2.6% over 10,000; 92db8dc, the same netlists, 37 min 2 s on a slower hour |
-| F32 | The core redrawn for its margins (issue "Jinvo's core redrawn for its margins") missed two of its targets as first planned, and showed a third fault. (1) Node wiring: the 2 x 2 block with every link one cell long left 31.3 to 33.6 fF a node over three placements against a 16 fF target (README, "The drawn core"). (2) With that wiring, C0 could not be given back by the fixed MIM, which was already at its least: the band's top at slow stayed at 1.089 GHz (band bench at slow, 2026-12-26 19:32 UTC, the redrawn core with the first cut's 1 um bank switches), 8.9% above 1.00 GHz against a 12% target. (3) The hold-down pulled n1 to 0.27 V at fast (a plain 4 um switch, benches/rail_currents.sp), below c1's tail node: c1's own pair then conducted backwards from its tail into n1 (0.34 mA) and its other side carried 0.92 mA, so that the pair's PCell strips ran at 1.4 times Metal1's density while en was low; a plain switch sized down to stop that (2.0 um) no longer held the ring at slow_cold (p2 - n2 0.015 V), and no width held at slow_cold without the backward current at fast. | (1) About 11 fF of every node is not wiring a placement can move: 5.25 fF to the bank's own switched bottom plates and 5.71 fF to the cells' tail nodes, mostly the input pair's drain strips beside its source strips inside the kit's PCell; Magic on one cell with its stubs and one bank strip, drawn apart, gave about 24 fF a node before any wire joins them (2026-12-26 19:10 UTC, work run). The bus the issue blamed was about 8 fF of the 32. (2) C0 is about 180 fF a node (f at codes 0 and 31 against the first cut's schematic, F16), of which the 31 off switches' drains in series with their MIMs were about 25 fF. (3) A switch to ground pulls n1 as far as its strength allows, and strength and load move apart over the corners (ss at 1.08 V against ff at 1.32 V). | (1) The complementary coupling halved instead: the cells' drain straps 0.675 um and gate straps 0.5 um apart, no two complementary tracks side by side (about 1.45 fF between p and n of a phase, from 2.7 to 3.1 fF; it counts twice); the best reached, 31.32 fF, stays pending (node_wiring). (2) The bank switches at 0.5 um (cells/cap_bank.spice, layout/ring.py): the band's top at slow 1.170 GHz (+7.4%), at slow_cold 1.218, the largest step 3.55% at slow_cold (3.35% before; band bench in a work tree, the same minutes); the fixed MIM stays at 1.6 um. (3) The hold-down is a switch in series with a kit rppd of 2 x 3 um (cells/ring.spice), so that n1 is held at a ratio of two rppd: 0.46 V at typical, 0.46 to 0.51 over the corners, with c1's backward current 0.001 mA at fast and 0.004 at fast_hot, p2 - n2 0.16 V at slow_cold and 0.35 to 0.44 elsewhere; it sinks 0.90 mA at fast (rails runs, 2026-12-26 19:38 UTC). | fixed (2, 3); (1) the best reached, pending |
+| F32 | The core redrawn for its margins (issue "Jinvo's core redrawn for its margins") missed two of its targets as first planned, and showed a third fault. (1) Node wiring: the 2 x 2 block with every link one cell long left 31.3 to 33.6 fF a node over three placements against a 16 fF target (README, "The drawn core"). (2) With that wiring, C0 could not be given back by the fixed MIM, which was already at its least: the band's top at slow stayed at 1.089 GHz (band bench at slow, 2026-12-26 19:32 UTC, the redrawn core with the first cut's 1 um bank switches), 8.9% above 1.00 GHz against a 12% target. (3) The hold-down pulled n1 to 0.27 V at fast (a plain 4 um switch, benches/rail_currents.sp), below c1's tail node: c1's own pair then conducted backwards from its tail into n1 (0.34 mA) and its other side carried 0.92 mA, so that the pair's PCell strips ran at 1.4 times Metal1's density while en was low; a plain switch sized down to stop that (2.0 um) no longer held the ring at slow_cold (p2 - n2 0.015 V), and no width held at slow_cold without the backward current at fast. | (1) About 11 fF of every node is not wiring a placement can move: 5.25 fF to the bank's own switched bottom plates and 5.71 fF to the cells' tail nodes, mostly the input pair's drain strips beside its source strips inside the kit's PCell; Magic on one cell with its stubs and one bank strip, drawn apart, gave about 24 fF a node before any wire joins them (2026-12-26 19:10 UTC, work run). The bus the issue blamed was about 8 fF of the 32. (2) C0 is about 180 fF a node (f at codes 0 and 31 against the first cut's schematic, F16), of which the 31 off switches' drains in series with their MIMs were about 25 fF. (3) A switch to ground pulls n1 as far as its strength allows, and strength and load move apart over the corners (ss at 1.08 V against ff at 1.32 V). | (1) The complementary coupling halved instead: the cells' drain straps 0.675 um and gate straps 0.5 um apart, no two complementary tracks side by side (about 1.45 fF between p and n of a phase, from 2.7 to 3.1 fF; it counts twice); the best reached, 31.32 fF, stays pending (node_wiring). (2) The bank switches at 0.5 um (cells/cap_bank.spice, layout/ring.py): the band's top at slow 1.170 GHz (+7.4%), at slow_cold 1.218, the largest step 3.55% at slow_cold (3.35% before; band bench in a work tree, the same minutes); the fixed MIM stays at 1.6 um. (3) The hold-down is a switch in series with a kit rppd of 2 x 3 um (cells/ring.spice), so that n1 is held at a ratio of two rppd: 0.46 V at typical, 0.46 to 0.51 over the corners, with c1's backward current 0.001 mA at fast and 0.004 at fast_hot, p2 - n2 0.16 V at slow_cold and 0.35 to 0.44 elsewhere; it sinks 0.90 mA at fast (rails runs, 2026-12-26 19:36 UTC). | fixed (2, 3); (1) the best reached, pending |
 | F33 | With the band's top raised (F32), the top of the tuning range at the slow corners outruns the prescaler and the buffers: at code 0 and vsg 1.0 V the ring runs at 1.369 GHz at slow (ring swing 0.50 V) and 1.507 GHz at slow_cold (0.43 V), and there div8 never rises (slow, slow_cold) and the eight phases give only two whole cycles after en (slow_cold) (tb_vco, `signoff sim signoff/jinvo.toml tb_vco --corner slow_cold,fast,slow --samples 0 --at code=0 --at vsg=1.0`, 2026-12-26 19:53 UTC, build/band15/vsg10; fast, 1.9 GHz and more, divides). | The ring's swing falls toward the band's top (0.70 V at vsg 0.8 V, 0.43 to 0.50 V here), and the buffers' first stage and the prescaler's first flip-flop then fall short at the slow process and low supply; before the redraw the ring ran about 7% slower at code 0 (the shift at vsg 0.8 V, README, "Band: schematic and extracted"; the point itself was not rerun on the earlier core). No row reaches it: the rows at the slow corners run at vsg 0.8 V, and the band search counts there (the band's top 1.141 GHz at slow, 1.188 at slow_cold); the search picks codes 4 and 5 at those corners. | None in the design: the datasheet states the envelope ("Known limits"). Within it every point checked works: at the codes the search picks there, vsg 1.0 V gives 1.217 GHz at slow (code 4) and 1.304 GHz at slow_cold (code 5), div8 divides by 8 and the phases are whole (tb_vco, 2026-12-26 20:09 UTC, build/band15/cal_slow and cal_slowcold); typical, code 0, vsg 1.0 V (1.578 GHz) divides and phases (the function_typ row). | open (outside every row and the search's use) |

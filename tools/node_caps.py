@@ -4,7 +4,7 @@ Usage: python3 tools/node_caps.py [build/extracted/ring.spice]
 Sums, for each of the eight ring nodes, the values of the capacitors (lines starting with C) that touch it
 in the extracted netlist (Magic's, before tools/merge_parallel.py), to vss and to every other net alike;
 the devices' own capacitance (transistors, MIMs) is not counted. The rows under the total split it by
-what the other plate is: the node's own bank's switched bottom plates (part of each bit's capacitance,
+what the other plate is: the banks' switched bottom plates (the node's own bank's in practice; part of each bit's capacitance,
 between its MIMs and switches), the cells' tail nodes, the other ring nodes, vss, and the rest (vdd,
 vctl, biasn, the bit lines and the cells' inner nodes).
 """
@@ -12,7 +12,7 @@ import sys
 
 NODES = ["p1", "n1", "p2", "n2", "p3", "n3", "p4", "n4"]
 path = sys.argv[1] if len(sys.argv) > 1 else "build/extracted/ring.spice"
-PARTS = ["own bank's bottom plates", "tail nodes", "other ring nodes", "vss", "the rest"]
+PARTS = ["the banks' bottom plates", "tail nodes", "other ring nodes", "vss", "the rest"]
 
 
 def part(other):

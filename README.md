@@ -653,7 +653,9 @@ benches; later commits change docs, comments and tools only), 2026-12-26 22:21 t
 row the same figure and SIGNOFF PASS for both configurations, but took 37 min 2 s and 13,534 run-seconds
 (11,948 and 1,586): the machine ran about a third slower than an hour before (the macro's spec phase 1855 s
 against 1375, at the same load), so CI's time on this machine spans 28 to 37 minutes with these benches,
-and the 30 minutes are not held with margin (pending ci_time). Design review RV-23.
+and the 30 minutes are not held with margin (pending ci_time); the clean clone of 524e253 (the same netlists
+and benches), 23:03 to 23:31 UTC, took 28 min 36 s and 10,349 run-seconds, every row the same, SIGNOFF
+PASS for both configurations. Design review RV-23.
 
 ## Documents
 

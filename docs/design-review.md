@@ -50,7 +50,7 @@ build/signoff/NAME/report.json after the run.
 | RV-20: the core's supply rails carried three times the kit's current density | The rails as before (vdd Metal1 2.0 um with Metal2 over it, vss Metal1 1.3 um with a Metal4 strap, both carried to the verticals on the left on via arrays); and the held path (issue "Jinvo's core redrawn for its margins"): the hold-down a switch in series with a 2 x 3 um rppd, so that n1 is held at a ratio of two rppd and c1's pair no longer conducts backwards (F32), sinking 0.90 mA at fast (1.42 to 1.57 before); drawn in each cell under each output, its current from the load down a 0.9 um Metal3 stub with six and eight cuts of each via, the switch's sources out at both ends, the PMOS drains on Metal2, the pair's risers at 0.5 um. | README, "Current paths": every held and running path within the kit's densities at the fast corners (the worst: the pairs' PCell strips at 99% while held, as in every steered cell), from benches/rail_currents.sp at typ, slow_cold, fast and fast_hot (2026-12-26 19:36 UTC); the held state at each of them in the README's table; start-up at every corner in the CI run under Results. `signoff run signoff/ring.toml --only drc,lvs`: DRC clean, LVS match. | handled (the pending row rv20_held_path is gone) |
 | RV-21: the spread's split, measured in the macro | Candidates are judged on all eight paths together: the eight-path bench (benches/phases.py, make phases) feeds the four buffers with their rings the ring's recorded nodes; tools/phases_stats.py gives the spacing's sigma and worst over a mismatch run, tools/phases_shares.py each stage's share. | make phases at typical, slow_cold and fast_hot, code 0, 100 fixed seeds (README, "The phases: averaging rings"), the seventh cut: sigma 1.78, 1.91 and 1.92 degrees (the sixth cut 1.61, 1.75, 2.40); the shares at typical and fast_hot (seventh cut) and at every corner (sixth) in the same section. | handled (the bench); the targets it measures against are missed: pending phases_spread |
 | RV-22: averaging at the buffers' inner nodes | The sixth cut: cells/phases.spice, the four d2s with two closed rings of rppd across the first-stage and first-inverter outputs in phase order; values chosen by the recorded comparison of four settings (RV-29), and checked again with the seventh cut's buffers over three settings. | make phases_compare SAMPLES=24, both cuts (README's comparison table): the product's 20/20 um rings took the sixth cut's spacing sigma from 2.15 to 1.62 degrees at typical, code 0, and 3.38 to 2.27 at fast_hot, code 0 (no rings on the same draws); with the seventh cut 20/20 um stays (10/10 um averages 0.12 to 0.25 degrees more but loses five of the six full-swing checks). The row over its ten samples (typical, code 0, extracted core; make phases_corners, 2026-12-26 14:45 to 15:05 UTC): 1.21 to 4.53 degrees with the seventh cut (the sixth 1.09 to 4.21, the fourth 2.93 to 8.09), 4.52 on twice the record (tb_vco ... --at reclen=2) | handled |
-| RV-23: CI time | The sixth and seventh cuts' own cost recorded; then (issue "Jinvo's core redrawn for its margins"): the frequency benches' trim that RV-30 allowed, tried and refused (F31); the model bench in three ngspice processes and the band's sweep in four, every figure the same; make test beside signoff run; the cores shared out between the two configurations in .ci/run (the ring a quarter of the run slots), after tools/ci_load.py showed the first clean-clone run of the redrawn core at 29 processes on 8 cores for ten minutes. | README's run-seconds table: the CI run of 2026-12-26, 20:59 to 21:27 UTC (clean clone of c318420, empty HOME, 8 cores), 28 min 0 s and 10,259 run-seconds (jinvo 8,903, ring 1,356); the clean clone of bb1945b (the same netlists, both configurations at -j 8), 28 min 12 s and 14,177; cfd45a4 (the seventh cut, before), 36 min 36 s and 13,071; the last, 92db8dc (the same netlists and benches), 2026-12-26 22:21 to 22:58 UTC, 37 min 2 s and 13,534, the machine a third slower. | open: 28 to 37 minutes on this machine, the run-seconds over 10,000 (pending ci_time) |
+| RV-23: CI time | The sixth and seventh cuts' own cost recorded; then (issue "Jinvo's core redrawn for its margins"): the frequency benches' trim that RV-30 allowed, tried and refused (F31); the model bench in three ngspice processes and the band's sweep in four, every figure the same; make test beside signoff run; the cores shared out between the two configurations in .ci/run (the ring a quarter of the run slots), after tools/ci_load.py showed the first clean-clone run of the redrawn core at 29 processes on 8 cores for ten minutes. | README's run-seconds table: the CI run of 2026-12-26, 20:59 to 21:27 UTC (clean clone of c318420, empty HOME, 8 cores), 28 min 0 s and 10,259 run-seconds (jinvo 8,903, ring 1,356); the clean clone of bb1945b (the same netlists, both configurations at -j 8), 28 min 12 s and 14,177; cfd45a4 (the seventh cut, before), 36 min 36 s and 13,071; the last, 92db8dc (the same netlists and benches), 2026-12-26 22:21 to 22:58 UTC, 37 min 2 s and 13,534, the machine a third slower; 524e253, 23:03 to 23:31 UTC, 28 min 36 s and 10,349. | open: 28 to 37 minutes on this machine, the run-seconds over 10,000 (pending ci_time) |
 | RV-24: a pending row spoke of a person | The phase row's pending line is gone with the row met; every pending line says what is measured and what stands. | signoff/pending. | handled |
 | RV-25: sample 6 is two paths, not one device | docs/failures.md F17 notes it: ph3 11.5 ps late and ph4 8 ps early against that sample's mean, two 2 to 3 sigma paths side by side. | The CI run of aa8e514's path_delay_ps_ph* (datasheet, the mismatch samples' table of that run). | handled |
 | RV-26: the current column mixed bases | Current stated from nominal runs at codes 0 and 31. | tb_vco at typical, nominal, extracted core, vsg 0.8 V (make phases_corners' nominal run at code 0, 2026-12-26 14:45 UTC): 4.502 mA at code 0 with the seventh cut (limit 4.6; over the 4.45 design target, pending phases_spread; the sixth cut 4.363 mA at code 0 and 3.829 at code 31, the fourth 4.27 and 3.71); the CI run of cfd45a4's row current: 3.983..4.502 mA (Results) | handled (the basis); the seventh cut misses the design target |

@@ -141,7 +141,7 @@ phases_swing:
 # target when any run gave no phase figure.
 PC_RUN = build/phases_corners
 phases_corners: | build/extracted/ring_merged.spice
-	-signoff sim $(CONFIG) tb_vco --corner typ,slow,slow_cold,fast,fast_hot --samples 10 --at code=0 --at vsg=0.8 -j $$(nproc) --out $(PC_RUN)/code0
+	-signoff sim $(CONFIG) tb_vco --corner typ,slow,slow_cold,fast,fast_hot,slow_cold_bcs --samples 10 --at code=0 --at vsg=0.8 -j $$(nproc) --out $(PC_RUN)/code0
 	-signoff sim $(CONFIG) tb_vco --corner typ --samples 10 --at code=9 --at vsg=0.8 -j $$(nproc) --out $(PC_RUN)/typ_code9
 	python3 tools/phases_corners.py $(PC_RUN)/code0 $(PC_RUN)/typ_code9
 

@@ -6,10 +6,19 @@
    cycles, design review DR-10).
 2. band_search (rtl/band_search.sv) runs in Icarus on the measured table (benches/band_pick_tb.sv) and
    picks a code.
-3. vsg 0.6 V and 1.0 V at the picked code, each from the DC point with en rising.
+3. vsg 0.6 V and 1.0 V at the picked code, each the whole macro (benches/macro_bench.inc: bias, ring,
+   buffers, prescaler, 50 fF on every phase) from the DC point with en rising: the tuning range, and
+   whether the macro still works at the ends of it (issue "phases and div8 stop at the top of the tuning
+   range": the phases and the prescaler, not the ring alone).
 
 Prints: cal_code, cal_freq_ghz, max_step_pct, f_min_ghz, f_max_ghz, span (f_max/f_min), code_1ghz (the
-table's code nearest 1.00 GHz), tune_down_pct, tune_up_pct, and the settled-cycle count of each run.
+table's code nearest 1.00 GHz), tune_down_pct, tune_up_pct, and the settled-cycle count of each run; for
+each tuning run (0.6 V first, then 1.0 V) tune_div_ratio (ph0's frequency over div8's, as tb_vco's
+div_ratio) and tune_phase_gap_pct (the worst phase's distance from the rails over the ring's last 10
+settled cycles, in percent of VDD; full swing is at most 10), each also under its own name
+(tune_down_div_ratio, tune_up_div_ratio, tune_down_phase_gap_pct, tune_up_phase_gap_pct). A figure
+that a run cannot give is not printed and its reason is, and the script then exits non-zero once it has
+printed the rest, so that no row passes on a missing figure.
 Exits non-zero when a simulation or the search fails.
 """
 import concurrent.futures
@@ -27,6 +36,7 @@ RUN = os.environ["SIGNOFF_DIR"]
 VDD = float(os.environ["SIGNOFF_VDD"])
 TEMP = float(os.environ["SIGNOFF_TEMP"])
 CODES = range(32)
+MISSING = []          # figures that a run could not give: printed as such, and the script exits 1 at the end
 
 
 def sweep():
@@ -67,39 +77,55 @@ def pick(table):
 
 
 def tuning(code):
-    """Frequency at vsg 0.6 V and 1.0 V at the picked code, each from the DC point with en rising (two
-    ngspice processes side by side)."""
+    """The whole macro at the picked code, vsg 0.6 V and 1.0 V, each from the DC point with en rising (two
+    ngspice processes side by side): frequency and settled cycles of c4, and the phases' and div8's
+    records. The run lasts as tb_vco's (20 ns after en and 16 periods of a deliberately low bound), so
+    that div8 gives whole periods after the ring has settled."""
     decks = {}
     for vsg in (0.6, 1.0):
         name = f"tune_{vsg:.1f}".replace(".", "p")
+        phases = " ".join(f"v(ph{k})" for k in range(8))
         decks[vsg] = (name, "\n".join([
-            kicked.header(f"tuning run at code {code}, vsg {vsg} V, from the DC point", VDD),
+            f"* tuning run at code {code}, vsg {vsg} V: the whole macro from the DC point",
+            f".include {os.environ['SIGNOFF_HEADER']}",
+            f".include {os.environ['SIGNOFF_NETLIST']}",
+            f".param vdd={VDD}",
+            f".include {ROOT}/benches/macro_bench.inc",
+            ".option method=gear reltol=1e-4",
             f".param code={code} vsg={vsg}",
-            f".param tstop={2.1e-9 + 20e-9 + 14 / kicked.f_bound(code, vsg):.4g}",
+            f".param tstop={2.1e-9 + 20e-9 + 16 / kicked.f_bound(code, vsg):.4g}",
             ".csparam tstop={tstop}",
             "ven enx 0 pwl 0 0 2n 0 2.1n {vdd}",
             "xen1 enb enx vdd 0 sg13g2_inv_1",
             "xen2 en enb vdd 0 sg13g2_inv_1",
             ".control", "set wr_singlescale", "set wr_vecnames",
-            "save v(xvco.p4) v(xvco.n4) v(en)",
+            f"save v(xvco.p4) v(xvco.n4) v(en) v(div8) {phases}",
             f"tran {kicked.STEP} $&tstop",
             "let d4 = v(xvco.p4) - v(xvco.n4)",
-            f"wrdata {name}.dat d4 v(en)",
+            f"wrdata {name}.dat d4 v(en) v(div8) {phases}",
             ".endc", ".end"]) + "\n")
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         list(pool.map(lambda d: kicked.ngspice(RUN, *d), decks.values()))
     out = {}
     for vsg, (name, _) in decks.items():
         w = wave.read_wrdata(os.path.join(RUN, f"{name}.dat"))
-        t_en = wave.crossings(w["time"], w["v(en)"], VDD / 2, True)[0]
+        t = w["time"]
+        t_en = wave.crossings(t, w["v(en)"], VDD / 2, True)[0]
         try:
-            s = wave.settle(w["time"], w["d4"], t_en)
+            s = wave.settle(t, w["d4"], t_en)
         except wave.NoValue as e:
             print(f"vsg {vsg} V at code {code}: no frequency ({e})")
             sys.exit(1)
-        out[vsg] = (1e-9 / s["period"], s["n_settled"])
+        got = {"f": 1e-9 / s["period"], "settled": s["n_settled"]}
+        try:
+            got["div_ratio"] = wave.div_ratio(t, w["v(div8)"], w["v(ph0)"], VDD / 2)
+        except wave.NoValue as e:
+            print(f"tune_div_ratio at vsg {vsg} V: no value ({e})")
+            MISSING.append(f"tune_div_ratio at vsg {vsg} V")
+        got["phase_gap_pct"] = wave.phase_gap_pct(t, [w[f"v(ph{k})"] for k in range(8)], VDD,
+                                                  s["last_start"], s["end"])
+        out[vsg] = got
     return out
-
 
 table = sweep()
 for c in CODES:
@@ -117,10 +143,17 @@ print(wave.fmt("f_max_ghz", fig["f_max_ghz"]))
 print(wave.fmt("span", fig["span"]))
 print(f"code_1ghz = {fig['code_1ghz']}")
 tune = tuning(code)
-print(f"f_vsg0p6_ghz = {tune[0.6][0]:.5f}")
-print(f"settled_vsg0p6 = {tune[0.6][1]}")
-print(f"f_vsg1p0_ghz = {tune[1.0][0]:.5f}")
-print(f"settled_vsg1p0 = {tune[1.0][1]}")
-down, up = wave.tuning_pct(f[code], tune[0.6][0], tune[1.0][0])
+for vsg, tag in ((0.6, "vsg0p6"), (1.0, "vsg1p0")):
+    print(f"f_{tag}_ghz = {tune[vsg]['f']:.5f}")
+    print(f"settled_{tag} = {tune[vsg]['settled']}")
+down, up = wave.tuning_pct(f[code], tune[0.6]["f"], tune[1.0]["f"])
 print(wave.fmt("tune_down_pct", down))
 print(wave.fmt("tune_up_pct", up))
+for vsg, end in ((0.6, "down"), (1.0, "up")):
+    for what in ("div_ratio", "phase_gap_pct"):
+        if what in tune[vsg]:
+            print(wave.fmt(f"tune_{what}", tune[vsg][what]))
+            print(wave.fmt(f"tune_{end}_{what}", tune[vsg][what]))
+if MISSING:
+    print("no value for: " + ", ".join(MISSING))
+    sys.exit(1)

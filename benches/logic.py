@@ -37,12 +37,13 @@ import subprocess
 import sys
 import time
 
-CORNERS = ["typ", "slow", "slow_cold", "fast", "fast_hot"]
+CORNERS = ["typ", "slow", "slow_cold", "fast", "fast_hot", "slow_cold_bcs"]
 # logic_tb's cases (benches/logic_tb.sv), the longest first so that two workers finish together
 CASES = ["en_toggle", "rst_mid", "revive", "startup", "oob_high", "en_late", "dead", "oob_low", "no_clk"]
 # A target outside the band, one end a corner (each end costs a whole search): above the band where it
 # lies lowest, below it where it lies highest.
-OOB = {"typ": "oob_high", "slow": "oob_high", "slow_cold": "oob_high", "fast": "oob_low", "fast_hot": "oob_low"}
+OOB = {"typ": "oob_high", "slow": "oob_high", "slow_cold": "oob_high", "fast": "oob_low", "fast_hot": "oob_low",
+       "slow_cold_bcs": "oob_high"}
 # the searches that are points of the DR-6 sweep across the step that brackets 1.00 GHz
 SWEEP = {"startup", "en_late", "en_toggle", "rst_mid", "dead"}
 # the DR-6 sweep across the whole step (case frac): f_aim's place in it, 0 at the slower code

@@ -3,11 +3,12 @@
 The phases block (cells/phases.spice: the four d2s buffers and their two averaging rings) on the bias block,
 loaded as in the macro (benches/phases_block.inc), fed the ring's eight nodes in one of two ways:
 - recorded (the default): one settled period of the eight nodes of a named tb_vco run at this corner and
-  code, replayed (tests/cases/phases_in/CORNER_codeK.inc, written by tools/phases_inputs.py);
+  code (and vsg, 0.8 V unless given), replayed (tests/cases/phases_in/CORNER_codeK.inc, or
+  CORNER_codeK_vsgV.inc for another vsg; written by tools/phases_inputs.py);
 - synthetic, when fin is given (with vpp and vcm): eight near-sines 45 degrees apart, each node vpp/4 in
   amplitude about vcm (vpp the differential peak-to-peak), for the full-swing checks at frequencies that no
   ring record reaches.
-Parameters (signoff's --at): code (0), fin, vpp, vcm, and l1, l2 (the rings' rppd lengths in um, for the
+Parameters (signoff's --at): code (0), vsg (0.8: which recorded input), fin, vpp, vcm, and l1, l2 (the rings' rppd lengths in um, for the
 comparison of ring settings; left out, the block's own values run). One ngspice run in $SIGNOFF_DIR: en rises
 at 1.5 ns (its edge ends at T_EN), the record lasts T_SETTLE more and WINDOW + 3 input periods (the post
 script's window starts 2 ns after en's 50% crossing, within a period, and ends a period before the record
@@ -37,6 +38,7 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     code = int(float(env("code", "0")))
+    vsg = float(env("vsg", "0.8"))
     fin = env("fin")
     lines = [f"* phases: the eight-path bench at {corner}, " + (f"synthetic input {fin} Hz" if fin else f"code {code}"),
              f".include {os.environ['SIGNOFF_HEADER']}",
@@ -53,9 +55,10 @@ def main():
             lines.append(f"vsrc_p{k} src_p{k} 0 sin({vcm} {vpp / 4} {fin} 0 0 {ph})")
             lines.append(f"vsrc_n{k} src_n{k} 0 sin({vcm} {vpp / 4} {fin} 0 0 {ph + 180})")
     else:
-        src = os.path.join(ROOT, "tests", "cases", "phases_in", f"{corner}_code{code}.inc")
+        src = os.path.join(ROOT, "tests", "cases", "phases_in",
+                           f"{corner}_code{code}" + ("" if vsg == 0.8 else f"_vsg{vsg:.1f}") + ".inc")
         if not os.path.isfile(src):
-            print(f"no value: no recorded input for {corner} code {code} ({os.path.relpath(src, ROOT)}; "
+            print(f"no value: no recorded input for {corner} code {code} vsg {vsg:g} V ({os.path.relpath(src, ROOT)}; "
                   "tools/phases_inputs.py writes it from a tb_vco run)")
             return 1
         text = open(src).read()

@@ -173,18 +173,10 @@ def main():
         print(f"biasn_settle_ns = {(max(t_out, t_en) - t_en) * 1e9:.3f}")
 
     # Division ratio: the last whole div8 period against ph0's mean period inside it.
-    e8 = wave.crossings(t, w["v(div8)"], vdd / 2, True)
-    e0 = wave.crossings(t, w["v(ph0)"], vdd / 2, True)
-    if e8.size >= 2:
-        a, b = e8[-2], e8[-1]
-        inside = e0[(e0 >= a) & (e0 <= b)]
-        if inside.size >= 2:
-            say("div_ratio", (b - a) / ((inside[-1] - inside[0]) / (inside.size - 1)))
-        else:
-            print("div_ratio: no value (ph0 has no edges inside the last div8 period)")
-            missing.append("div_ratio")
-    else:
-        print(f"div_ratio: no value (div8 rose {e8.size} times)")
+    try:
+        say("div_ratio", wave.div_ratio(t, w["v(div8)"], w["v(ph0)"], vdd / 2))
+    except wave.NoValue as e:
+        print(f"div_ratio: no value ({e})")
         missing.append("div_ratio")
     return missing
 

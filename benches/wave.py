@@ -235,6 +235,31 @@ def least_swing(t, diffs, t_settled):
     return worst
 
 
+def div_ratio(t, div8, ph0, vmid):
+    """ph0's frequency over div8's: the last whole div8 period (rising vmid crossings) against ph0's mean
+    period inside it. Raises NoValue when div8 has fewer than two rising edges or ph0 none inside."""
+    e8 = crossings(t, div8, vmid, True)
+    if e8.size < 2:
+        raise NoValue(f"div8 rose {e8.size} times")
+    a, b = e8[-2], e8[-1]
+    e0 = crossings(t, ph0, vmid, True)
+    inside = e0[(e0 >= a) & (e0 <= b)]
+    if inside.size < 2:
+        raise NoValue("ph0 has no edges inside the last div8 period")
+    return (b - a) / ((inside[-1] - inside[0]) / (inside.size - 1))
+
+
+def phase_gap_pct(t, phases, vdd, a, b):
+    """How far the phases fall short of the rails from a to b, in percent of VDD: for each phase the larger
+    of its lowest level above 0 and its shortfall from VDD at its highest (a phase that reaches or passes
+    both rails falls short by 0); the worst phase's. Full swing, the buffers' criterion (every phase
+    within 10% of the rails), is at most 10."""
+    m = (t >= a) & (t <= b)
+    if np.count_nonzero(m) < 2:
+        raise NoValue(f"no samples between {a * 1e9:.2f} and {b * 1e9:.2f} ns")
+    return max(max(p[m].min(), vdd - p[m].max(), 0.0) for p in phases) / vdd * 100
+
+
 def figures(text):
     """{name: value} of the "name = number" lines that the benches print (a line whose value is not a
     number is passed over)."""

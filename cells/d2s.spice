@@ -1,11 +1,13 @@
-* d2s -- differential-to-CMOS buffer for one ring node pair (seventh cut: the sixth cut's paths, ports and
-* enable clamp, its stages re-set for the averaging rings of cells/phases.spice; schematic)
+* d2s -- differential-to-CMOS buffer for one ring node pair (eighth cut: the seventh cut, whose stages were
+* re-set for the averaging rings of cells/phases.spice, with its mirror widened for room at low supply;
+* schematic)
 *
 * Ports: vdd vss en biasn inp inn out outb ya1 ya2 yb1 yb2
 *   en        the macro's enable: while it is low a PMOS on each first-stage output holds that output
 *             high, so both paths' outputs are high and no inner node sits mid-rail (design review RV-28)
-*   inp, inn  one ring node pair: near-sine, about 0.75 V differential peak-to-peak (0.65 V fast, 0.8 V
-*             slow), common mode about VDD - 0.2 V, 0.55 to 1.95 GHz over the corners and the tuning range
+*   inp, inn  one ring node pair: near-sine, 0.36 to 0.96 V differential peak-to-peak, common mode VDD -
+*             0.12 V to VDD - 0.29 V, 0.45 to 1.82 GHz over the corners, the codes and the tuning range
+*             (least swing and highest common mode at vsg 1.0 V with ss transistors, bcs passives, cold)
 *   biasn     the ring's tail bias (bias block: diode NMOS W=9.6u L=0.5u, fed 150 uA by its 1:3 mirror)
 *   out       rail to rail, high while inp > inn (path A)
 *   outb      rail to rail, high while inn > inp (path B)
@@ -70,6 +72,10 @@
 * output PMOS at 0.13u. With those all six pass (least margin 0.016 V, slow 1.5 GHz, with the 1.6 um clamps below) and the spacing's
 * sigma at fast_hot, code 0, falls from 2.27 to 1.90 degrees, at the cost of 0.16 degrees at typical
 * (1.62 to 1.78) and about 150 uA (24 fixed-seed samples each; README, "The phases: averaging rings").
+* The eighth cut widens the mirror (below) so that the stage keeps its gain with the ring's common mode
+* near VDD at slow_cold: at vsg 1.0 V with bcs passives the ring gives 0.36 V about VDD - 0.125 V, and the
+* seventh cut's phases stopped there (docs/failures.md F34). The six full-swing checks and the ring's own
+* recorded nodes over the tuning range at every corner: README, "The phases: averaging rings".
 .subckt d2s vdd vss en biasn inp inn out outb ya1 ya2 yb1 yb2
 
 * ---- path A: out high while inp > inn ----
@@ -78,20 +84,18 @@
 * and the pair switches sharply; 4 fingers gave less input capacitance than 2 at the same area.
 xm1a da inp sa vss sg13_lv_nmos w=3.1u l=0.14u ng=4
 xm2a ya1 inn sa vss sg13_lv_nmos w=3.1u l=0.14u ng=4
-* mirror (the fourth cut's reasons, at L=0.31u; the seventh cut's below): L=0.31u, where the length
-* spread costs little. The output side's width (1.12x the diode
-* side) sets ya1's level against the first inverter's threshold: it is the value of largest least
-* swing margin over the six checks (golden search over 3.8 - 4.45u). The margin is narrow at 0.6 V
-* pk-pk input: 4.197u misses the slow 1.5 GHz high level by 1 mV, 4.292u the typ 2.2 GHz low level
-* by 50 mV. A wider mirror (1.5x, 2x) turned the diode node off too slowly and lost
-* full swing at 1.5 GHz slow; a longer one (0.4u) lost it at 1.5 GHz slow; a shorter one (0.24u)
-* kept it but raised the sigma to 3.4 ps and the input capacitance by 0.5 fF.
-* Seventh cut: L 0.24u at the sixth cut's W/L, a faster mirror for more first-stage swing above the band
-* (typical 2.2 GHz and fast 2 GHz margins about +0.1 V); ratio 1.184 (3.48/2.94) for the six checks with
-* the larger tail. Against 0.31u (ratio re-set, slow 1.5 GHz then lost by 0.09 V) it costs about 0.06
-* degrees of the spacing's sigma at typical (1.78 against 1.72, 24 samples).
-xm3a da da vdd vdd sg13_lv_pmos w=2.94u l=0.24u ng=2
-xm4a ya1 da vdd vdd sg13_lv_pmos w=3.48u l=0.24u ng=2
+* mirror (eighth cut): L=0.24u, a fast mirror for the first-stage swing above the band. Its width sets
+* the diode's source-gate drop, and with it the room left to the pair: at slow_cold (1.08 V) the tail's
+* saturation (about 0.22 V), the pair's overdrive (about 0.19 V) and the diode's drop (0.76 V at the
+* seventh cut's 2.94u) exceed the supply, so with the ring's common mode near VDD (0.955 V at vsg 1.0 V,
+* ss with bcs passives) the diode-side pair ran in triode and the stage's gain at the crossing fell to
+* about 4. Twice the width lowers the drop by about 0.07 V. The output side is 0.97 of the diode side:
+* a ratio under 1 pulls ya1's level down in proportion to the output node's impedance, which is highest
+* at the fast corners, where ya1 sits above the first inverter's threshold, and least at slow_cold,
+* where it sits below it; 1.0 lost fast_hot at 1.68 GHz, 0.94 left the crossing a 7 mV margin
+* (docs/failures.md F34). The spacing's spread is as with 2.94u (README, "The phases: averaging rings").
+xm3a da da vdd vdd sg13_lv_pmos w=5.88u l=0.24u ng=2
+xm4a ya1 da vdd vdd sg13_lv_pmos w=5.7u l=0.24u ng=2
 * tail: 23 um2 of gate for a small current spread. 1.2 times the sixth cut's 11.8u: about 108 uA typ
 * (102 slow, 124 slow_cold, 113 fast, 95 fast_hot, by width from the sixth cut's measured 90, 85, 103, 94,
 * 79 with the first-cut bias: its length differs from the bias diode's, so the ratio moves with corner).
@@ -107,9 +111,11 @@ xm5a sa biasn vss vss sg13_lv_nmos w=14.2u l=1.6u ng=4
 * gives the fast ya2 rise that keeps full swing at 2 GHz fast (2.9u lost it at typ and fast; 3.9u left
 * no margin in the macro at fast_hot); 5u lost it at 1.5 GHz slow, and 6.2u/0.18u (for its length
 * spread, mirror not reset) lost it at 1.5 GHz slow and gave 5.3 ps. Seventh cut: NMOS 1.7u, a faster
-* ya2 fall at slow (slow 1.5 GHz margin +0.05 V).
-xm6a ya2 ya1 vss vss sg13_lv_nmos w=1.7u l=0.35u ng=2
-xm7a ya2 ya1 vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=2
+* ya2 fall at slow (slow 1.5 GHz margin +0.05 V). Eighth cut: both devices 0.9 times the seventh cut's
+* at the same ratio, for less gate on ya1 and less current through the inverter in its transition (the
+* eight-path bench, typical, code 0: the block 20 uA less), with the wider mirror's margins kept.
+xm6a ya2 ya1 vss vss sg13_lv_nmos w=1.53u l=0.35u ng=2
+xm7a ya2 ya1 vdd vdd sg13_lv_pmos w=4.05u l=0.13u ng=2
 * output inverter (the fourth cut's reasons; the seventh cut's PMOS below): drives 50 fF, the 2 fF wire
 * and one gate. The PMOS makes the rising edge the phase
 * row reads: L=0.18u halves its sensitivity to the length spread against 0.13u (6u/0.25u loaded ya2,
@@ -139,11 +145,11 @@ xm10a ya1 en vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=2
 * ---- path B: outb high while inn > inp (path A with inputs swapped) ----
 xm1b db inn sb vss sg13_lv_nmos w=3.1u l=0.14u ng=4
 xm2b yb1 inp sb vss sg13_lv_nmos w=3.1u l=0.14u ng=4
-xm3b db db vdd vdd sg13_lv_pmos w=2.94u l=0.24u ng=2
-xm4b yb1 db vdd vdd sg13_lv_pmos w=3.48u l=0.24u ng=2
+xm3b db db vdd vdd sg13_lv_pmos w=5.88u l=0.24u ng=2
+xm4b yb1 db vdd vdd sg13_lv_pmos w=5.7u l=0.24u ng=2
 xm5b sb biasn vss vss sg13_lv_nmos w=14.2u l=1.6u ng=4
-xm6b yb2 yb1 vss vss sg13_lv_nmos w=1.7u l=0.35u ng=2
-xm7b yb2 yb1 vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=2
+xm6b yb2 yb1 vss vss sg13_lv_nmos w=1.53u l=0.35u ng=2
+xm7b yb2 yb1 vdd vdd sg13_lv_pmos w=4.05u l=0.13u ng=2
 xm8b outb yb2 vss vss sg13_lv_nmos w=2.0u l=0.13u ng=2
 xm9b outb yb2 vdd vdd sg13_lv_pmos w=6.2u l=0.13u ng=2
 xm10b yb1 en vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=2

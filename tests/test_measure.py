@@ -984,6 +984,15 @@ def record(name, f, t_end, en, key=None):
         d = np.full_like(t, 0.35)
     cols = [t, d] + ([1.2 * np.clip((t - 2e-9) / 0.1e-9, 0, 1)] if en else [])
     names = ["time", "d4"] + (["v(en)"] if en else [])
+    if en:  # a tuning run of the whole macro: eight phases 45 degrees apart and div8, ph0 over eight
+        run = np.maximum(ph, 0)
+        top = 0.3 if key in cfg.get("stuck", []) else 1.2
+        for k in range(8):
+            cols.append(top * (0.5 + 0.5 * np.tanh(8 * np.sin(ph - k * np.pi / 4))) * (ph > 0))
+            names.append(f"v(ph{k})")
+        div = 1.2 * (0.5 + 0.5 * np.tanh(8 * np.sin(run / 8))) * (ph > 0)
+        cols.append(np.zeros_like(t) if key in cfg.get("nodiv", []) else div)
+        names.append("v(div8)")
     with open(name, "w") as fh:
         fh.write("".join(f" {n:<15}" for n in names) + "\n")
         np.savetxt(fh, np.column_stack(cols), fmt="% .8e", delimiter=" ", newline=" \n")
@@ -1010,7 +1019,7 @@ FAKE_IVERILOG = "#!/bin/sh\n# stand-in for iverilog (tests/test_measure.py)\nwhi
 FAKE_VVP = "#!/bin/sh\n# stand-in for vvp (tests/test_measure.py): the pick is $FAKE_PICK\necho \"code = $FAKE_PICK\"\n"
 
 
-def band(name, f, tune, pick, omit=(), cut=()):
+def band(name, f, tune, pick, omit=(), cut=(), stuck=(), nodiv=()):
     """Runs benches/band.py with the stand-ins: (exit code, {name: value}, output)."""
     bindir = os.path.join(HT, "fakebin")
     os.makedirs(bindir, exist_ok=True)
@@ -1022,7 +1031,8 @@ def band(name, f, tune, pick, omit=(), cut=()):
     shutil.rmtree(run, ignore_errors=True)
     os.makedirs(run)
     cfg = os.path.join(run, "fake.json")
-    json.dump({"band": f, "tune": tune, "omit": list(omit), "cut": list(cut)}, open(cfg, "w"))
+    json.dump({"band": f, "tune": tune, "omit": list(omit), "cut": list(cut), "stuck": list(stuck),
+               "nodiv": list(nodiv)}, open(cfg, "w"))
     env = dict(os.environ, PATH=bindir + os.pathsep + os.environ["PATH"], FAKE_BAND=cfg, FAKE_PICK=str(pick),
                SIGNOFF_DIR=run, SIGNOFF_HEADER="header.inc", SIGNOFF_NETLIST="netlist.spice", SIGNOFF_VDD=str(VDD),
                SIGNOFF_CORNER="typ", SIGNOFF_TEMP="27", SIGNOFF_PROCESS="tt")
@@ -1039,7 +1049,9 @@ def test_band_script():
     rc, g, out = band("good", f, tune, 12)
     nearest = min(range(32), key=lambda c: abs(f[c] - 1.0))
     want = {"cal_code": 12, "cal_freq_ghz": f[12], "max_step_pct": 3.6, "max_step_at_code": 4, "f_min_ghz": f[31],
-            "f_max_ghz": f[0], "span": f[0] / f[31], "code_1ghz": nearest, "tune_down_pct": 15.0, "tune_up_pct": 20.0}
+            "f_max_ghz": f[0], "span": f[0] / f[31], "code_1ghz": nearest, "tune_down_pct": 15.0, "tune_up_pct": 20.0,
+            "tune_down_div_ratio": 8.0, "tune_up_div_ratio": 8.0, "tune_down_phase_gap_pct": 0.0,
+            "tune_up_phase_gap_pct": 0.0}
     bad = [n for n, v in want.items() if not near(g.get(n), v, 2e-4 * max(1.0, abs(v)))]
     check("band.py: the figures of a known table", rc == 0 and not bad,
           f"exit {rc}; " + (f"off: {', '.join(f'{n} {g.get(n)} ({want[n]:.5g})' for n in bad)}" if bad else
@@ -1060,6 +1072,21 @@ def test_band_script():
         last = out.strip().splitlines()[-1] if out.strip() else ""
         check(f"band.py: {name} fails", rc != 0 and not shown,
               f"exit {rc}, {'printed ' + ' '.join(shown) if shown else 'none of its figures'}; {last[:80]}")
+    # The tuning runs' phases and prescaler (issue "phases and div8 stop at the top of the tuning range"):
+    # phases stuck under 0.3 V at vsg 1.0 V give a gap over 10%, and ph0 then has no edge for the ratio,
+    # so the script fails; div8 that never rises gives no ratio, its reason and a non-zero exit, with the
+    # other figures printed.
+    rc, g, out = band("stuck", f, tune, 12, stuck=["tune_1p0.dat"])
+    gap = g.get("tune_up_phase_gap_pct")
+    check("band.py: phases stuck under 0.3 V at vsg 1.0 V give their gap and fail", rc != 0 and gap is not None
+          and gap > 70 and near(g.get("tune_down_phase_gap_pct"), 0.0, 1e-3) and "tune_up_div_ratio" not in g
+          and "ph0 has no edges" in out,
+          f"exit {rc}, tune_up_phase_gap_pct {gap}, tune_down_phase_gap_pct {g.get('tune_down_phase_gap_pct')}")
+    rc, g, out = band("nodiv", f, tune, 12, nodiv=["tune_1p0.dat"])
+    check("band.py: div8 that never rises at vsg 1.0 V fails, its reason printed and the rest kept",
+          rc != 0 and "tune_up_div_ratio" not in g and near(g.get("tune_down_div_ratio"), 8.0, 1e-3)
+          and "cal_freq_ghz" in g and "div8 rose 0 times" in out,
+          f"exit {rc}, tune_up_div_ratio {g.get('tune_up_div_ratio')}, tune_down_div_ratio {g.get('tune_down_div_ratio')}")
 
 
 if __name__ == "__main__":

@@ -1,14 +1,14 @@
 """Prints the datasheet's table of the model's coefficients (markdown) from tests/cases/model_CORNER.txt.
 
 Usage: python3 tools/model_table.py
-One column a corner, in the order of the specification's corners and the project's fast_hot; each file's
+One column a corner, in the order of the specification's corners and the project's fast_hot and slow_cold_bcs; each file's
 header line names the run that fitted it, and its figures (fit and check errors, cal code) are printed
 below the coefficients. Exits non-zero if a file is missing or lacks a coefficient.
 """
 import re
 import sys
 
-CORNERS = ["typ", "slow", "slow_cold", "fast", "fast_hot"]
+CORNERS = ["typ", "slow", "slow_cold", "fast", "fast_hot", "slow_cold_bcs"]
 NAMES = ["t0_ps", "t1_ps", "r", "h1", "h2", "h3", "kv", "kt", "vdd_c", "temp_c"]
 UNITS = {"t0_ps": "ps", "t1_ps": "ps", "kv": "1/V", "kt": "1/C", "vdd_c": "V", "temp_c": "C"}
 FIGS = ["fit_err_pct", "vsg_err_pct", "cal_code", "missed_codes"]

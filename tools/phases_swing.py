@@ -9,6 +9,11 @@ at a frequency beyond what the band reaches there: typical at 0.55 and 2.2 GHz, 
 A check passes when every one of the eight phases swings within 10% of the rails: out_low_v at most
 0.1 VDD and out_high_v at least 0.9 VDD; its margin is the smaller of the two distances. Prints a line a
 check and "N passed, N failed"; a run without figures fails its check. Exits non-zero when one fails.
+
+Six more checks feed the ring's own recorded nodes at the top of the tuning range (vsg 1.0 V) at each
+corner's calibrated code (tests/cases/phases_in/CORNER_codeK_vsg1.0.inc, from the named tb_vco runs), the
+corner slow_cold_bcs among them: there the ring gives its least swing, 0.36 V about VDD - 0.125 V, less
+than the synthetic checks' 0.6 V (issue "phases and div8 stop at the top of the tuning range").
 """
 import os
 import re
@@ -17,7 +22,8 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CHECKS = [("typ", 0.55e9), ("typ", 2.2e9), ("fast", 2.0e9), ("slow", 1.5e9), ("slow_cold", 1.7e9), ("fast_hot", 1.7e9)]
-VDD = {"typ": 1.2, "slow": 1.08, "slow_cold": 1.08, "fast": 1.32, "fast_hot": 1.32}
+RECORDED = [("typ", 9), ("slow", 4), ("slow_cold", 5), ("fast", 18), ("fast_hot", 16), ("slow_cold_bcs", 12)]
+VDD = {"typ": 1.2, "slow": 1.08, "slow_cold": 1.08, "fast": 1.32, "fast_hot": 1.32, "slow_cold_bcs": 1.08}
 VPP = 0.6
 
 
@@ -32,24 +38,27 @@ def vcm_of(corner):
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "phases_swing")
     procs = []
-    for corner, fin in CHECKS:
-        run = os.path.join(out, f"{corner}_{fin / 1e9:g}GHz")
+    jobs = [(corner, f"{corner} {fin / 1e9:g} GHz", f"{corner}_{fin / 1e9:g}GHz",
+             ["--at", f"fin={fin:g}", "--at", f"vpp={VPP}", "--at", f"vcm={vcm_of(corner)}"]) for corner, fin in CHECKS]
+    jobs += [(corner, f"{corner} code {code} 1.0 V", f"{corner}_code{code}_vsg1.0",
+              ["--at", f"code={code}", "--at", "vsg=1.0"]) for corner, code in RECORDED]
+    os.makedirs(out, exist_ok=True)
+    for corner, name, folder, at in jobs:
+        run = os.path.join(out, folder)
         cmd = ["signoff", "sim", "benches/records.toml", "phases", "--corner", corner, "--samples", "0", "-j", "1",
-               "--at", f"fin={fin:g}", "--at", f"vpp={VPP}", "--at", f"vcm={vcm_of(corner)}", "--out", run]
-        os.makedirs(out, exist_ok=True)
-        procs.append((corner, fin, run, subprocess.Popen(cmd, cwd=ROOT, stdout=open(run + ".log", "w"),
-                                                         stderr=subprocess.STDOUT)))
+               *at, "--out", run]
+        procs.append((corner, name, run, subprocess.Popen(cmd, cwd=ROOT, stdout=open(run + ".log", "w"),
+                                                          stderr=subprocess.STDOUT)))
     npass = nfail = 0
-    print(f"{'check':22s} {'out_low_v':>9s} {'out_high_v':>10s} {'margin_v':>8s} {'s1 low..high':>14s} {'s2 low..high':>14s} {'idd_ua':>7s}")
-    for corner, fin, run, p in procs:
+    print(f"{'check':26s} {'out_low_v':>9s} {'out_high_v':>10s} {'margin_v':>8s} {'s1 low..high':>14s} {'s2 low..high':>14s} {'idd_ua':>7s}")
+    for corner, name, run, p in procs:
         p.wait()
         logs = [os.path.join(dp, "command.log") for dp, _, fs in os.walk(os.path.join(run, "spec", "phases"))
                 if "command.log" in fs]
         g = dict(re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+)$", open(logs[0]).read())) if logs else {}
-        name = f"{corner} {fin / 1e9:g} GHz"
         need = ("out_low_v", "out_high_v", "s1_low_v", "s1_high_v", "s2_low_v", "s2_high_v", "idd_ua")
         if any(k not in g for k in need):
-            print(f"{name:22s} no value (see {os.path.relpath(run, ROOT)}.log)")
+            print(f"{name:26s} no value (see {os.path.relpath(run, ROOT)}.log)")
             nfail += 1
             continue
         v = {k: float(g[k]) for k in need}
@@ -58,7 +67,7 @@ def main():
         ok = margin >= 0
         npass += ok
         nfail += not ok
-        print(f"{name:22s} {v['out_low_v']:9.3f} {v['out_high_v']:10.3f} {margin:8.3f} "
+        print(f"{name:26s} {v['out_low_v']:9.3f} {v['out_high_v']:10.3f} {margin:8.3f} "
               f"{v['s1_low_v']:6.3f}..{v['s1_high_v']:.3f} {v['s2_low_v']:6.3f}..{v['s2_high_v']:.3f} {v['idd_ua']:7.0f}"
               f"  {'PASS' if ok else 'FAIL'}")
     print(f"{npass} passed, {nfail} failed")

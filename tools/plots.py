@@ -31,8 +31,9 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 import wave  # noqa: E402
 
-CORNERS = ["typ", "slow", "slow_cold", "fast", "fast_hot"]
-COLOURS = {"typ": "black", "slow": "tab:blue", "slow_cold": "tab:cyan", "fast": "tab:red", "fast_hot": "tab:orange"}
+CORNERS = ["typ", "slow", "slow_cold", "fast", "fast_hot", "slow_cold_bcs"]
+COLOURS = {"typ": "black", "slow": "tab:blue", "slow_cold": "tab:cyan", "fast": "tab:red", "fast_hot": "tab:orange",
+           "slow_cold_bcs": "tab:purple"}
 SIZE = (7.0, 4.5)  # inches at 100 dpi: 700 x 450 px
 
 

@@ -17,7 +17,7 @@ import sys
 import tomllib
 
 run = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/jinvo"
-corners = ["typ", "slow", "slow_cold", "fast", "fast_hot"]
+corners = ["typ", "slow", "slow_cold", "fast", "fast_hot", "slow_cold_bcs"]
 rows, units, nets = {}, {}, {}
 with open(os.path.join(run, "spec", "values.csv")) as f:
     for r in csv.DictReader(f):

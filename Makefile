@@ -14,7 +14,7 @@
 #   make phases [CORNER=typ] [CODE=0] [SAMPLES=0] [J=2] [L1= L2=] [FIN= VPP= VCM=]  record: the eight-path bench
 #   make phases_swing                                      record: the six full-swing checks on the eight-path bench
 #   make phases_shares [CORNER=typ] [CODE=0] [SAMPLES=24]  record: each stage's share of the spacing spread
-#   make phases_corners                                    record: the macro's ten samples at code 0 at every corner, typ's code 8
+#   make phases_corners                                    record: the macro's ten samples at code 0 at every corner, typ's calibrated code (10)
 #   make phases_compare [SAMPLES=24] [RINGS="20,20 10,10 10,20 5,10"]  record: the ring settings over three corners and codes
 #   make kvco [CORNER=typ]                                 record: f over 32 codes x vsg 0.6..1.0 V, docs/kvco/CORNER.md
 #   make plots                                             docs/plots/*.png from docs/kvco/*.md and a tb_vco run at typ
@@ -135,15 +135,15 @@ phases_swing:
 	python3 tools/phases_swing.py build/phases_swing
 
 # phases_corners: the macro (tb_vco) over the phase row's ten fixed-seed samples at code 0 at every corner
-# and at typical's calibrated code (9, the model fit of the redrawn core), vsg 0.8 V, extracted core; tools/phases_corners.py tabulates them.
+# and at typical's calibrated code (10, the model fit with the eighth-cut buffers), vsg 0.8 V, extracted core; tools/phases_corners.py tabulates them.
 # signoff sim exits non-zero when a row misses at a corner its limits do not name (current at fast, the
 # phase row beyond typical): that is the record, so make goes on, and tools/phases_corners.py fails the
 # target when any run gave no phase figure.
 PC_RUN = build/phases_corners
 phases_corners: | build/extracted/ring_merged.spice
 	-signoff sim $(CONFIG) tb_vco --corner typ,slow,slow_cold,fast,fast_hot,slow_cold_bcs --samples 10 --at code=0 --at vsg=0.8 -j $$(nproc) --out $(PC_RUN)/code0
-	-signoff sim $(CONFIG) tb_vco --corner typ --samples 10 --at code=9 --at vsg=0.8 -j $$(nproc) --out $(PC_RUN)/typ_code9
-	python3 tools/phases_corners.py $(PC_RUN)/code0 $(PC_RUN)/typ_code9
+	-signoff sim $(CONFIG) tb_vco --corner typ --samples 10 --at code=10 --at vsg=0.8 -j $$(nproc) --out $(PC_RUN)/typ_code10
+	python3 tools/phases_corners.py $(PC_RUN)/code0 $(PC_RUN)/typ_code10
 
 # phases_shares: each stage's share of the spacing's spread on the eight-path bench (tools/phases_shares.py:
 # the kit's mismatch left on one group of buffer devices at a time, in copies under build/phases_shares).

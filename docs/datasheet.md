@@ -32,7 +32,7 @@ Analog top: cells/vco.spice (`vco`); logic: rtl/band_search.sv (`band_search`).
 | vctl | vco | input | tuning: vctl = vdd - vsg, vsg 0.6 to 1.0 V (0.8 V mid-point); decoupled to vdd inside the core (1 pF); the benches drive it through 1 kOhm |
 | en | vco, band_search | input | high: the ring runs; low: the ring is held (n1 pulled down), every phase held high (each buffer path's first-stage output clamped high, so no inner node sits at mid-rail), the prescaler reset, the search held in reset. Held levels and current (tb_vco at code 0, vsg 0.8 V, the redrawn core, 2026-12-26 19:41 to 19:57 UTC, --out build/band15/after; held_ph0_v .. held_ph7_v and idd_held_ma): all eight phases at VDD at every corner; 3.791 mA at typical (4.580 running), 2.999 slow, 3.040 slow_cold, 4.583 fast, 4.396 fast_hot (the hold-down now holds n1 at a ratio of two rppd, so buffer 1's pair is no longer starved: more at fast, less at typical than the 3.905 and 4.447 mA before). en low saves little: the tails, the buffers and the bias stay on; there is no power-down mode |
 | b0 ... b4 | vco | input | band code, b0 the LSB: more code, more capacitance, lower frequency; CMOS levels (the benches drive each through a kit inverter) |
-| ph0 ... ph7 | vco | output | eight CMOS phases, 45 degrees apart in order (ph k rises an eighth of a period after ph k-1); each drives 50 fF and one small gate |
+| ph0 ... ph7 | vco | output | eight CMOS phases, 45 degrees apart in order (ph k rises an eighth of a period after ph k-1); each drives 50 fF |
 | div8 | vco | output | ph0 divided by eight (ripple of three kit sg13g2_dfrbp_1), to band_search |
 | clk_ref | band_search | input | reference clock, 25 MHz (40 ns) |
 | rst_n | band_search | input | asynchronous reset, active low; released through two flops in each clock domain |
@@ -50,7 +50,7 @@ Analog top: cells/vco.spice (`vco`); logic: rtl/band_search.sv (`band_search`).
 | corners signed off | typ (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 85 C, wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast (ff, 1.32 V, -20 C, bcs), fast_hot (ff, 1.32 V, 85 C, bcs; the project's own corner, where the cells' gain is least) |
 | reference current | 50 uA |
 | tuning drive vsg | 0.6 to 1.0 V |
-| load | 50 fF and one small gate on each phase |
+| load | 50 fF on each phase; the macro adds one small gate of its own to every phase (the prescaler's clock pin on ph0, a dummy inverter on the others) |
 | reference clock | 25 MHz; target 160 |
 
 ## Start-up and calibration

@@ -59,3 +59,4 @@ build/signoff/NAME/report.json after the run.
 | RV-29: code 0 alone no longer stands for the phases | The comparison runs each setting at code 0, the corner's calibrated code and code 31 at typical, slow_cold and fast_hot; make phases_corners records the macro's ten samples at typical's calibrated code (8) beside the row. | README's comparison table (both cuts); make phases_corners: at typical's code 8 the ten samples give 0.99 GHz and 4.41 degrees at worst (mean 2.81), beside the row's 4.53 at code 0 (seventh cut) | handled |
 | RV-30: the CI shortcut cannot pass its own test | No frequency bench drops a stage; both rings are in every bench that runs the macro or its oscillator (benches/core_bench.inc instantiates the phases block). The trim that RV-30 allowed, each path's output inverter and its load left out of the frequency benches with both rings kept, was tried and fails the six-digit test (f +167 to +822 ppm at codes 31 to 0, typical), and so was not taken; the wall time is sought elsewhere (the model bench in two processes, the tests beside signoff run). | failures.md F31 (the comparison and the seconds, with the runs); tests/cases/buffers_freq.inc (the candidate). | handled (the trim tried and refused; CI's time stays open under RV-23, pending ci_time) |
 | RV-31: the phases at fast_hot | Found: the first inverter switched at about 0.53 VDD while the mirror output sat about VDD - 0.5 V, so at the fast corners the crossing fell near that output's trough and the devices' offsets cost more time there (F28). Five fixes tried and dropped (F28); the seventh cut's re-set for full swing (F29: larger tails, faster mirror) widens the first-stage output at the fast corners, mostly downward, and the pair's and first inverter's shares at fast_hot fall to 1.10 and 1.08 times typical's (the sixth cut's 1.60 and 1.43). Each stage's share printed. | make phases_corners (2026-12-26 14:45 to 15:05 UTC): fast_hot, code 0: at most 4.90 degrees, none of ten over 6 (the sixth cut 12.29, two over; the fourth 13.24, six over); every corner within 6; make phases at fast_hot, 100 samples: sigma 1.92 degrees, worst 6.20, two over 6 (sixth 2.40, 12.3, nine); tools/phases_shares.py at typical and fast_hot (README's share table) | handled for the macro's samples; the bench's targets open (pending phases_spread) |
+| RV-32: phases at the tuning range's top, ss with bcs passives | Buffer mirror twice as wide (eighth cut, F34); project corner slow_cold_bcs | signoff run: rows tune_function, tune_phases at every corner | handled |

@@ -84,16 +84,18 @@
 * and the pair switches sharply; 4 fingers gave less input capacitance than 2 at the same area.
 xm1a da inp sa vss sg13_lv_nmos w=3.1u l=0.14u ng=4
 xm2a ya1 inn sa vss sg13_lv_nmos w=3.1u l=0.14u ng=4
-* mirror (eighth cut): L=0.24u, a fast mirror for the first-stage swing above the band. Its width sets
-* the diode's source-gate drop, and with it the room left to the pair: at slow_cold (1.08 V) the tail's
+* mirror (eighth cut): L=0.24u, a fast mirror for the first-stage swing above the band. Its width sets the
+* diode's source-gate drop, and with it the room left to the pair: at slow_cold (1.08 V) the tail's
 * saturation (about 0.22 V), the pair's overdrive (about 0.19 V) and the diode's drop (0.76 V at the
 * seventh cut's 2.94u) exceed the supply, so with the ring's common mode near VDD (0.955 V at vsg 1.0 V,
 * ss with bcs passives) the diode-side pair ran in triode and the stage's gain at the crossing fell to
-* about 4. Twice the width lowers the drop by about 0.07 V. The output side is 0.97 of the diode side:
-* a ratio under 1 pulls ya1's level down in proportion to the output node's impedance, which is highest
-* at the fast corners, where ya1 sits above the first inverter's threshold, and least at slow_cold,
-* where it sits below it; 1.0 lost fast_hot at 1.68 GHz, 0.94 left the crossing a 7 mV margin
-* (docs/failures.md F34). The spacing's spread is as with 2.94u (README, "The phases: averaging rings").
+* about 4. Twice the width lowers the drop by 0.08 V (the diode-side drain at 0.40 V against 0.32). The
+* output side is 0.97 of the diode side: a ratio under 1 pulls ya1's level down in proportion to the
+* output node's impedance, which is highest at the fast corners, where ya1 sits above the first inverter's
+* threshold, and least at slow_cold, where it sits below it; 1.0 lost fast at 1.82 GHz (code 0, vsg 1.0
+* V), 0.94 left the crossing a 7 mV margin; at 0.97 fast_hot at code 0, vsg 1.0 V (1.68 GHz, outside the
+* macro's use) still loses full swing (docs/failures.md F34). The spacing's spread is as with 2.94u
+* (README, "The phases: averaging rings").
 xm3a da da vdd vdd sg13_lv_pmos w=5.88u l=0.24u ng=2
 xm4a ya1 da vdd vdd sg13_lv_pmos w=5.7u l=0.24u ng=2
 * tail: 23 um2 of gate for a small current spread. 1.2 times the sixth cut's 11.8u: about 108 uA typ

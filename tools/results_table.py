@@ -27,8 +27,10 @@ with open(os.path.join(run, "spec", "values.csv")) as f:
         nets.setdefault(r["row"], set()).add(r["netlist"])
 
 
-limits = tomllib.load(open("signoff/jinvo.limits.toml", "rb"))
-bench_of = {r["name"]: r["figure"].split(".")[0] for r in limits["spec"]}
+# The specification's rows (the locked limits) and the project's own (signoff/jinvo.toml).
+specs = (tomllib.load(open("signoff/jinvo.limits.toml", "rb"))["spec"]
+         + tomllib.load(open("signoff/jinvo.toml", "rb")).get("spec", []))
+bench_of = {r["name"]: r["figure"].split(".")[0] for r in specs}
 
 
 # Rows whose figure is not a transistor run's: what they judge.

@@ -7,7 +7,7 @@ mismatch, then its core drawn and extracted"; RV-5's model fault, RV-6's model b
 DR-5 to DR-7's runs in the issue "Jinvo's model, the rest of its logic through the OpenROAD flow, and its
 datasheet"), RV-10 to RV-20 (issue "Jinvo's eight phases within 6 degrees over mismatch: a fast buffer
 that cancels its own offset") and RV-21 to RV-31 (issue "Jinvo's eight phases averaged: two resistor rings
-across the buffers' inner nodes, the phase row met with margin"), each with the run that shows it handled and its status; RV-12, RV-20, RV-23 and RV-30 carry the runs of the issue "Jinvo's core redrawn for its margins". The rows DR-1 to
+across the buffers' inner nodes, the phase row met with margin"), each with the run that shows it handled and its status; RV-12, RV-20, RV-23 and RV-30 carry the runs of the issue "Jinvo's core redrawn for its margins". RV-32 is the issue "Jinvo's phases and div8 stop at the top of the tuning range with slow transistors and bcs passives". The rows DR-1 to
 DR-10 and the second review's case quote the first cut's schematic runs; RV-1 to RV-7 say of each figure
 whether it comes from the schematic or the extracted core, and name the run. "signoff run" is `signoff
 run signoff/jinvo.toml` (or signoff/ring.toml) as CI runs it; its figures are in

@@ -127,6 +127,7 @@ def tuning(code):
         out[vsg] = got
     return out
 
+
 table = sweep()
 for c in CODES:
     print(f"f_code{c:02d}_ghz = {table[c][0]:.5f}")

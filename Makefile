@@ -12,7 +12,7 @@
 #   make png                                               docs/ring_layout.png, the README's picture of the core
 #   make d2s [CORNER=typ] [SAMPLES=0] [FIN= VPP= VCM=] [J=2] [CELL=]  record: one buffer alone (benches/d2s_block.sp)
 #   make phases [CORNER=typ] [CODE=0] [SAMPLES=0] [J=2] [L1= L2=] [FIN= VPP= VCM=]  record: the eight-path bench
-#   make phases_swing                                      record: the six full-swing checks on the eight-path bench
+#   make phases_swing                                      record: the full-swing checks on the eight-path bench (six synthetic, six recorded)
 #   make phases_shares [CORNER=typ] [CODE=0] [SAMPLES=24]  record: each stage's share of the spacing spread
 #   make phases_corners                                    record: the macro's ten samples at code 0 at every corner, typ's calibrated code (10)
 #   make phases_compare [SAMPLES=24] [RINGS="20,20 10,10 10,20 5,10"]  record: the ring settings over three corners and codes

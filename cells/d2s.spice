@@ -115,7 +115,7 @@ xm5a sa biasn vss vss sg13_lv_nmos w=14.2u l=1.6u ng=4
 * spread, mirror not reset) lost it at 1.5 GHz slow and gave 5.3 ps. Seventh cut: NMOS 1.7u, a faster
 * ya2 fall at slow (slow 1.5 GHz margin +0.05 V). Eighth cut: both devices 0.9 times the seventh cut's
 * at the same ratio, for less gate on ya1 and less current through the inverter in its transition (the
-* eight-path bench, typical, code 0: the block 20 uA less), with the wider mirror's margins kept.
+* eight-path bench, typical, code 0: the block 20 uA less, 2026-12-27), with the wider mirror's margins kept.
 xm6a ya2 ya1 vss vss sg13_lv_nmos w=1.53u l=0.35u ng=2
 xm7a ya2 ya1 vdd vdd sg13_lv_pmos w=4.05u l=0.13u ng=2
 * output inverter (the fourth cut's reasons; the seventh cut's PMOS below): drives 50 fF, the 2 fF wire

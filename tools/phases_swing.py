@@ -11,7 +11,8 @@ A check passes when every one of the eight phases swings within 10% of the rails
 check and "N passed, N failed"; a run without figures fails its check. Exits non-zero when one fails.
 
 Six more checks feed the ring's own recorded nodes at the top of the tuning range (vsg 1.0 V) at each
-corner's calibrated code (tests/cases/phases_in/CORNER_codeK_vsg1.0.inc, from the named tb_vco runs), the
+corner's code as calibrated when they were recorded (tests/cases/phases_in/CORNER_codeK_vsg1.0.inc, from the
+named tb_vco runs with the seventh-cut buffers; typical's code is 10 with the eighth cut, 9 then), the
 corner slow_cold_bcs among them: there the ring gives its least swing, 0.36 V about VDD - 0.125 V, less
 than the synthetic checks' 0.6 V (issue "phases and div8 stop at the top of the tuning range").
 """

@@ -373,12 +373,13 @@ its output swung 0.23 to 0.70 V about a level under the first inverter's thresho
 (5.88 um diode, 5.7 um output, 0.24 um) gives the pair 0.08 V more room (the diode-side pair's drain at
 0.40 V against 0.32, one buffer at its DC point with 0.955 V on both inputs, slow_cold, 2026-12-27); the output side at 0.97 of the
 diode side pulls the output's level down most at the fast corners, where the output node's impedance is
-highest and its level lies above the threshold; the first inverter at 0.9 times its size takes 20 uA less.
+highest and its level lies above the threshold; the first inverter at 0.9 times its size takes 20 uA less
+(the eight-path bench, typical, code 0: 2055 against 2075 uA for the block, work tree, 2026-12-27 09:15 UTC).
 The other candidates tried, and why they were not taken, are in F34.
 
 The full-swing checks of the eighth cut (`make phases_swing`, 2026-12-27 09:28 UTC, nominal): the six
-synthetic ones above, and the ring's own nodes at vsg 1.0 V at each corner's calibrated code, recorded from
-tb_vco runs with the seventh-cut buffers (tests/cases/phases_in/CORNER_codeK_vsg1.0.inc, which name their
+synthetic ones above, and the ring's own nodes at vsg 1.0 V at each corner's code as calibrated with the
+seventh-cut buffers (typical's is 10 with the eighth cut, 9 then), recorded from tb_vco runs with those buffers (tests/cases/phases_in/CORNER_codeK_vsg1.0.inc, which name their
 runs), slow_cold_bcs among them. All twelve pass; the seventh cut lost slow_cold_bcs (phases 0.30 V at
 most, margin -0.68 V) and slow_cold (margin -0.11 V) on the recorded nodes (the same bench in a work tree,
 2026-12-27 07:22 UTC):

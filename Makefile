@@ -15,6 +15,7 @@
 #   make phases_swing                                      record: the full-swing checks on the eight-path bench (six synthetic, six recorded)
 #   make phases_shares [CORNER=typ] [CODE=0] [SAMPLES=24]  record: each stage's share of the spacing spread
 #   make phases_corners                                    record: the macro's ten samples at code 0 at every corner, typ's calibrated code (10)
+#   make tune_mc                                           record: the macro's ten samples at vsg 0.6 and 1.0 V at every corner's calibrated code
 #   make phases_compare [SAMPLES=24] [RINGS="20,20 10,10 10,20 5,10"]  record: the ring settings over three corners and codes
 #   make kvco [CORNER=typ]                                 record: f over 32 codes x vsg 0.6..1.0 V, docs/kvco/CORNER.md
 #   make plots                                             docs/plots/*.png from docs/kvco/*.md and a tb_vco run at typ
@@ -29,7 +30,7 @@ TEMP    ?=
 AT      := code=$(CODE) --at vsg=$(VSG)$(if $(TEMP), --at temp=$(TEMP))
 
 .DEFAULT_GOAL := tb
-.PHONY: tb ac band bandshift margins model cal gds layout png d2s phases phases_swing phases_compare phases_corners phases_shares kvco plots flow test signoff clean
+.PHONY: tb ac band bandshift margins model cal gds layout png d2s phases phases_swing phases_compare phases_corners phases_shares tune_mc kvco plots flow test signoff clean
 
 # The benches simulate the extracted core: on a fresh clone it is drawn and extracted first (make
 # layout), and only then, since make layout rewrites what running benches read.
@@ -144,6 +145,20 @@ phases_corners: | build/extracted/ring_merged.spice
 	-signoff sim $(CONFIG) tb_vco --corner typ,slow,slow_cold,fast,fast_hot,slow_cold_bcs --samples 10 --at code=0 --at vsg=0.8 -j $$(nproc) --out $(PC_RUN)/code0
 	-signoff sim $(CONFIG) tb_vco --corner typ --samples 10 --at code=10 --at vsg=0.8 -j $$(nproc) --out $(PC_RUN)/typ_code10
 	python3 tools/phases_corners.py $(PC_RUN)/code0 $(PC_RUN)/typ_code10
+
+# tune_mc: the whole macro (tb_vco) over ten fixed-seed samples at both ends of the tuning range (vsg 0.6 and
+# 1.0 V) at every corner's calibrated code (TUNE_CODES: the band bench's cal_code in CI), as the rows
+# tune_function_mc and tune_phases_mc run it at slow_cold_bcs (half the record, 5 ps largest step);
+# tools/tune_mc.py tabulates them and fails the target when a sample misses. signoff sim exits non-zero
+# where a row misses at a point its limits do not name: that is the record, so make goes on.
+TUNE_CODES = typ:10 slow:4 slow_cold:5 fast:18 fast_hot:16 slow_cold_bcs:12
+TM_RUN = build/tune_mc
+tune_mc: | build/extracted/ring_merged.spice
+	mkdir -p $(TM_RUN)
+	for p in $(TUNE_CODES); do c=$${p%%:*}; k=$${p##*:}; \
+	  signoff sim $(CONFIG) tb_vco --corner $$c --samples 10 --at code=$$k --at vsg=0.6,1.0 --at reclen=0.5 \
+	    --at tmax=5p -j $$(nproc) --out $(TM_RUN)/$$c > $(TM_RUN)_$$c.log 2>&1 || true; done
+	python3 tools/tune_mc.py $(addprefix $(TM_RUN)/,$(foreach p,$(TUNE_CODES),$(firstword $(subst :, ,$(p)))))
 
 # phases_shares: each stage's share of the spacing's spread on the eight-path bench (tools/phases_shares.py:
 # the kit's mismatch left on one group of buffer devices at a time, in copies under build/phases_shares).

@@ -22,7 +22,9 @@ xen2 en enb vdd 0 sg13g2_inv_1
 set wr_singlescale
 set wr_vecnames
 save v(p1) v(n1) v(p2) v(n2) v(p3) v(n3) v(p4) v(n4) v(en)
-tran 2p $&tstop
+* Largest step 5 ps, as the frequency benches' (benches/kicked.py): against 2 ps it moves the swing by
+* +0.008% (646.89 against 646.84 mV, slow_cold, code 0, 2026-12-27) in 50 s of run against 111.
+tran 2p $&tstop 0 5p
 let d1 = v(p1) - v(n1)
 let d2 = v(p2) - v(n2)
 let d3 = v(p3) - v(n3)

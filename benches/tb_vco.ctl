@@ -13,7 +13,7 @@ let ring_cm = (v(xvco.p1)+v(xvco.n1)+v(xvco.p2)+v(xvco.n2)+v(xvco.p3)+v(xvco.n3)
 let biasn = v(xvco.biasn)
 echo "dc_biasn_v = $&biasn"
 echo "dc_held_ring_cm_v = $&ring_cm"
-tran 2p $&tstop
+tran 2p $&tstop 0 $&tmax
 let d1 = v(xvco.p1) - v(xvco.n1)
 let d2 = v(xvco.p2) - v(xvco.n2)
 let d3 = v(xvco.p3) - v(xvco.n3)

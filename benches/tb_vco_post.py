@@ -6,6 +6,8 @@ Prints, as "name = number":
   phase_err_deg   largest |spacing - 45 deg| of ph0..ph7 rising VDD/2 crossings, last 10 periods
   idd_ma          average supply current over the last 10 periods
   div_ratio       ph0's frequency over div8's, over the last whole div8 period
+  phase_gap_pct   how far the worst phase falls short of the rails over the last 10 settled periods, in
+                  percent of VDD (wave.phase_gap_pct; full swing, the buffers' criterion, is at most 10)
   f_ghz           c4's settled frequency
   path_delay_ps_ph0 .. path_delay_ps_ph7, path_delay_mean_ps, path_delay_spread_ps, path_delay_sigma_ps
                   each buffer path's delay from its ring stage's differential zero crossing to its phase's
@@ -121,7 +123,7 @@ def main():
         print(f"start_ns: no value ({e})")
         print(f"phases_valid_ns: no value ({'the ring did not settle' if en_rose else 'en never rose'})")
         print(f"{PATH_NAMES}: no value (the ring did not settle)")
-        return ["start_ns", "swing_min_mv", "phase_err_deg", "idd_ma", "div_ratio"]
+        return ["start_ns", "swing_min_mv", "phase_err_deg", "phase_gap_pct", "idd_ma", "div_ratio"]
     say("start_ns", (s["start"] - t_en) * 1e9)
     say("f_ghz", 1e-9 / s["period"])
     print(f"settled_cycles = {s['n_settled']}")
@@ -142,6 +144,13 @@ def main():
     except wave.NoValue as e:
         print(f"phase_err_deg: no value ({e})")
         missing.append("phase_err_deg")
+
+    # Full swing: the worst phase's distance from the rails over the last 10 settled periods.
+    try:
+        say("phase_gap_pct", wave.phase_gap_pct(t, ph, vdd, t0, t1))
+    except wave.NoValue as e:
+        print(f"phase_gap_pct: no value ({e})")
+        missing.append("phase_gap_pct")
 
     # RV-15: when the phases become valid for good after en; RV-10, RV-14: the eight buffer paths' delays.
     # Records, not rows: a missing one prints its reason and leaves the exit code alone.

@@ -1,13 +1,14 @@
-* d2s -- differential-to-CMOS buffer for one ring node pair (eighth cut: the seventh cut, whose stages were
-* re-set for the averaging rings of cells/phases.spice, with its mirror widened for room at low supply;
-* schematic)
+* d2s -- differential-to-CMOS buffer for one ring node pair (ninth cut: the eighth cut with its first
+* inverter's NMOS gate AC-coupled and self-biased; schematic)
 *
 * Ports: vdd vss en biasn inp inn out outb ya1 ya2 yb1 yb2
 *   en        the macro's enable: while it is low a PMOS on each first-stage output holds that output
-*             high, so both paths' outputs are high and no inner node sits mid-rail (design review RV-28)
-*   inp, inn  one ring node pair: near-sine, 0.36 to 0.96 V differential peak-to-peak, common mode VDD -
+*             high and one on each coupled node (xa, xb) holds it near VDD, so both paths' outputs are
+*             high and no inner node sits mid-rail (design review RV-15, RV-28)
+*   inp, inn  one ring node pair: near-sine, 0.30 to 0.96 V differential peak-to-peak, common mode VDD -
 *             0.12 V to VDD - 0.29 V, 0.45 to 1.82 GHz over the corners, the codes and the tuning range
-*             (least swing and highest common mode at vsg 1.0 V with ss transistors, bcs passives, cold)
+*             (least swing and highest common mode at vsg 1.0 V with ss transistors, bcs passives, cold;
+*             0.36 V without mismatch, 0.30 V in the least of 30 fixed-seed samples)
 *   biasn     the ring's tail bias (bias block: diode NMOS W=9.6u L=0.5u, fed 150 uA by its 1:3 mirror)
 *   out       rail to rail, high while inp > inn (path A)
 *   outb      rail to rail, high while inn > inp (path B)
@@ -16,8 +17,8 @@
 *   ya2, yb2  each path's first-inverter output: joined by the second averaging ring
 * Two identical paths with the inputs swapped, so out and outb have the same delay and their rising edges
 * sit 180 degrees apart. Each path: NMOS pair with a PMOS mirror load (tail on biasn), then two CMOS
-* inverters. Each input sees one diode-side and one output-side pair gate, so inp and inn load the ring
-* equally.
+* inverters, the first one's NMOS gate AC-coupled and self-biased (ninth cut, below). Each input sees
+* one diode-side and one output-side pair gate, so inp and inn load the ring equally.
 *
 * What sets the sizes: the phase row reads rising edges only, and out rises when ya1 rises, the edge the
 * mirror drives. A device's offset becomes time through the slope of the node it drives. At 1.35 GHz
@@ -76,6 +77,25 @@
 * near VDD at slow_cold: at vsg 1.0 V with bcs passives the ring gives 0.36 V about VDD - 0.125 V, and the
 * seventh cut's phases stopped there (docs/failures.md F34). The six full-swing checks and the ring's own
 * recorded nodes over the tuning range at every corner: README, "The phases: averaging rings".
+* The ninth cut makes the first inverter's switching point independent of ya1's DC level, which follows
+* VDD less the mirror diode's drop and lies under the inverter's threshold at the slow corners and above it
+* at the fast ones. At slow_cold_bcs, vsg 1.0 V (ring 0.31 to 0.36 V about VDD - 0.125 V), ya1 swings only
+* 0.24 to 0.78 V, and with the eighth cut the kit's mismatch moved it far enough that some samples lost
+* their phases and div8 (docs/failures.md F35). The first inverter's NMOS gate (xa) now takes ya1 through
+* a kit MIM capacitor, and a kit rhigh from ya2 sets its DC level: no DC flows in the resistor, so
+* mean(xa) = mean(ya2) and the loop puts xa where the NMOS balances the PMOS with ya2 near half duty,
+* whatever ya1's level and the NMOS's threshold (xa runs at 0.57 V at slow_cold_bcs to 0.63 V at
+* fast_hot). The PMOS stays on ya1: at 1.08 V its drive is weak (|Vth| about 0.55 V), and ya1's low level
+* (0.20 to 0.25 V) is what pulls ya2 up at 1.5 to 1.7 GHz; with both gates coupled about the inverter's
+* own threshold, ya2 rose only to 0.85 to 0.93 V and three full-swing checks were lost whatever the sizes
+* (F35). While en is low a PMOS holds xa near VDD, so no stage sits at its trip point (design review
+* RV-15) and xa starts near its running level.
+* What it gives (runs in README, "The phases: averaging rings"): on the eight-path bench at slow_cold_bcs,
+* code 12, vsg 1.0 V, 20 fixed-seed samples all swing full, least margin 0.094 V, and at 0.85 times the
+* ring's swing 0.082 V (eighth cut: 7 and 20 of 20 lost); the twelve full-swing checks pass, least margin
+* 0.040 V (slow 1.5 GHz); in the macro the phase row's ten samples give 3.01 degrees (eighth cut 4.28) at
+* 4.586 mA (4.574), typical, code 0. The held current is about 26 uA a path more (the rhigh with xa held
+* high and ya2 low).
 .subckt d2s vdd vss en biasn inp inn out outb ya1 ya2 yb1 yb2
 
 * ---- path A: out high while inp > inn ----
@@ -116,7 +136,8 @@ xm5a sa biasn vss vss sg13_lv_nmos w=14.2u l=1.6u ng=4
 * ya2 fall at slow (slow 1.5 GHz margin +0.05 V). Eighth cut: both devices 0.9 times the seventh cut's
 * at the same ratio, for less gate on ya1 and less current through the inverter in its transition (the
 * eight-path bench, typical, code 0: the block 20 uA less, 2026-12-27), with the wider mirror's margins kept.
-xm6a ya2 ya1 vss vss sg13_lv_nmos w=1.53u l=0.35u ng=2
+* Ninth cut: the same devices, the NMOS's gate on the coupled node xa (below), the PMOS's on ya1.
+xm6a ya2 xa vss vss sg13_lv_nmos w=1.53u l=0.35u ng=2
 xm7a ya2 ya1 vdd vdd sg13_lv_pmos w=4.05u l=0.13u ng=2
 * output inverter (the fourth cut's reasons; the seventh cut's PMOS below): drives 50 fF, the 2 fF wire
 * and one gate. The PMOS makes the rising edge the phase
@@ -127,7 +148,10 @@ xm7a ya2 ya1 vdd vdd sg13_lv_pmos w=4.05u l=0.13u ng=2
 * moved slow without costing fast (slow 1.5 GHz: -0.32 V with 5.2u/0.18u, +0.03 V with 6.2u/0.13u).
 * Its length spread lies after both rings, unaveraged: 6.2u/0.15u gave 1.70 against 1.78 degrees at
 * typical but lost slow 1.5 GHz by 0.07 V; 7.5u/0.18u 1.67 degrees and lost four checks.
-xm8a out ya2 vss vss sg13_lv_nmos w=2.0u l=0.13u ng=2
+* Ninth cut: NMOS 2.3u (2.0u): with the first inverter's NMOS self-biased, 2.0u left out's low level at
+* 0.17 V at slow_cold 1.7 GHz and 0.12 V at typical 2.2 GHz; 2.6u passes too but draws 9 uA more at
+* typical, code 0, and leaves slow 1.5 GHz 0.02 V less margin (its high level).
+xm8a out ya2 vss vss sg13_lv_nmos w=2.3u l=0.13u ng=2
 xm9a out ya2 vdd vdd sg13_lv_pmos w=6.2u l=0.13u ng=2
 * enable clamp: on while en is low, it holds ya1 high against the pair's whole tail current (about 95
 * to 124 uA over the corners, all through xm2a when inn is held high), so ya2 is low and out high.
@@ -143,6 +167,31 @@ xm9a out ya2 vdd vdd sg13_lv_pmos w=6.2u l=0.13u ng=2
 * carries the same clamp, so the eight first-stage outputs stay alike. Held levels and the nearest inner
 * node: README, "The phases: averaging rings".
 xm10a ya1 en vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=2
+* coupling (ninth cut): 4.5 x 4.5 um MIM, about 30 fF (+-10% over the cap corners), against about
+* 5 fF on xa (the NMOS gate with its overlap, the hold PMOS's drain, the resistor's end): xa swings
+* 0.83 to 0.88 of ya1. Top plate on xa, the bottom plate (the larger parasitic) on the driven ya1.
+* 6 x 6 um (54 fF) gave the same margins within 0.02 V (with a 30 um rhigh) and more charge to settle.
+xc1a xa ya1 cap_cmim w=4.5u l=4.5u
+* self-bias: rhigh 15 um (about 44 kOhm typical; 1360 Ohm/sq, tc -2300 ppm/K, so about 52 kOhm at -20 C
+* and 39 kOhm at 85 C): with about 36 fF on xa the corner is 1/(2 pi R C) = 100 MHz, about 240 MHz with
+* the loop's duty gain (VDD / (pi x xa's amplitude), about 1.4), under the band's 0.45 GHz. After en
+* rises xa starts high and settles with a time constant of about 0.8 to 1 ns (typical, fast, fast_hot,
+* slow, slow_cold_bcs): within about 20 mV by 3 ns. 30 um (89 kOhm) settles in about 2 ns, within the
+* eight-path bench's window (2 ns after en): phase error worst 5.17 degrees and 2026 uA at typical, code
+* 0, against 4.35 and 2019 with 15 um. The resistor's own DC is zero; running, it carries ya2's square
+* wave into xa, about 3 uA a path from the supply.
+xr1a ya2 xa vss rhigh w=0.5u l=15u
+* hold (ninth cut): on while en is low, it holds xa near vdd (0.93 to 0.96 VDD over the corners), so the
+* NMOS holds ya2 low as before (out high) and xa sits near the level it will need once ya1 falls to its
+* running level (the coupling carries ya1's fall to xa). It carries the rhigh's held current, about
+* 26 uA a path at typical. Holding xa at vss instead (an NMOS on an inverted en, no held current) left
+* xa at -0.55 V after en rose and 1.5 ns from its level: three checks lost; a transmission gate on en in
+* series with the rhigh (held current as the eighth cut's) loaded ya2 and lost slow_cold 1.7 GHz's
+* margin (+0.007 V) and 30 uA at typical, code 0.
+xm11a xa en vdd vdd sg13_lv_pmos w=1.0u l=0.13u
+* the coupling cap's plates (the kit model has none; extraction adds them): bottom plate 1 fF, top 0.3 fF
+xwca ya1 vss cparasitic c=1.0f
+xwxa xa vss cparasitic c=0.3f
 
 * ---- path B: outb high while inn > inp (path A with inputs swapped) ----
 xm1b db inn sb vss sg13_lv_nmos w=3.1u l=0.14u ng=4
@@ -150,11 +199,16 @@ xm2b yb1 inp sb vss sg13_lv_nmos w=3.1u l=0.14u ng=4
 xm3b db db vdd vdd sg13_lv_pmos w=5.88u l=0.24u ng=2
 xm4b yb1 db vdd vdd sg13_lv_pmos w=5.7u l=0.24u ng=2
 xm5b sb biasn vss vss sg13_lv_nmos w=14.2u l=1.6u ng=4
-xm6b yb2 yb1 vss vss sg13_lv_nmos w=1.53u l=0.35u ng=2
+xm6b yb2 xb vss vss sg13_lv_nmos w=1.53u l=0.35u ng=2
 xm7b yb2 yb1 vdd vdd sg13_lv_pmos w=4.05u l=0.13u ng=2
-xm8b outb yb2 vss vss sg13_lv_nmos w=2.0u l=0.13u ng=2
+xm8b outb yb2 vss vss sg13_lv_nmos w=2.3u l=0.13u ng=2
 xm9b outb yb2 vdd vdd sg13_lv_pmos w=6.2u l=0.13u ng=2
 xm10b yb1 en vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=2
+xc1b xb yb1 cap_cmim w=4.5u l=4.5u
+xr1b yb2 xb vss rhigh w=0.5u l=15u
+xm11b xb en vdd vdd sg13_lv_pmos w=1.0u l=0.13u
+xwcb yb1 vss cparasitic c=1.0f
+xwxb xb vss cparasitic c=0.3f
 
 * ---- estimated wire loads (kit cparasitic; d2s stays schematic in this release, design review RV-3) ----
 * inputs: the route from the ring's node pins to the buffer beside the core, about 25 um of Metal2

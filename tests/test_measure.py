@@ -653,12 +653,12 @@ def last_whole(k):
 
 
 def macro(path, swings=(0.70, 0.72, 0.74, 0.76), pp_of=None, late=None, div=8, en=True, run=True,
-          stop=None, t_end=T_END, drop=None, biasn_tail=False, en_at=2.0e-9, held=None):
+          stop=None, t_end=T_END, drop=None, biasn_tail=False, en_at=2.0e-9, held=None, ph_top=None):
     """A synthetic tb_vco.dat. pp_of maps (output, cycle) -> peak-to-peak; late maps phase -> degrees;
     stop: the ring stops dead at that time; drop: a vector left out of the record; biasn_tail: biasn
     steps 5% up in the record's last 0.2 ns, after c4's last whole cycle; en_at: en's 100 ps ramp starts
     here (its 50% crossing 50 ps later); held: the supply current before the ring starts, a function of
-    t (0.2 mA when None)."""
+    t (0.2 mA when None); ph_top maps phase -> its high level as a share of VDD (1 when left out)."""
     t = grid(t_end, 4e-12)
     n = int(np.ceil((t_end - T_ON) / P)) + 2
     cols = {"time": t}
@@ -674,7 +674,7 @@ def macro(path, swings=(0.70, 0.72, 0.74, 0.76), pp_of=None, late=None, div=8, e
         rises = [T_PH + j * P + k * P / 8 + deg / 360 * P for j in range(n)] if run else []
         if stop is not None:
             rises = [r for r in rises if r < stop]
-        cols[f"v(ph{k})"] = square(t, rises, P / 2)
+        cols[f"v(ph{k})"] = square(t, rises, P / 2) * (ph_top or {}).get(k, 1.0)
     rises = [T_PH + 0.3 * P + m * div * P for m in range(n // div + 1)] if run else []
     if stop is not None:
         rises = [r for r in rises if r < stop]
@@ -717,9 +717,9 @@ def test_post_good():
     rc, g, out = post(d)
     want = {"start_ns": (T_ON + 3 * P / 8 + 9 * P - T_EN) * 1e9, "f_ghz": 1e-9 / P, "swing_min_mv": 700.0,
             "phase_err_deg": 0.0, "idd_ma": 3.0, "div_ratio": 8.0, "settled_cycles": last_whole(4) - 9 + 1,
-            "running_ring_cm_v": 0.65}
+            "running_ring_cm_v": 0.65, "phase_gap_pct": 0.0}
     tol = {"start_ns": 1e-3, "f_ghz": 1e-6, "swing_min_mv": 0.1, "phase_err_deg": 0.05, "idd_ma": 0.002,
-           "div_ratio": 1e-4, "settled_cycles": 0, "running_ring_cm_v": 1e-4}
+           "div_ratio": 1e-4, "settled_cycles": 0, "running_ring_cm_v": 1e-4, "phase_gap_pct": 1e-3}
     for n, v in want.items():
         check(f"tb_vco_post: {n} of a known record", near(g.get(n), v, tol[n]), f"{g.get(n)} ({v:.6g})")
     check("tb_vco_post: a good record exits 0", rc == 0, f"exit {rc}" + ("" if rc == 0 else ": " + out[-300:]))
@@ -761,18 +761,24 @@ def test_post_worst():
     rc, g, out = post(d)
     check("tb_vco_post: ph5 10 degrees late gives phase_err_deg 10", near(g.get("phase_err_deg"), 10.0, 0.05),
           show(g, "phase_err_deg"))
+    # full swing (the rows tune_phases_mc): ph5 rising only to 0.6 VDD falls 40% short of the top rail
+    d = run_dir("short_phase")
+    macro(os.path.join(d, "tb_vco.dat"), ph_top={5: 0.6})
+    rc, g, out = post(d)
+    check("tb_vco_post: ph5 reaching only 0.6 VDD gives phase_gap_pct 40", near(g.get("phase_gap_pct"), 40.0, 0.01),
+          show(g, "phase_gap_pct") + f", exit {rc}")
     d = run_dir("div16")
     macro(os.path.join(d, "tb_vco.dat"), div=16)
     rc, g, out = post(d)
     check("tb_vco_post: a divider by 16 gives div_ratio 16", near(g.get("div_ratio"), 16.0, 1e-4), show(g, "div_ratio"))
 
 
-ROW_FIGURES = ("start_ns", "f_ghz", "swing_min_mv", "phase_err_deg", "idd_ma", "div_ratio")
+ROW_FIGURES = ("start_ns", "f_ghz", "swing_min_mv", "phase_err_deg", "idd_ma", "div_ratio", "phase_gap_pct")
 
 
 def refused(name, folder, figures=ROW_FIGURES, held_whole=False):
-    """The script must exit non-zero and print none of the figures. When figures leaves some of the six
-    out, a second check asks that none of the six be printed at all."""
+    """The script must exit non-zero and print none of the figures. When figures leaves some of the row
+    figures (ROW_FIGURES) out, a second check asks that none of them be printed at all."""
     rc, g, out = post(folder)
     shown = [n for n in figures if n in g]
     why = [ln for ln in out.splitlines() if "no value" in ln or "Error" in ln][-1:] or [out.strip().splitlines()[-1] if out.strip() else ""]
@@ -785,7 +791,7 @@ def refused(name, folder, figures=ROW_FIGURES, held_whole=False):
           f"printed {' '.join(late)}" if late else "none printed" + (f" ({show(g, 'idd_held_ma')})" if held_whole else ""))
     if set(figures) != set(ROW_FIGURES):
         shown = [n for n in ROW_FIGURES if n in g]
-        check(f"tb_vco_post: {name} prints none of the six figures", not shown,
+        check(f"tb_vco_post: {name} prints none of the row figures", not shown,
               f"printed {' '.join(shown)} beside exit {rc}" if shown else "none printed")
 
 

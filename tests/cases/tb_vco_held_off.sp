@@ -3,8 +3,9 @@ tb_vco_held_off -- the whole macro as in tb_vco, with en held low throughout (de
 * start-up measurement must give no value here: a criterion such as "first reaches 90% of the settled
 * swing" would pass on it. Run by tests/held_off.sh.
 .param code=16 vsg=0.8
-.param tstop=40n
+.param tstop=40n tmax=2p
 .csparam tstop={tstop}
+.csparam tmax={tmax}
 .option method=gear reltol=1e-4
 
 * Enable held low: the bench's inverter pair from a low level.

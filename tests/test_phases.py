@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""test_phases.py -- benches/phases_post.py (the eight-path bench's figures) and tools/phases_stats.py
-(their spread over a mismatch run), on synthetic records and run folders with known answers.
+"""test_phases.py -- benches/phases_post.py (the eight-path bench's figures), tools/phases_stats.py
+(their spread over a mismatch run) and tools/tune_mc.py (the tuning range's mismatch record), on synthetic
+records and run folders with known answers.
 
 Records are written as ngspice's wrdata writes them with wr_singlescale and wr_vecnames (a header line of
 names, then columns), on a 1 ps grid: d1..d4 sines 45 degrees apart (period P = 0.8 ns, 0.35 V
@@ -30,6 +31,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 HT = os.path.join(ROOT, "build", "ht_phases")
 POST = os.path.join(ROOT, "benches", "phases_post.py")
 STATS = os.path.join(ROOT, "tools", "phases_stats.py")
+TUNE_MC = os.path.join(ROOT, "tools", "tune_mc.py")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import phases_post  # noqa: E402  (its main runs only as a script)
 import wave  # noqa: E402
@@ -492,10 +494,47 @@ def test_stats():
           and any(ln.startswith("phase_err_deg ") for ln in out.splitlines()), f"exit {rc}")
 
 
+# tune_mc.py (make tune_mc): tb_vco mismatch runs at the ends of the tuning range, RUN/spec/tb_vco/NAME/post.log
+
+def tb_folder(run, name):
+    return os.path.join(run, "spec", "tb_vco", name)
+
+
+def test_tune_mc():
+    run = run_dir("tune_mc")
+    base = "slow_cold_bcs_code_12.0_vsg_1.0"
+    write_log(tb_folder(run, base), {"div_ratio": 8.0, "phase_gap_pct": 0.0, "swing_min_mv": 355.0, "f_ghz": 1.25},
+              log="post.log")
+    for k in range(1, 4):
+        write_log(tb_folder(run, f"{base}_sample_{k}"), {"div_ratio": 8.0001, "phase_gap_pct": 2.0 * k,
+                                                         "swing_min_mv": 350.0 - k, "f_ghz": 1.25 + 0.001 * k},
+                  log="post.log")
+    done = subprocess.run([sys.executable, TUNE_MC, run], capture_output=True, text=True, cwd=ROOT)
+    row = [ln for ln in done.stdout.splitlines() if ln.startswith(f"| {base} |")]
+    check("tune_mc: three good samples give 3 of 3 dividing, worst gap 6.00, least swing 347.0, exit 0",
+          done.returncode == 0 and row and "| 3 of 3 | 6.00 | 0 | 347.0 |" in row[0],
+          f"exit {done.returncode}; {row[0] if row else done.stdout[-200:]}")
+    # a sample whose div8 never rose and one 40% short of the rails: both listed, exit 1
+    write_log(tb_folder(run, f"{base}_sample_4"), {"phase_gap_pct": 66.0, "swing_min_mv": 310.0, "f_ghz": 1.249},
+              extra="div_ratio: no value (div8 rose 0 times)\n", log="post.log")
+    write_log(tb_folder(run, f"{base}_sample_5"), {"div_ratio": 8.0, "phase_gap_pct": 40.0, "swing_min_mv": 320.0,
+                                                   "f_ghz": 1.249}, log="post.log")
+    done = subprocess.run([sys.executable, TUNE_MC, run], capture_output=True, text=True, cwd=ROOT)
+    row = [ln for ln in done.stdout.splitlines() if ln.startswith(f"| {base} |")]
+    check("tune_mc: a sample with no div_ratio and one 40% short are counted, listed, and exit non-zero",
+          done.returncode != 0 and row and "| 4 of 5 | 66.00 | 2 |" in row[0]
+          and "sample_4: div_ratio: no value (div8 rose 0 times)" in done.stdout
+          and "sample_5: phase_gap_pct = 40.0" in done.stdout,
+          f"exit {done.returncode}; {row[0] if row else done.stdout[-200:]}")
+    empty = run_dir("tune_mc_empty")
+    done = subprocess.run([sys.executable, TUNE_MC, empty], capture_output=True, text=True, cwd=ROOT)
+    check("tune_mc: a folder with no tb_vco run exits non-zero", done.returncode != 0, f"exit {done.returncode}")
+
+
 if __name__ == "__main__":
     os.makedirs(HT, exist_ok=True)
     for test in (test_known, test_paths_and_spacings, test_window, test_orders, test_levels, test_missed_edge,
-                 test_garbled, test_stats):
+                 test_garbled, test_stats, test_tune_mc):
         try:
             test()
         except Exception as e:  # a test that breaks is a failed check, and the rest still run

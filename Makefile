@@ -27,7 +27,10 @@ CORNER  ?= typ
 CODE    ?= 16
 VSG     ?= 0.8
 TEMP    ?=
-AT      := code=$(CODE) --at vsg=$(VSG)$(if $(TEMP), --at temp=$(TEMP))
+# tb_vco's full record and 2 ps step, named: signoff sim otherwise also runs every value that a row of the
+# bench gives a parameter (the rows tune_function_mc and tune_phases_mc: reclen 0.5, tmax 5p).
+TB_FULL := --at reclen=1 --at tmax=2p
+AT      := code=$(CODE) --at vsg=$(VSG)$(if $(TEMP), --at temp=$(TEMP)) $(TB_FULL)
 
 .DEFAULT_GOAL := tb
 .PHONY: tb ac band bandshift margins model cal gds layout png d2s phases phases_swing phases_compare phases_corners phases_shares tune_mc kvco plots flow test signoff clean
@@ -142,8 +145,8 @@ phases_swing:
 # target when any run gave no phase figure.
 PC_RUN = build/phases_corners
 phases_corners: | build/extracted/ring_merged.spice
-	-signoff sim $(CONFIG) tb_vco --corner typ,slow,slow_cold,fast,fast_hot,slow_cold_bcs --samples 10 --at code=0 --at vsg=0.8 -j $$(nproc) --out $(PC_RUN)/code0
-	-signoff sim $(CONFIG) tb_vco --corner typ --samples 10 --at code=10 --at vsg=0.8 -j $$(nproc) --out $(PC_RUN)/typ_code10
+	-signoff sim $(CONFIG) tb_vco --corner typ,slow,slow_cold,fast,fast_hot,slow_cold_bcs --samples 10 --at code=0 --at vsg=0.8 $(TB_FULL) -j $$(nproc) --out $(PC_RUN)/code0
+	-signoff sim $(CONFIG) tb_vco --corner typ --samples 10 --at code=10 --at vsg=0.8 $(TB_FULL) -j $$(nproc) --out $(PC_RUN)/typ_code10
 	python3 tools/phases_corners.py $(PC_RUN)/code0 $(PC_RUN)/typ_code10
 
 # tune_mc: the whole macro (tb_vco) over ten fixed-seed samples at both ends of the tuning range (vsg 0.6 and
@@ -171,7 +174,7 @@ phases_compare:
 
 KVCO_RUN = build/signoff/records.kvco.$(CORNER)
 TB_PLOT  ?= build/signoff/plots.tb_vco
-TB_PLOT_DAT = $(TB_PLOT)/spec/tb_vco/typ_code_16.0_vsg_0.8/tb_vco.dat
+TB_PLOT_DAT = $(TB_PLOT)/spec/tb_vco/typ_code_16.0_reclen_1.0_tmax_2p_vsg_0.8/tb_vco.dat
 
 kvco: | build/extracted/ring_merged.spice
 	mkdir -p docs/kvco
@@ -179,7 +182,7 @@ kvco: | build/extracted/ring_merged.spice
 	python3 benches/kvco.py --table $(KVCO_RUN)/spec/kvco/$(CORNER) "make kvco CORNER=$(CORNER)" docs/kvco/$(CORNER).md
 
 plots: | build/extracted/ring_merged.spice
-	test -f $(TB_PLOT_DAT) || signoff sim $(CONFIG) tb_vco --corner typ --samples 0 --at code=16 --at vsg=0.8 --out $(TB_PLOT)
+	test -f $(TB_PLOT_DAT) || signoff sim $(CONFIG) tb_vco --corner typ --samples 0 --at code=16 --at vsg=0.8 $(TB_FULL) --out $(TB_PLOT)
 	mkdir -p docs/plots
 	python3 tools/plots.py --out docs/plots --tb $(dir $(TB_PLOT_DAT)) docs/kvco/*.md
 

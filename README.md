@@ -14,7 +14,8 @@ and keeping the nearer, so the calibrated error is half a band step, not a whole
 State: the core (the ring with its eight capacitor banks) is drawn in KLayout Python from the kit's
 PCells (layout/ring.py), passes the kit's DRC with zero errors and LVS (Magic and netgen), and every
 bench simulates its extraction; bias, the buffers (with the two resistor rings that average their eight
-paths, the sixth cut, with its stages re-set in the seventh and its mirror widened in the eighth) and the
+paths, the sixth cut, with its stages re-set in the seventh, its mirror widened in the eighth and each
+first inverter's NMOS gate AC-coupled and self-biased in the ninth) and the
 prescaler stay schematic, with estimated wire loads. The real-number model (model/vco_model.sv) is fitted to the extracted core at every corner; the
 band search's logic has its self-checking bench around that model, a reset test and a run through the
 kit's stock OpenROAD flow. The datasheet is docs/datasheet.md. What is not met or not built is listed in
@@ -49,7 +50,7 @@ tuning").
 | cap_bank | cells/cap_bank.spice | 5 binary bits of whole units (2 x 2 um cap_cmim + 1 um NMOS switch) and a fixed 1.6 x 1.6 um cap_cmim (trimmed after extraction) |
 | ring | cells/ring.spice, layout/ring.py | four cells, c4 crossed back into c1, a bank on each of the eight nodes (0.5 um switches), enable hold-down on n1 (a switch in series with a 2 x 3 um rppd) with seven matching off copies, 1 pF vctl decoupling; drawn in a 2 x 2 block about a channel |
 | bias | cells/bias.spice | iref's diode copied 1:1 into a 1:3 PMOS mirror that feeds a 150 uA diode on biasn: a low-impedance bias line: biasn within 1% of its running value 0 to 3.6 ns after en (CI run under Results, tb_vco's biasn_settle_ns) |
-| d2s | cells/d2s.spice | two mirror-image NMOS-pair / mirror-load / two-inverter paths: out and outb; each path's first-stage and first-inverter outputs on ports; a PMOS on each first-stage output holds it high while en is low (sixth cut); stages re-set for the averaging rings, tails 1.2 times wider (seventh cut); the mirror twice as wide at a ratio of 0.97 for room at low supply, the first inverter 0.9 times its size (eighth cut) |
+| d2s | cells/d2s.spice | two mirror-image NMOS-pair / mirror-load / two-inverter paths: out and outb; each path's first-stage and first-inverter outputs on ports; a PMOS on each first-stage output holds it high while en is low (sixth cut); stages re-set for the averaging rings, tails 1.2 times wider (seventh cut); the mirror twice as wide at a ratio of 0.97 for room at low supply, the first inverter 0.9 times its size (eighth cut); the first inverter's NMOS gate AC-coupled from the first-stage output (30 fF kit MIM) and self-biased from the inverter's output (44 kOhm kit rhigh), held near VDD by a PMOS while en is low, the output NMOS 2.3 um (ninth cut) |
 | phases | cells/phases.spice | the four d2s and two closed rings of eight kit rppd in phase order, one across the first-stage outputs and one across the first-inverter outputs, which average the paths' delays; every link one buffer pitch with the same wire; a parent of d2s, .included, never listed |
 | prescaler | cells/prescaler.spice | ripple divide-by-eight of three kit sg13g2_dfrbp_1, reset while en is low |
 | vco | cells/vco.spice | the analog top: bias, ring, the phases block, prescaler, phase dummies |
@@ -220,15 +221,16 @@ macro's 4.574 mA at typical, code 0, misses the 4.45 mA design target (limit 4.6
 signoff/pending (phases_spread). The drawn wiring is about 31 fF a node against the redraw's 16 fF target
 (signoff/pending node_wiring, F32); the margin it took came back from the banks' switches at 0.5 um: the
 band's top at slow clears 1.00 GHz by 14.7% (band_high 1.147 GHz) and its bottom at fast lies 20.6% below
-it (band_low 0.7937 GHz), the largest step 3.49% (slow_cold). At the top of the tuning range the buffers
-of the eighth cut keep full swing at every corner's calibrated code (rows tune_function and tune_phases;
-F34), slow_cold_bcs with the ring's swing and not with 0.9 times it. Outside every row and the search's
+it (band_low 0.7937 GHz), the largest step 3.49% (slow_cold). At both ends of the tuning range the buffers
+of the ninth cut keep full swing and div8 divides by eight at every corner's calibrated code, without
+mismatch (rows tune_function and tune_phases) and in each of ten fixed-seed samples (rows tune_function_mc
+and tune_phases_mc at slow_cold_bcs, where the ring's swing is least; make tune_mc at every corner; F34,
+F35). Outside every row and the search's
 use, at code 0 and vsg 1.0 V (tb_vco, `signoff sim signoff/jinvo.toml tb_vco --corner
-slow,slow_cold,fast,fast_hot,slow_cold_bcs --samples 0 --at code=0 --at vsg=1.0`, 2026-12-27 10:33 UTC,
-the cells of 9cce313): div8 divides and the phases swing within 10% of the rails at slow (1.379 GHz),
-slow_cold (1.519 GHz) and fast (1.830 GHz); at fast_hot (1.690 GHz) div8 divides but the worst phase falls
-23.8% short of the rails; at slow_cold_bcs (1.642 GHz, 0.37 V of ring swing) the phases stop and div8 does
-not rise (F33). The prescaler alone divides correctly up to about 1.6 GHz at slow_cold (F6). The tails'
+slow,slow_cold,fast,fast_hot,slow_cold_bcs --samples 0 --at code=0 --at vsg=1.0`, 2026-12-27 16:00 to
+16:02 UTC, commit b682ceb): div8 divides and the phases swing within 10% of the rails at slow (1.376 GHz),
+slow_cold (1.517 GHz), fast (1.824 GHz) and fast_hot (1.684 GHz); at slow_cold_bcs (1.638 GHz, 0.37 V of
+ring swing) the worst phase falls 17.2% short of the rails and div8 divides by 12, not 8 (F33). The prescaler alone divides correctly up to about 1.6 GHz at slow_cold (F6). The tails'
 running Vds - Vdsat at vsg 0.6 V is +28 mV (slow) and +44 mV (slow_cold) on the schematic (make margins at
 code 16, the runs named in F4), against a 50 mV target (F4; no row). The datasheet (docs/datasheet.md)
 gives every figure with its run, the curves and the model's coefficients.
@@ -377,6 +379,74 @@ highest and its level lies above the threshold; the first inverter at 0.9 times 
 (the eight-path bench, typical, code 0: 2055 against 2075 uA for the block, work tree, 2026-12-27 09:15 UTC).
 The other candidates tried, and why they were not taken, are in F34.
 
+### The ninth cut: the first inverter's NMOS gate AC-coupled
+
+The buffers of this release are the ninth cut (issue "phases and div8 still stop at the top of the tuning
+range at slow_cold_bcs in mismatch samples", docs/failures.md F35): the eighth cut with each first
+inverter's NMOS gate taken from the first-stage output (ya1) through a 30 fF kit MIM and self-biased by a
+44 kOhm kit rhigh from the inverter's own output, a PMOS holding that gate near VDD while en is low, and
+the output NMOS at 2.3 um. The first stage's output follows VDD less the mirror diode's drop, under the
+first inverter's threshold at the slow corners and above it at the fast ones; with the NMOS gate coupled,
+the loop sets that gate's level where the inverter runs near half duty, whatever ya1's level and the
+NMOS's threshold, while the PMOS keeps ya1's low level, which it needs at 1.08 V. Each size's reason is
+beside it in cells/d2s.spice.
+
+At the top of the tuning range at slow_cold_bcs (code 12, vsg 1.0 V), the eight-path bench with the kit's
+mismatch on the buffers, fed the ring's recorded nodes there (tests/cases/phases_in/slow_cold_bcs_code12_vsg1.0.inc),
+20 fixed-seed samples (work trees, 2026-12-27 13:31 UTC for the eighth cut, 14:19 UTC for the ninth); "0.85
+of its swing" is the same record scaled about each node's mean, a scratch input for the mismatch
+samples' smaller ring swing (0.31 to 0.36 V):
+
+| buffers | samples losing full swing, the ring's swing | least margin | the same at 0.85 of its swing | least margin | block current, typical, code 0 |
+|---|---|---|---|---|---|
+| eighth cut | 7 of 20 | -0.277 V | 20 of 20 | -0.806 V | 2005 uA |
+| ninth cut | 0 of 20 | +0.094 V | 0 of 20 | +0.082 V | 2019 uA |
+
+The twelve full-swing checks of the ninth cut (`make phases_swing`, nominal, 2026-12-27 16:01 to 16:02 UTC,
+commit b682ceb; the eighth cut's margins from its run of 09:28 UTC, above): all twelve pass, least margin
+0.040 V (slow 1.5 GHz):
+
+| check | phases' low / high (V) | margin (V) | s1 low .. high (V) | s2 low .. high (V) | block current (uA) | eighth cut's margin (V) |
+|---|---|---|---|---|---|---|
+| typ 0.55 GHz | -0.006 / 1.208 | 0.126 | 0.274 .. 1.120 | 0.031 .. 1.177 | 1503 | 0.128 |
+| typ 2.2 GHz | 0.034 / 1.183 | 0.086 | 0.396 .. 0.858 | 0.208 .. 1.058 | 2672 | 0.076 |
+| fast 2 GHz | -0.007 / 1.333 | 0.139 | 0.506 .. 1.073 | 0.065 .. 1.205 | 2959 | 0.101 |
+| slow 1.5 GHz | 0.014 / 1.012 | 0.040 | 0.268 .. 0.817 | 0.160 .. 1.000 | 1806 | 0.051 |
+| slow_cold 1.7 GHz | 0.043 / 1.031 | 0.059 | 0.211 .. 0.836 | 0.111 .. 1.020 | 2057 | 0.067 |
+| fast_hot 1.7 GHz | -0.003 / 1.327 | 0.135 | 0.564 .. 1.078 | 0.122 .. 1.176 | 2665 | 0.063 |
+| typ, code 9, vsg 1.0 V | -0.008 / 1.214 | 0.128 | 0.374 .. 0.987 | 0.057 .. 1.135 | 2034 | 0.129 |
+| slow, code 4, vsg 1.0 V | 0.000 / 1.083 | 0.108 | 0.274 .. 0.825 | 0.142 .. 1.000 | 1713 | 0.108 |
+| slow_cold, code 5, vsg 1.0 V | -0.005 / 1.094 | 0.113 | 0.229 .. 0.812 | 0.103 .. 1.017 | 1912 | 0.116 |
+| fast, code 18, vsg 1.0 V | -0.007 / 1.330 | 0.139 | 0.503 .. 1.146 | 0.031 .. 1.264 | 2316 | 0.139 |
+| fast_hot, code 16, vsg 1.0 V | -0.004 / 1.327 | 0.136 | 0.563 .. 1.119 | 0.074 .. 1.226 | 2229 | 0.132 |
+| slow_cold_bcs, code 12, vsg 1.0 V | -0.013 / 1.094 | 0.121 | 0.248 .. 0.748 | 0.153 .. 0.992 | 1780 | 0.110 |
+
+The whole macro at both ends of the tuning range over ten fixed-seed samples at every corner's calibrated
+code (`make tune_mc`, tools/tune_mc.py; tb_vco from the DC point, half the record and a 5 ps largest step as
+the rows tune_function_mc and tune_phases_mc run it, extracted core, 2026-12-27 15:07 to 15:31 UTC, commit
+b682ceb): every sample divides by exactly eight and swings every phase within 10% of the rails; the least
+ring swing is each point's least swing_min_mv over the samples:
+
+| corner, code, vsg | samples dividing by 8 | worst phase's distance from the rails | least ring swing | f over the samples |
+|---|---|---|---|---|
+| typ, 10, 0.6 V | 10 of 10 | 0.00% | 845.8 mV | 0.8291 .. 0.8355 GHz |
+| typ, 10, 1.0 V | 10 of 10 | 0.00% | 442.0 mV | 1.2170 .. 1.2231 GHz |
+| slow, 4, 0.6 V | 10 of 10 | 0.00% | 809.3 mV | 0.8673 .. 0.8739 GHz |
+| slow, 4, 1.0 V | 10 of 10 | 3.35% | 446.7 mV | 1.2163 .. 1.2227 GHz |
+| slow_cold, 5, 0.6 V | 10 of 10 | 0.00% | 768.9 mV | 0.8380 .. 0.8476 GHz |
+| slow_cold, 5, 1.0 V | 10 of 10 | 5.90% | 368.5 mV | 1.3019 .. 1.3124 GHz |
+| fast, 18, 0.6 V | 10 of 10 | 0.00% | 870.0 mV | 0.8034 .. 0.8082 GHz |
+| fast, 18, 1.0 V | 10 of 10 | 0.00% | 432.2 mV | 1.2290 .. 1.2343 GHz |
+| fast_hot, 16, 0.6 V | 10 of 10 | 0.00% | 871.3 mV | 0.8458 .. 0.8506 GHz |
+| fast_hot, 16, 1.0 V | 10 of 10 | 0.00% | 481.9 mV | 1.1814 .. 1.1853 GHz |
+| slow_cold_bcs, 12, 0.6 V | 10 of 10 | 0.00% | 651.9 mV | 0.8418 .. 0.8528 GHz |
+| slow_cold_bcs, 12, 1.0 V | 10 of 10 | 4.49% | 308.6 mV | 1.2452 .. 1.2545 GHz |
+
+At slow_cold_bcs, code 12, vsg 1.0 V, 30 fixed-seed samples (the ten above and twenty more; work tree,
+2026-12-27 14:38 to 14:48 UTC) all divide by eight and swing within 4.49% of the rails, the least ring
+swing 301.8 mV; with the eighth cut the ten gave two samples in which div8 never rose and two more 31%
+short of the rails (F35).
+
 The full-swing checks of the eighth cut (`make phases_swing`, 2026-12-27 09:28 UTC, nominal): the six
 synthetic ones above, and the ring's own nodes at vsg 1.0 V at each corner's code as calibrated with the
 seventh-cut buffers (typical's is 10 with the eighth cut, 9 then), recorded from tb_vco runs with those buffers (tests/cases/phases_in/CORNER_codeK_vsg1.0.inc, which name their
@@ -408,6 +478,16 @@ the crossing is met without swing to spare, and fast at code 0, vsg 1.0 V (1.82 
 the search's use (as F33), has lost its margin; fast_hot there (1.68 GHz) loses full swing on this bench
 (the seventh cut: 0.9). The project rows tune_function and tune_phases hold the whole macro to it at the
 calibrated code at every corner (Results).
+
+The ninth cut over 100 fixed seeds (`make phases CORNER=... SAMPLES=100`, the code-0 recorded inputs,
+2026-12-27 16:02 to 16:11 UTC, commit b682ceb; the eighth cut's figures, below, in brackets): the spacing's
+sigma falls by about a quarter at every corner and no sample exceeds 5.01 degrees:
+
+| corner, code | spacing sigma | largest mean of a spacing | worst of 100 | samples over 4 / over 6 deg | path sigma | phases' worst low / high | nearest inner node, en low | block current |
+|---|---|---|---|---|---|---|---|---|
+| typ, 0 | 1.29 deg (1.75) | 0.38 deg | 4.66 deg (5.35) | 3 / 0 (16 / 0) | 2.03 ps | -0.009 / 1.213 V | 0.502 V | 2015 uA (2000) |
+| slow_cold, 0 | 1.32 deg (1.91) | 0.49 deg | 4.90 deg (6.07) | 3 / 0 (27 / 1) | 2.40 ps | -0.015 / 1.104 V | 0.395 V | 1773 uA (1742) |
+| fast_hot, 0 | 1.36 deg (1.95) | 0.34 deg | 5.01 deg (6.28) | 3 / 0 (33 / 1) | 1.88 ps | -0.004 / 1.327 V | 0.590 V | 2369 uA (2433) |
 
 The eighth cut over 100 fixed seeds (`make phases CORNER=... SAMPLES=100`, the code-0 recorded inputs,
 2026-12-27 09:35 to 09:45 UTC), against the seventh cut's figures below: the spacing's spread is unchanged
@@ -517,6 +597,26 @@ degrees at typical, above the 1.0-degree target for the whole: a ring cannot ave
 slowly around it (an analysis, not a run: a delay pattern that follows one turn of the ring moves each
 node with its neighbours), and a larger pair loads the ring (cells/d2s.spice's header), so the target is
 beyond this topology (pending phases_spread).
+
+With the ninth cut (`make phases_corners`, tools/phases_corners.py; tb_vco, vsg 0.8 V, extracted core,
+2026-12-27 15:31 to 15:53 UTC, commit b682ceb, the make target then without its explicit full record; typical's calibrated code 10): the row's
+point (typical, code 0) gives 3.01 degrees at worst against 6 (eighth cut 4.28), and every corner's ten
+samples stay within 3.69 degrees (slow_cold_bcs), fast_hot 2.76 (eighth cut 6.00). The self-biased
+gate sets each first inverter at its own switching point, so that inverter's threshold draw no longer
+moves its edge (a reading of the design, not split by run; the stage shares were not rerun). The
+phases become valid 1.4 to 5.2 ns after en (0.7 to 1.0 ns with the eighth cut): the coupled gate settles
+from its held level near VDD with a time constant of about 1 ns (cells/d2s.spice); the design target is
+20 ns:
+
+| corner, point | samples | phase_err_deg worst / mean | over 6 deg | path sigma (ps) | phases_valid_ns | f (GHz) | idd_ma | idd_held_ma | held phases (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| fast_code_0.0_vsg_0.8 | 10 of 10 | 2.60 / 1.80 | 0 | 1.63 | 1.36 .. 2.03 | 1.5175 | 5.444 | 4.840 | 1.320 .. 1.320 |
+| fast_hot_code_0.0_vsg_0.8 | 10 of 10 | 2.76 / 1.99 | 0 | 1.76 | 1.42 .. 1.45 | 1.4548 | 5.362 | 4.710 | 1.320 .. 1.320 |
+| slow_code_0.0_vsg_0.8 | 10 of 10 | 3.64 / 2.19 | 0 | 2.62 | 2.74 .. 4.50 | 1.1458 | 3.815 | 3.166 | 1.080 .. 1.080 |
+| slow_cold_bcs_code_0.0_vsg_0.8 | 10 of 10 | 3.69 / 2.44 | 0 | 2.69 | 2.43 .. 3.23 | 1.3468 | 3.947 | 3.473 | 1.080 .. 1.080 |
+| slow_cold_code_0.0_vsg_0.8 | 10 of 10 | 3.45 / 2.15 | 0 | 2.57 | 3.54 .. 5.22 | 1.1948 | 3.921 | 3.183 | 1.080 .. 1.080 |
+| typ_code_0.0_vsg_0.8 | 10 of 10 | 3.01 / 1.98 | 0 | 2.06 | 2.37 .. 3.14 | 1.3137 | 4.586 | 3.986 | 1.200 .. 1.200 |
+| typ_code_10.0_vsg_0.8 | 10 of 10 | 2.29 / 1.61 | 0 | 2.20 | 2.01 .. 3.04 | 0.9891 | 4.300 | 3.986 | 1.200 .. 1.200 |
 
 With the eighth cut (`make phases_corners`, tools/phases_corners.py; tb_vco, vsg 0.8 V, extracted core,
 2026-12-27 10:18 to 10:33 UTC, the cells of commit 9cce313; typical's calibrated code is now 10): the row's
@@ -663,13 +763,13 @@ the runs that made them named.
 
 | bench | kind | what it runs | figures |
 |---|---|---|---|
-| tb_vco | deck benches/tb_vco.sp, post benches/tb_vco_post.py | the whole macro with its loads from the DC point, en rising at 2 ns; params code, vsg, reclen (record length) | start_ns, swing_min_mv, phase_err_deg, idd_ma, div_ratio, f_ghz, biasn_settle_ns, swing_drift_pct, DC point; records read by no row (a missing one prints its reason and fails nothing): path_delay_ps_ph0..ph7 with their mean, spread and sample sigma (design review RV-10), phases_valid_ns (RV-15), idd_held_ma (RV-11), held_ph0_v..held_ph7_v (RV-28); tb_vco.dat also holds the eight ring nodes, from which tools/phases_inputs.py takes the eight-path bench's input |
+| tb_vco | deck benches/tb_vco.sp, post benches/tb_vco_post.py | the whole macro with its loads from the DC point, en rising at 2 ns; params code, vsg, reclen (record length), tmax (largest time step, 2 ps; the rows tune_function_mc and tune_phases_mc run reclen 0.5 and 5 ps) | start_ns, swing_min_mv, phase_err_deg, phase_gap_pct (the worst phase's distance from the rails over the last 10 settled periods), idd_ma, div_ratio, f_ghz, biasn_settle_ns, swing_drift_pct, DC point; records read by no row (a missing one prints its reason and fails nothing): path_delay_ps_ph0..ph7 with their mean, spread and sample sigma (design review RV-10), phases_valid_ns (RV-15), idd_held_ma (RV-11), held_ph0_v..held_ph7_v (RV-28); tb_vco.dat also holds the eight ring nodes, from which tools/phases_inputs.py takes the eight-path bench's input |
 | band | command benches/band.py | 32 codes at vsg 0.8 V (four ngspice processes of kicked runs, benches/kicked.py on benches/core_bench.inc), band_search in Icarus on the table, then the whole macro (benches/macro_bench.inc, prescaler and 50 fF a phase) at vsg 0.6 and 1.0 V at the picked code from the DC point | cal_freq_ghz, max_step_pct, f_min_ghz, f_max_ghz, tune_down_pct, tune_up_pct, f of every code; at each end of the tuning range tune_div_ratio (ph0 over div8) and tune_phase_gap_pct (the worst phase's distance from the rails, percent of VDD), also as tune_down_* and tune_up_* |
 | ac_cell | deck benches/ac_cell.sp | the ring at its balanced DC point, each cell loaded as in the macro; per-cell AC gain and a transient | dc_gain, gain_at_45, f45_ghz, f_tran_ghz, f45_over_ftran |
 | model | command benches/model.py | 27 kicked runs in three ngspice processes side by side (17 for the fit, codes 4 and 28 at vsg 0.6 to 1.0 V for the check), the fit, model/vco_model.sv in Icarus at every point (benches/model_tb.sv), band_search around the model (benches/cal_tb.sv) | vsg_err_pct, missed_codes, fit_err_pct, the coefficients, cal_code |
 | logic | command benches/logic.py (no corners) | benches/logic_tb.sv: band_search around every corner's fitted model (tests/cases/model_*.txt), 14 cases a corner (start-up, en late, en toggled, rst_n mid-search, dead ring, revival, no clk_ref, target outside the band, the DR-6 sweep across a step); benches/reset_tb.sv: every output known after reset with every flop starting unknown | failures, cases, unknown_outputs, wrong_zone_pct |
 | flow | command benches/flow.py (no corners) | rtl/band_search.sv through the stock OpenROAD flow (flow/config.mk, flow/constraint.sdc, flow/flow.tcl), timed at the slow and fast Liberty corners with a 5% derate | setup_slack_ns, hold_slack_ns, route_violations, slack per clock and corner |
-| ring_alone | deck benches/ring_alone.sp, post benches/ring_alone_post.py (signoff/ring.toml) | the drawn ring alone with its schematic bias and its loads (benches/ring_loads.inc), from the DC point | swing_min_mv, start_ns, f_ghz |
+| ring_alone | deck benches/ring_alone.sp, post benches/ring_alone_post.py (signoff/ring.toml) | the drawn ring alone with its schematic bias and its loads (benches/ring_loads.inc), from the DC point, 5 ps largest step | swing_min_mv, start_ns, f_ghz |
 | kvco | command benches/kvco.py (benches/records.toml: a record, not sign-off) | 160 kicked runs, 32 codes x vsg 0.6, 0.7, 0.8, 0.9, 1.0 V, three ngspice processes | f at every point, tuning and kvco at every code |
 | tail_margin | deck benches/tail_margin.sp (benches/diag.toml, schematic only, no rows) | the whole macro; each tail's Vds - Vdsat held and running | held and running margins |
 | d2s | deck benches/d2s_block.sp, post benches/d2s_post.py (benches/records.toml; make d2s CORNER=... [SAMPLES=N] [FIN= VPP= VCM=] [CELL=]) | one buffer driven as a ring node pair drives it (the code-0 input of benches/d2s_inputs.txt, written by tools/d2s_inputs.py from named tb_vco runs), the macro's loads, the bias block on biasn; tools/d2s_stats.py gives a mismatch run's spread | delay_a/b_ps, duty, stage shares, out_low_v, out_high_v, held_a/b_v, valid_ns, idd_ua, cin_p/n_ff; path_sigma_ps, path_worst_ps, apart_sigma_ps, together_sigma_ps |

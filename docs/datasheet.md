@@ -30,7 +30,7 @@ Analog top: cells/vco.spice (`vco`); logic: rtl/band_search.sv (`band_search`).
 | vdd, vss | vco | supply | 1.08 to 1.32 V |
 | iref | vco | input | reference current, 50 uA into the pin (a current source from vdd) |
 | vctl | vco | input | tuning: vctl = vdd - vsg, vsg 0.6 to 1.0 V (0.8 V mid-point); decoupled to vdd inside the core (1 pF); the benches drive it through 1 kOhm |
-| en | vco, band_search | input | high: the ring runs; low: the ring is held (n1 pulled down), every phase held high (each buffer path's first-stage output clamped high, so no inner node sits at mid-rail), the prescaler reset, the search held in reset. Held levels and current (tb_vco at code 0, vsg 0.8 V, the CI run under Specification; held_ph0_v .. held_ph7_v and idd_held_ma): all eight phases at VDD at every corner; 3.80 mA at typical (4.57 running), 3.02 slow, 3.06 slow_cold, 4.59 fast, 4.40 fast_hot, 3.28 slow_cold_bcs. en low saves little: the tails, the buffers and the bias stay on; there is no power-down mode |
+| en | vco, band_search | input | high: the ring runs; low: the ring is held (n1 pulled down), every phase held high (each buffer path's first-stage output clamped high and its first inverter's coupled NMOS gate held near VDD, so no inner node sits at mid-rail), the prescaler reset, the search held in reset. Held levels and current (tb_vco at code 0, vsg 0.8 V, the CI run under Specification; held_ph0_v .. held_ph7_v and idd_held_ma): all eight phases at VDD at every corner; 3.80 mA at typical (4.57 running), 3.02 slow, 3.06 slow_cold, 4.59 fast, 4.40 fast_hot, 3.28 slow_cold_bcs. en low saves little: the tails, the buffers and the bias stay on; there is no power-down mode |
 | b0 ... b4 | vco | input | band code, b0 the LSB: more code, more capacitance, lower frequency; CMOS levels (the benches drive each through a kit inverter) |
 | ph0 ... ph7 | vco | output | eight CMOS phases, 45 degrees apart in order (ph k rises an eighth of a period after ph k-1); each drives 50 fF |
 | div8 | vco | output | ph0 divided by eight (ripple of three kit sg13g2_dfrbp_1), to band_search |
@@ -244,21 +244,21 @@ run named in its last line; the model bench in the CI run above fitted the same 
 
 | coefficient | typ | slow | slow_cold | fast | fast_hot | slow_cold_bcs |
 |---|---|---|---|---|---|---|
-| t0_ps (ps) | 271.9 | 310.6 | 279 | 239.9 | 260.9 | 269.6 |
-| t1_ps (ps) | 485.8 | 556.5 | 553.6 | 415.9 | 422.3 | 468.8 |
-| r | 0.0521 | 0.05661 | 0.05561 | 0.04692 | 0.04725 | 0.04586 |
-| h1 | -1.58 | -1.463 | -1.935 | -1.689 | -1.308 | -1.647 |
-| h2 | -0.04896 | -0.2865 | -0.3383 | 0.5351 | 0.3124 | -0.2676 |
-| h3 | 7.349 | 6.563 | 11.19 | 7.389 | 4.595 | 8.681 |
-| kv (1/V) | 0.02415 | 0.04254 | 0.1124 | 0.02593 | -0.01427 | 0.01867 |
-| kt (1/C) | 0.0003036 | 0.0002075 | 0.000498 | 0.000453 | 0.000253 | 0.0004579 |
+| t0_ps (ps) | 271.7 | 309.8 | 278.6 | 240 | 259.5 | 267.4 |
+| t1_ps (ps) | 487.7 | 558.8 | 554.7 | 417.5 | 426 | 472.8 |
+| r | 0.05182 | 0.05629 | 0.05545 | 0.04667 | 0.04675 | 0.0454 |
+| h1 | -1.572 | -1.456 | -1.93 | -1.676 | -1.294 | -1.632 |
+| h2 | -0.04945 | -0.2838 | -0.3355 | 0.5346 | 0.3044 | -0.27 |
+| h3 | 7.272 | 6.485 | 11.13 | 7.222 | 4.476 | 8.52 |
+| kv (1/V) | 0.02388 | 0.04049 | 0.1118 | 0.02608 | -0.01369 | 0.0172 |
+| kt (1/C) | 0.0003065 | 0.0002115 | 0.0005003 | 0.0004566 | 0.0002582 | 0.0004618 |
 | vdd_c (V) | 1.2 | 1.08 | 1.08 | 1.32 | 1.32 | 1.08 |
 | temp_c (C) | 27 | 85 | -20 | -20 | 85 | -20 |
-| fit_err_pct (its run) | 0.517 | 0.705 | 0.707 | 0.429 | 0.430 | 0.629 |
-| vsg_err_pct (its run) | 0.334 | 0.528 | 0.532 | 0.432 | 0.363 | 0.413 |
+| fit_err_pct (its run) | 0.567 | 0.715 | 0.723 | 0.487 | 0.479 | 0.636 |
+| vsg_err_pct (its run) | 0.351 | 0.531 | 0.545 | 0.474 | 0.326 | 0.427 |
 | cal_code (its run) | 10 | 4 | 5 | 18 | 16 | 12 |
 | missed_codes (its run) | 0 | 0 | 0 | 0 | 0 | 0 |
-| fitted (make model) | 2026-12-27 09:31 UTC, 2389dbc | 2026-12-27 09:31 UTC, 2389dbc | 2026-12-27 09:33 UTC, 2389dbc | 2026-12-27 09:33 UTC, 2389dbc | 2026-12-27 09:35 UTC, 2389dbc | 2026-12-27 09:35 UTC, 2389dbc |
+| fitted (make model) | 2026-12-27 15:05 UTC, b682ceb | 2026-12-27 15:05 UTC, b682ceb | 2026-12-27 15:05 UTC, b682ceb | 2026-12-27 15:08 UTC, b682ceb | 2026-12-27 15:06 UTC, b682ceb | 2026-12-27 15:06 UTC, b682ceb |
 
 ## Known limits
 
@@ -272,13 +272,15 @@ run named in its last line; the model bench in the CI run above fitted the same 
   typical, 1.91 at slow_cold and 1.95 at fast_hot, against a 1.0-degree design target, and 1 of the 100
   samples exceeds 6 degrees at slow_cold and at fast_hot (README, "The phases: averaging rings";
   signoff/pending phases_spread).
-- **Full swing above the band and at the top of the tuning range**: with 0.6 V peak-to-peak synthetic
+- **Full swing above the band and at the ends of the tuning range**: with 0.6 V peak-to-peak synthetic
   inputs at 0.55 to 2.2 GHz, and with the ring's own recorded nodes at vsg 1.0 V at each corner's
   calibrated code (slow_cold_bcs's 0.36 V about VDD - 0.125 V among them), every phase swings within 10% of
-  the rails in all twelve checks, least margin 51 mV (slow, 1.5 GHz; make phases_swing, 2026-12-27 09:28
-  UTC, the eighth-cut buffers; docs/failures.md F29, F34). At slow_cold_bcs the buffers pass with the
-  ring's swing and not with 0.9 times it (README, "The phases: averaging rings"); the rows tune_function
-  and tune_phases hold the whole macro there at every corner.
+  the rails in all twelve checks, least margin 40 mV (slow, 1.5 GHz; make phases_swing, 2026-12-27 16:02 UTC, the ninth-cut
+  buffers; docs/failures.md F29, F34, F35). The whole macro at every corner's calibrated code, vsg 0.6 and
+  1.0 V, divides by eight and swings every phase within 10% of the rails without mismatch (rows
+  tune_function, tune_phases) and in each of ten fixed-seed samples (rows tune_function_mc and
+  tune_phases_mc at slow_cold_bcs; make tune_mc at every corner, the worst phase 5.90% of VDD short at
+  slow_cold, vsg 1.0 V; README, "The phases: averaging rings").
 - **en low is not a power-down**: the macro draws 3.80 mA held against 4.57 mA running (typical, code 0;
   tb_vco, the CI run under Specification).
 - **The held path** (design review RV-20): while en is low the hold-down (a switch in series with a 2 x 3
@@ -291,11 +293,12 @@ run named in its last line; the model bench in the CI run above fitted the same 
 - **Prescaler and buffers at code 0, vsg 1.0 V** (docs/failures.md F6, F33): the band search counts at vsg
   0.8 V, where the band's top is 1.147 GHz at slow and 1.195 at slow_cold and div8 divides at every corner
   (the function row), and the user tunes at the calibrated code, where the whole macro works at vsg 0.6
-  and 1.0 V at every corner (rows tune_function and tune_phases). At code 0 and vsg 1.0 V, outside both,
-  div8 divides and the phases swing within 10% of the rails at slow (1.379 GHz), slow_cold (1.519 GHz),
-  fast (1.830 GHz) and typical (1.589 GHz, the function_typ row, the CI run); at fast_hot (1.690 GHz) div8 divides but
-  the worst phase falls 23.8% short of the rails, and at slow_cold_bcs (1.642 GHz) the phases stop and div8
-  does not rise (tb_vco, 2026-12-27 10:33 UTC, the cells of 9cce313). The prescaler alone divides by eight
+  and 1.0 V at every corner (rows tune_function and tune_phases; with mismatch, tune_function_mc and
+  tune_phases_mc at slow_cold_bcs and make tune_mc at every corner). At code 0 and vsg 1.0 V, outside all
+  of them, div8 divides and the phases swing within 10% of the rails at slow (1.376 GHz), slow_cold
+  (1.517 GHz), fast (1.824 GHz), fast_hot (1.684 GHz) and typical (the function_typ row, the CI run); at
+  slow_cold_bcs (1.638 GHz) the worst phase falls 17.2% short of the rails and div8 divides by 12, not 8
+  (tb_vco without mismatch, 2026-12-27 16:00 to 16:02 UTC, commit b682ceb). The prescaler alone divides by eight
   up to about 1.6 GHz at slow_cold in block runs (under "Design runs behind the sizes").
 - **Tail margin** (docs/failures.md F4): the ring tails' running Vds - Vdsat at vsg 0.6 V is +28 mV (slow)
   and +44 mV (slow_cold) on the schematic, against a 50 mV design target (no row).
@@ -363,7 +366,8 @@ under phases, not on these benches):
 ```
 
 **phases** (cells/phases.spice: the four buffers with their inner nodes on ports and an en clamp in every
-path, the sixth cut, their stages re-set in the seventh, their mirror widened in the eighth; two averaging
+path, the sixth cut, their stages re-set in the seventh, their mirror widened in the eighth, each first
+inverter's NMOS gate AC-coupled and self-biased in the ninth; two averaging
 rings of 20 um rppd): the comparison of ring settings,
 the product's figures over 100 samples, each stage's share and the full-swing checks are in the README,
 "The phases: averaging rings", with the runs that made them (make phases, make phases_compare, make

@@ -7,7 +7,7 @@ mismatch, then its core drawn and extracted"; RV-5's model fault, RV-6's model b
 DR-5 to DR-7's runs in the issue "Jinvo's model, the rest of its logic through the OpenROAD flow, and its
 datasheet"), RV-10 to RV-20 (issue "Jinvo's eight phases within 6 degrees over mismatch: a fast buffer
 that cancels its own offset") and RV-21 to RV-31 (issue "Jinvo's eight phases averaged: two resistor rings
-across the buffers' inner nodes, the phase row met with margin"), each with the run that shows it handled and its status; RV-12, RV-20, RV-23 and RV-30 carry the runs of the issue "Jinvo's core redrawn for its margins". RV-32 is the issue "Jinvo's phases and div8 stop at the top of the tuning range with slow transistors and bcs passives". The rows DR-1 to
+across the buffers' inner nodes, the phase row met with margin"), each with the run that shows it handled and its status; RV-12, RV-20, RV-23 and RV-30 carry the runs of the issue "Jinvo's core redrawn for its margins". RV-32 is the issue "Jinvo's phases and div8 stop at the top of the tuning range with slow transistors and bcs passives", RV-33 the issue "Jinvo's phases and div8 still stop at the top of the tuning range at slow_cold_bcs in mismatch samples". The rows DR-1 to
 DR-10 and the second review's case quote the first cut's schematic runs; RV-1 to RV-7 say of each figure
 whether it comes from the schematic or the extracted core, and name the run. "signoff run" is `signoff
 run signoff/jinvo.toml` (or signoff/ring.toml) as CI runs it; its figures are in
@@ -42,7 +42,7 @@ build/signoff/NAME/report.json after the run.
 | RV-12: the core's wiring took the band's margin | The core redrawn (issue "Jinvo's core redrawn for its margins", layout/ring.py): the cells in a 2 x 2 block about a channel, every link one cell long, equal tracks of 29.3 um (49.6 before), no two complementary tracks side by side, the cells' drain and gate straps spread; each bank over or under its driver. Three placements recorded (README, "The drawn core"): 32.42, 33.56 and 31.32 fF a node against a 16 fF target, out of a placement's reach (docs/failures.md F32: about 11 fF of every node is the bank's own plates and the pair's PCell strips beside the tail). The margin came back from the bank: its switches at 0.5 um, whose off drains had held about 25 fF of C0. | Band bench at slow and slow_cold, 2026-12-26 19:32 to 19:37 UTC (work runs): band_high at slow 1.089 GHz with 1 um switches, 1.170 with 0.5 um; band_step 3.35 and 3.55% at slow_cold. f at codes 0, 16 and 31 at every corner before and after: README, "Band: schematic and extracted" (make bandshift's runs and tools/band_shift.py). Every band row at every corner: the CI run under Results. | handled: the band's ends clear 1.00 GHz by the README's figures; the wiring target missed, best reached (pending node_wiring) |
 | RV-13: CI's time | This issue adds no work to CI: the buffer stays the fourth cut, the rails add shapes but no devices or capacitors to the extraction (455 either way), and the new benches (d2s, rails) are records in benches/records.toml outside CI. | The CI run of 2026-12-26, 03:55 to 04:41 UTC (clean clone of aa8e514, empty HOME, 8 cores): exit 0, 46 min 2 s and 17,081 run-seconds (README, the runs x seconds tables): over both limits. The logic and flow benches, untouched by this issue, took 2.1 and 1.75 times their seconds of the CI run of 5ff4901, and the logic bench alone on the idle machine 123 s against 66: the machine ran at about half its earlier speed. | not met on this machine (signoff/pending, ci_time) |
 | RV-14: the phase budget took the peak-to-peak for the peak | The budget redone with the ring's differential peak (0.355 V) and crossing slope (2.8 V/ns): the fourth cut's pair offset costs about 3.0 ps a path in the macro, 2.1 ps of its 3.14 ps on the block bench's linear estimate; the later stages the rest (cells/d2s.spice header, failures.md F17). Each candidate's stage shares are printed by the block bench (share1..share3). | Block bench, make d2s at typical (A1 100 samples: shares' sigma 1.3, 1.7, 2.0 ps; B 100 samples: 2.6, 1.6, 1.5 ps; the fourth cut: pair and mirror 3.5, first inverter 2.1, output inverter 1.6 ps (100 samples)). | handled (the budget and the shares); the phase row still pending |
-| RV-15: an AC-coupled buffer at enable | Every AC-coupled candidate shorts each self-bias resistor while en is low and releases it 2 to 4 ns after en (an rhigh-MIM delay squared by two inverters); its outputs are forced high by a NAND with the release, never left at a trip point. tb_vco prints phases_valid_ns (en to every edge present and every spacing within 6 degrees from then on, with at least 10 cycles). | Candidates on the block bench: valid_ns 6.8 ns (A1, typical, 100 samples) and 6.7 ns (B); in the macro, A1 4.1 ns and B 7.3 ns (tb_vco, typical, code 0). The product (fourth cut, not AC-coupled): the CI run of aa8e514: phases_valid_ns 0.66 to 1.74 ns in every run without mismatch at every corner, 0.82 to 0.84 ns in nine of the ten samples (sample 6 none: its spacing error stays over 6 degrees); phase_err_deg on twice the record (signoff sim ... --at reclen=2, typical, code 0, ten samples, 2026-12-26): 2.93 to 8.09, the row's own worst sample. | handled |
+| RV-15: an AC-coupled buffer at enable | Every AC-coupled candidate of the fifth cut shorts each self-bias resistor while en is low and releases it 2 to 4 ns after en (an rhigh-MIM delay squared by two inverters); its outputs are forced high by a NAND with the release, never left at a trip point. The ninth cut holds its one coupled gate a path near VDD while en is low (a PMOS on en), its ya2 low and its phase high. tb_vco prints phases_valid_ns (en to every edge present and every spacing within 6 degrees from then on, with at least 10 cycles). | Candidates on the block bench: valid_ns 6.8 ns (A1, typical, 100 samples) and 6.7 ns (B); in the macro, A1 4.1 ns and B 7.3 ns (tb_vco, typical, code 0). The product (ninth cut: one gate a path AC-coupled, the first inverter's NMOS, self-biased by a kit rhigh; while en is low a PMOS holds it near VDD, so no stage sits at a trip point and every phase is high): phases_valid_ns 1.36 to 5.22 ns at code 0 at every corner over the row's ten samples (make phases_corners, 2026-12-27 15:31 to 15:53 UTC); phase_err_deg on twice the record 3.01 degrees, as on one (`signoff sim signoff/jinvo.toml tb_vco --corner typ --samples 10 --at code=0 --at vsg=0.8 --at reclen=2`, 15:53 to 16:00 UTC). | handled |
 | RV-16: one feedback resistor leaves the next stage's threshold uncancelled | Candidate A1 keeps its first stage nearly linear and its second self-biased; B puts a linear pre-amp ahead, with its offset removed by the coupling after it. The block mismatch runs found what RV-16 foresaw and more: a clipping self-biased stage cancels delta / (1 + VDD/(pi A)); a linear stage is slow and its delay follows its own current; at slow_cold a self-biased inverter barely amplifies (failures.md F23, F24). | make d2s, block bench: A1 3.18 ps (typical, 100 samples), 14.0 ps (slow_cold, 100), 1.74 ps (fast_hot, 20); B 2.76 ps (typical, 100), 3.08 ps (fast_hot, 20), slow_cold no output edge in 17 of 20 samples; the fourth cut 4.88 ps a path, 3.22 ps apart (typical, 100 samples). | handled as a finding; no candidate good enough to keep |
 | RV-17: averaging neighbouring phases cannot work | Dropped: no candidate averages phases. | - | closed |
 | RV-18: CI's room and a buffer in nearly every run | Each candidate's seconds recorded (README, the comparison): tb_vco at typical, code 0, on one core: A0 134 s, A1 139 s, B 133 s, C2 129 s (C1 not run alone); band at typical: A1 452 s (one core), B 425 s (three cores). The fourth cut stays and adds no work, so no first-stage stand-in was built for the frequency benches; with CI over its limits on this machine (RV-13) it is the next step, once shown to give the same f to six digits. | The CI run of 2026-12-26, 03:55 to 04:41 UTC (clean clone of aa8e514, empty HOME, 8 cores): exit 0, 46 min 2 s and 17,081 run-seconds (README, the runs x seconds tables): over both limits. The logic and flow benches, untouched by this issue, took 2.1 and 1.75 times their seconds of the CI run of 5ff4901, and the logic bench alone on the idle machine 123 s against 66: the machine ran at about half its earlier speed. | handled |
@@ -60,3 +60,4 @@ build/signoff/NAME/report.json after the run.
 | RV-30: the CI shortcut cannot pass its own test | No frequency bench drops a stage; both rings are in every bench that runs the macro or its oscillator (benches/core_bench.inc instantiates the phases block). The trim that RV-30 allowed, each path's output inverter and its load left out of the frequency benches with both rings kept, was tried and fails the six-digit test (f +167 to +822 ppm at codes 31 to 0, typical), and so was not taken; the wall time is sought elsewhere (the model bench in two processes, the tests beside signoff run). | failures.md F31 (the comparison and the seconds, with the runs); tests/cases/buffers_freq.inc (the candidate). | handled (the trim tried and refused; CI's time stays open under RV-23, pending ci_time) |
 | RV-31: the phases at fast_hot | Found: the first inverter switched at about 0.53 VDD while the mirror output sat about VDD - 0.5 V, so at the fast corners the crossing fell near that output's trough and the devices' offsets cost more time there (F28). Five fixes tried and dropped (F28); the seventh cut's re-set for full swing (F29: larger tails, faster mirror) widens the first-stage output at the fast corners, mostly downward, and the pair's and first inverter's shares at fast_hot fall to 1.10 and 1.08 times typical's (the sixth cut's 1.60 and 1.43). Each stage's share printed. | make phases_corners (2026-12-26 14:45 to 15:05 UTC): fast_hot, code 0: at most 4.90 degrees, none of ten over 6 (the sixth cut 12.29, two over; the fourth 13.24, six over); every corner within 6; make phases at fast_hot, 100 samples: sigma 1.92 degrees, worst 6.20, two over 6 (sixth 2.40, 12.3, nine); tools/phases_shares.py at typical and fast_hot (README's share table) | handled for the macro's samples; the bench's targets open (pending phases_spread) |
 | RV-32: phases at the tuning range's top, ss with bcs passives | Buffer mirror twice as wide (eighth cut, F34); project corner slow_cold_bcs | signoff run: rows tune_function, tune_phases at every corner | handled |
+| RV-33: phases at the tuning range's top with mismatch | First inverter's NMOS gate AC-coupled, self-biased, held near VDD while en is low (ninth cut, F35) | signoff run: rows tune_function_mc, tune_phases_mc (slow_cold_bcs, ten samples); make tune_mc | handled |

@@ -37,5 +37,6 @@ at the corner named, from the runs named.
 | F30 | The seventh cut's en clamp at slow_cold: with en low, the nearest inner node sat 0.107 V from mid-rail over 100 fixed-seed samples on the eight-path bench at slow_cold, code 31 (make phases CORNER=slow_cold CODE=31 SAMPLES=100, 2026-12-26 16:42 to 16:46 UTC; 0.164 V nominal), against 0.25 V and more at code 0; every phase still at VDD. | The clamp holds each first-stage output high against the pair's whole tail current when the pair is fully steered the other way: in the macro the held ring leaves buffer 1's pair steered (design review RV-28), and on the bench the slow code-31 input steers the pairs fully within the held window. The seventh cut's tails carry 1.2 times the current (about 124 uA at slow_cold) through the same 1.0/0.13 um clamp, whose triode drop then brings ya1 near mid-rail; the code-0 runs, whose fast input never steers a pair fully in the window, did not show it. | The clamp at 1.6 um in two fingers (cells/d2s.spice: two fingers share one drain, so ya1's junction stays about one 0.8 um finger's): 0.347 V from mid-rail nominal at slow_cold, code 31 (1.4 um in one finger 0.310 V, 2.0 um in two 0.389 V), the six full-swing checks within 5 mV of the 1.0 um clamp's (slow 1.5 GHz 0.016 V); 2.0 and 3.0 um in one finger lost slow 1.5 GHz (-0.014 and -0.057 V) (work-tree runs, 2026-12-26 16:50 to 17:00 UTC). 100-sample figures with it: README, "The phases: averaging rings". | fixed |
 | F31 | CI over its 30 minutes (36 min 36 s on the clean clone of cfd45a4, README's run-seconds table), and the trim that design review RV-30 allowed for it fails its test: the frequency benches with each buffer path's output inverter and its load left out (both averaging rings kept; tests/cases/buffers_freq.inc) moved f at typical, extracted core, vsg 0.8 V, from 1.221296 to 1.222300 GHz at code 0 (+822 ppm), 0.832057 to 0.832303 at code 16 (+295 ppm), 0.637891 to 0.637998 at code 31 (+167 ppm), every one of the 32 codes by +167 to +822 ppm and the tuning runs at the picked code by +286 ppm (0.6 V) and +1038 ppm (1.0 V); cal_freq 0.988788 against 0.989198 GHz. Leaving out only the loads (the user's 50 fF and the kit inverters' inputs, output inverters kept) moved f by +24.9, -29.3 and -27.5 ppm at codes 0, 16 and 31. Neither gives the same f to six digits. The band bench at typical took 261 s (513 CPU-s) whole, 201 s (392) with the trim, the loads alone 37.5 against 41.8 s for three points (band bench and scratch configuration including signoff/jinvo.toml, `signoff sim ... --corner typ`, work tree, 2026-12-26 19:10 to 19:22 UTC, nothing else running). | The ring sees a buffer only through its pair's gates, yet what hangs on the later nets still reaches the ring nodes: the output inverters' gates (about 1.1 um2) load each first-inverter output, which sits on the second averaging ring, and the outputs' edges come back through the output inverters' gate-drain capacitance; at least the loads' effect (25 to 29 ppm) shows the path is real, and the output inverters' ten times larger one that it is not second-order at six digits (the path itself not measured). Where CI's time goes: the spec phase is CPU-bound (about 14,000 run-seconds of runs in 1,275 s on 8 cores); the planted faults' phase is not: signoff gives each of the three faults 8 // 3 = 2 cores, so bank_bit2_half's five model runs (246 to 381 s each, one ngspice process) queue on two slots for most of its 815 s while the other cores idle (F22); and make test (about 90 s on one core) ran ahead of signoff. The band bench's two processes are balanced (even and odd codes, 227 and 230 s of sweep at typical, then 30 s of tuning). KLU in place of Sparse gave the same f to ten digits and saved 4% (48.6 against 50.5 s, typical; the kit's start-up file warns that KLU does not serve every simulation): not taken. | The trim not taken: benches/core_bench.inc keeps the buffers whole with their loads. The model bench steps its 27 points in two ngspice processes side by side (benches/model.py, split by simulated time, 294 and 307 ns at typical): each point runs from its own reset, and every figure it prints and model_coeffs.txt came out byte for byte the same (typical: 250 s whole against 154 s, CPU 249 against 290 s; slow: 248 against 128 s, CPU 246 against 243 s, other work sharing the machine during the slow pair; work tree, 2026-12-26 19:22 to 19:39 UTC), so the fault's five runs take about 0.6 of their time on the same two slots; since then three processes, and the band bench's sweep in four (every fourth code: band_table.txt and every row identical at typical to the two-process run, work tree, 2026-12-26 19:43 to 19:47 UTC). .ci/run runs make test beside signoff run, its log and exit read after, and shares the cores out between the configurations (design review RV-23). No accuracy setting, run length or figure changed. | open: CI's time is judged by a clean-clone run (pending ci_time): c318420 took 28 min 0 s, within 30, and 10,259 run-seconds, 2.6% over 10,000; 92db8dc, the same netlists, 37 min 2 s on a slower hour |
 | F32 | The core redrawn for its margins (issue "Jinvo's core redrawn for its margins") missed two of its targets as first planned, and showed a third fault. (1) Node wiring: the 2 x 2 block with every link one cell long left 31.3 to 33.6 fF a node over three placements against a 16 fF target (README, "The drawn core"). (2) With that wiring, C0 could not be given back by the fixed MIM, which was already at its least: the band's top at slow stayed at 1.089 GHz (band bench at slow, 2026-12-26 19:32 UTC, the redrawn core with the first cut's 1 um bank switches), 8.9% above 1.00 GHz against a 12% target. (3) The hold-down pulled n1 to 0.27 V at fast (a plain 4 um switch, benches/rail_currents.sp), below c1's tail node: c1's own pair then conducted backwards from its tail into n1 (0.34 mA) and its other side carried 0.92 mA, so that the pair's PCell strips ran at 1.4 times Metal1's density while en was low; a plain switch sized down to stop that (2.0 um) no longer held the ring at slow_cold (p2 - n2 0.015 V), and no width held at slow_cold without the backward current at fast. | (1) About 11 fF of every node is not wiring a placement can move: 5.25 fF to the bank's own switched bottom plates and 5.71 fF to the cells' tail nodes, mostly the input pair's drain strips beside its source strips inside the kit's PCell; Magic on one cell with its stubs and one bank strip, drawn apart, gave about 24 fF a node before any wire joins them (2026-12-26 19:10 UTC, work run). The bus the issue blamed was about 8 fF of the 32. (2) C0 is about 180 fF a node (f at codes 0 and 31 against the first cut's schematic, F16), of which the 31 off switches' drains in series with their MIMs were about 25 fF. (3) A switch to ground pulls n1 as far as its strength allows, and strength and load move apart over the corners (ss at 1.08 V against ff at 1.32 V). | (1) The complementary coupling halved instead: the cells' drain straps 0.675 um and gate straps 0.5 um apart, no two complementary tracks side by side (about 1.45 fF between p and n of a phase, from 2.7 to 3.1 fF; it counts twice); the best reached, 31.32 fF, stays pending (node_wiring). (2) The bank switches at 0.5 um (cells/cap_bank.spice, layout/ring.py): the band's top at slow 1.170 GHz (+7.4%), at slow_cold 1.218, the largest step 3.55% at slow_cold (3.35% before; band bench in a work tree, the same minutes); the fixed MIM stays at 1.6 um. (3) The hold-down is a switch in series with a kit rppd of 2 x 3 um (cells/ring.spice), so that n1 is held at a ratio of two rppd: 0.46 V at typical, 0.46 to 0.51 over the corners, with c1's backward current 0.001 mA at fast and 0.004 at fast_hot, p2 - n2 0.16 V at slow_cold and 0.35 to 0.44 elsewhere; it sinks 0.90 mA at fast (rails runs, 2026-12-26 19:36 UTC). | fixed (2, 3); (1) the best reached, pending |
-| F33 | With the band's top raised (F32), the top of the tuning range at the slow corners outruns the prescaler and the buffers: at code 0 and vsg 1.0 V the ring runs at 1.369 GHz at slow (ring swing 0.50 V) and 1.507 GHz at slow_cold (0.43 V), and there div8 never rises (slow, slow_cold) and the eight phases give only two whole cycles after en (slow_cold) (tb_vco, `signoff sim signoff/jinvo.toml tb_vco --corner slow_cold,fast,slow --samples 0 --at code=0 --at vsg=1.0`, 2026-12-26 19:53 UTC, build/band15/vsg10; fast, 1.9 GHz and more, divides). | The ring's swing falls toward the band's top (0.70 V at vsg 0.8 V, 0.43 to 0.50 V here), and the buffers' first stage and the prescaler's first flip-flop then fall short at the slow process and low supply; before the redraw the ring ran about 7% slower at code 0 (the shift at vsg 0.8 V, README, "Band: schematic and extracted"; the point itself was not rerun on the earlier core). No row reaches it: the rows at the slow corners run at vsg 0.8 V, and the band search counts there (the band's top 1.141 GHz at slow, 1.188 at slow_cold); the search picks codes 4 and 5 at those corners. | None in the design: the datasheet states the envelope ("Known limits"). Within it every point checked works: at the codes the search picks there, vsg 1.0 V gives 1.217 GHz at slow (code 4) and 1.304 GHz at slow_cold (code 5), div8 divides by 8 and the phases are whole (tb_vco, 2026-12-26 20:09 UTC, build/band15/cal_slow and cal_slowcold); typical, code 0, vsg 1.0 V (1.578 GHz) divides and phases (the function_typ row). With the eighth cut (F34) the same point divides and swings within 10% of the rails at slow (1.379 GHz) and slow_cold (1.519 GHz), and at fast (1.830 GHz); at fast_hot (1.690 GHz) div8 divides but the worst phase falls 23.8% short of the rails, and at slow_cold_bcs (1.642 GHz, 0.37 V of ring swing) the phases stop and div8 does not rise (tb_vco, 2026-12-27 10:33 UTC, the cells of 9cce313; the phases' distance from the rails over the last ten settled cycles, as the band bench's tune_phase_gap_pct reads it). The search picks code 12 at slow_cold_bcs, where vsg 1.0 V works (the rows tune_function and tune_phases). | open (outside every row and the search's use) |
+| F33 | With the band's top raised (F32), the top of the tuning range at the slow corners outruns the prescaler and the buffers: at code 0 and vsg 1.0 V the ring runs at 1.369 GHz at slow (ring swing 0.50 V) and 1.507 GHz at slow_cold (0.43 V), and there div8 never rises (slow, slow_cold) and the eight phases give only two whole cycles after en (slow_cold) (tb_vco, `signoff sim signoff/jinvo.toml tb_vco --corner slow_cold,fast,slow --samples 0 --at code=0 --at vsg=1.0`, 2026-12-26 19:53 UTC, build/band15/vsg10; fast, 1.9 GHz and more, divides). | The ring's swing falls toward the band's top (0.70 V at vsg 0.8 V, 0.43 to 0.50 V here), and the buffers' first stage and the prescaler's first flip-flop then fall short at the slow process and low supply; before the redraw the ring ran about 7% slower at code 0 (the shift at vsg 0.8 V, README, "Band: schematic and extracted"; the point itself was not rerun on the earlier core). No row reaches it: the rows at the slow corners run at vsg 0.8 V, and the band search counts there (the band's top 1.141 GHz at slow, 1.188 at slow_cold); the search picks codes 4 and 5 at those corners. | None in the design: the datasheet states the envelope ("Known limits"). Within it every point checked works: at the codes the search picks there, vsg 1.0 V gives 1.217 GHz at slow (code 4) and 1.304 GHz at slow_cold (code 5), div8 divides by 8 and the phases are whole (tb_vco, 2026-12-26 20:09 UTC, build/band15/cal_slow and cal_slowcold); typical, code 0, vsg 1.0 V (1.578 GHz) divides and phases (the function_typ row). With the eighth cut (F34) the same point divides and swings within 10% of the rails at slow (1.379 GHz) and slow_cold (1.519 GHz), and at fast (1.830 GHz); at fast_hot (1.690 GHz) div8 divides but the worst phase falls 23.8% short of the rails, and at slow_cold_bcs (1.642 GHz, 0.37 V of ring swing) the phases stop and div8 does not rise (tb_vco, 2026-12-27 10:33 UTC, the cells of 9cce313; the phases' distance from the rails over the last ten settled cycles, as the band bench's tune_phase_gap_pct reads it). The search picks code 12 at slow_cold_bcs, where vsg 1.0 V works (the rows tune_function and tune_phases). With the ninth cut (F35) the point swings full and divides at fast_hot too (1.684 GHz, the worst phase 0.07% short); at slow_cold_bcs (1.638 GHz) the worst phase falls 17.2% short and div8 divides by 12 (tb_vco without mismatch, 2026-12-27 16:00 to 16:02 UTC, commit b682ceb). | open (outside every row and the search's use) |
 | F34 | The phases and div8 stopped at the top of the tuning range with slow transistors and bcs passives (issue "phases and div8 stop at the top of the tuning range"): at ss with bcs resistors and capacitors, 1.08 V, -20 C, at the code the search picks there (12) and vsg 1.0 V, the ring ran at 1.249 GHz with 358 mV of differential swing (each node 0.87 to 1.05 V), every phase stayed between 0 and 0.30 V and div8 never rose (tb_vco, extracted core, seventh-cut buffers, `signoff sim signoff/jinvo.toml tb_vco --corner slow_cold_bcs --at code=12 --at vsg=1.0`, 2026-12-27 06:51 UTC); at slow_cold itself, code 5, vsg 1.0 V, the worst phase fell 15.3% short of the rails (the band bench's tuning runs on main's cells, a work tree, 2026-12-27 08:45 to 08:55 UTC). No row ran there: the corners paired ss with wcs passives only, the whole macro ran at vsg 1.0 V at typical only, and the six full-swing checks fed 0.6 V, more than the ring gives at the top of the tuning range. | The buffer's first stage is over-stacked at 1.08 V: the tail's saturation (about 0.22 V), the pair's overdrive (about 0.19 V) and the mirror diode's drop (0.76 V at slow_cold with 2.94 um) exceed the supply. With the ring's common mode at 0.955 V the diode-side pair ran in triode (Vds 0.105 V against Vdsat 0.19 V, one buffer at its DC point, slow_cold), the stage's gain at its balance point was about 4, and its output swung 0.23 to 0.70 V about a level some 0.1 V under the first inverter's threshold, so that inverter's output never fell below 0.36 V. The bcs rppd lowers the ring's load, hence its swing, and raises its common mode. The same 0.36 V input at a common mode of 0.88 V gave full swing (eight-path bench, synthetic near-sines, 1.25 GHz): the room, not the swing, was missing. | On the eight-path bench fed the ring's recorded nodes over the tuning range at every corner (27 points: codes 0 and 31 at 0.8 and 0.6 V, the calibrated code at 0.6 and 1.0 V, code 0 at 1.0 V at typ, fast and fast_hot) and the six checks, all recorded with the seventh-cut buffers, work trees, 2026-12-27 07:20 to 09:17 UTC: (1) the mirror ratio alone (output 3.7, 3.8, 3.9 um): 3.9 um passes the crossing but loses five of the six checks and fast and fast_hot at code 0, vsg 1.0 V (every level knob trades the slow crossing against the fast corners); (2) rppd from vdd to each mirror node (20 to 40 kOhm): 3 to 5 of the 27 points and four or five of the six checks lost; (3) a second stage that tracks the mirror (a PMOS at the mirror's length over an NMOS sink on biasn): 10 to 19 of the 27 points lost; (4) AC-coupled inputs biased at VDD - 0.23 V: the crossing still lost, the coupling taking about a fifth of the swing; (5) the mirror twice as wide (less drop, more room), with the output side at 0.97 of the diode side, which pulls the output's level down in proportion to the node's impedance, most at the fast corners: 26 of 27 points and the six checks pass; tails 1.1 times wider or at 1.2 um pass all 27 but cost 60 to 90 uA against the current row's 20 uA of room. The eighth cut is (5) with the first inverter at 0.9 times its size (20 uA less): cells/d2s.spice. Its cost: fast_hot at code 0, vsg 1.0 V (1.68 GHz, outside every row and the search's use, as F33) no longer swings full on the eight-path bench. Rows and runs: README, "The phases: averaging rings"; the project rows tune_function and tune_phases hold it at every corner. | fixed |
+| F35 | The phases and div8 at the top of the tuning range at slow_cold_bcs failed with the kit's mismatch (issue "phases and div8 still stop at the top of the tuning range at slow_cold_bcs in mismatch samples"): at the code the search picks there (12) and vsg 1.0 V, ten fixed-seed samples of the whole macro with the eighth-cut buffers (tb_vco, half record, 5 ps largest step, extracted core, the rows tune_function_mc and tune_phases_mc as they run, a work tree of ad34178 with the new rows, 2026-12-27 13:43 to 13:46 UTC): div8 never rose in samples 5 and 10 (their worst phases 66.6% and 83.5% short of the rails), samples 7 and 9 fell 31.5% and 31.1% short; the eight-path bench with the kit's mismatch on the buffers, fed the ring's recorded nodes there (20 samples): 7 of 20 lost full swing (least margin -0.277 V), and 20 of 20 with the ring's swing scaled to 0.85 (a scratch input; the failing macro samples ran with 0.31 to 0.33 V of ring swing against 0.36 V without mismatch). No row ran mismatch there: tune_function and tune_phases run without it, the phase row's samples at typical, vsg 0.8 V, code 0. | The first stage's output (ya1) swings 0.24 to 0.78 V about a level that follows VDD less the mirror diode's drop; at slow_cold_bcs that level lies under the first inverter's threshold, which the eighth cut cleared without mismatch only. A sample's pair and mirror offsets, and its smaller ring swing, moved a path's ya1 lower still: its top at 0.75 V left the inverter's NMOS (Vth about 0.5 V cold) too little drive, ya2 fell only to 0.21 to 0.25 V and the output inverter gave narrow pulses. | Three directions on the eight-path bench (work trees, 2026-12-27 13:40 to 15:05 UTC; each candidate: 20 mismatch samples at the ring's swing and at 0.85 of it, the twelve full-swing checks, typical code 0 over ten samples, the block's current against 2025 uA, the macro's 26 uA of room): (1) the first stage's room: the pair at 0.13 um, the mirror 1.07 times wider in six fingers and the tail at 14.5 um lose none of 20 at the ring's swing (least +0.050 V) but 16 of 20 at 0.85, the checks' least margin +0.027 V, 2025 uA; an unequal mirror (k = 1.5, 2), longer or shorter mirrors and tails of other lengths lost more; (2) a first inverter whose threshold tracks ya1's level (PMOS at the mirror's 0.24 um, NMOS at 0.13 to 0.8 um, a resistor servo from ya2 to ya1): every size traded slow against fast; a cross-coupled NMOS pull-down between the paths' first-inverter outputs passes both swings and all twelve checks but draws 2069 uA, over the room; (3) AC coupling: both gates of the first inverter coupled and self-biased lose three checks whatever the sizes (the PMOS then lacks the drive that ya1's low level gives it); the NMOS gate alone coupled through a 30 fF kit MIM, self-biased by a 44 kOhm kit rhigh from ya2, held near VDD by a PMOS while en is low, with the output NMOS at 2.3 um, loses none of 20 at either swing (least +0.094 and +0.082 V), passes the twelve checks (least +0.040 V, slow 1.5 GHz) and draws 2019 uA: the ninth cut (cells/d2s.spice). In the macro (work tree, 14:31 to 14:49 UTC): all 30 fixed-seed samples at slow_cold_bcs, code 12, vsg 1.0 V divide by eight and swing within 4.49% of the rails; the phase row's ten samples read 3.01 degrees (eighth cut 4.28) at 4.586 mA (4.574). Its cost: the rhigh carries about 26 uA a path while en is low. Rows and records: tune_function_mc and tune_phases_mc at slow_cold_bcs, make tune_mc at every corner (README, "The phases: averaging rings"). | fixed |

@@ -167,16 +167,17 @@ xm9a out ya2 vdd vdd sg13_lv_pmos w=6.2u l=0.13u ng=2
 * carries the same clamp, so the eight first-stage outputs stay alike. Held levels and the nearest inner
 * node: README, "The phases: averaging rings".
 xm10a ya1 en vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=2
-* coupling (ninth cut): 4.5 x 4.5 um MIM, about 30 fF (+-10% over the cap corners), against about
+* coupling (ninth cut): 4.5 x 4.5 um MIM, about 30 fF, against about
 * 5 fF on xa (the NMOS gate with its overlap, the hold PMOS's drain, the resistor's end): xa swings
 * 0.83 to 0.88 of ya1. Top plate on xa, the bottom plate (the larger parasitic) on the driven ya1.
 * 6 x 6 um (54 fF) gave the same margins within 0.02 V (with a 30 um rhigh) and more charge to settle.
 xc1a xa ya1 cap_cmim w=4.5u l=4.5u
-* self-bias: rhigh 15 um (about 44 kOhm typical; 1360 Ohm/sq, tc -2300 ppm/K, so about 52 kOhm at -20 C
-* and 39 kOhm at 85 C): with about 36 fF on xa the corner is 1/(2 pi R C) = 100 MHz, about 240 MHz with
-* the loop's duty gain (VDD / (pi x xa's amplitude), about 1.4), under the band's 0.45 GHz. After en
-* rises xa starts high and settles with a time constant of about 0.8 to 1 ns (typical, fast, fast_hot,
-* slow, slow_cold_bcs): within about 20 mV by 3 ns. 30 um (89 kOhm) settles in about 2 ns, within the
+* self-bias: rhigh 15 um (about 44 kOhm typical; 1360 Ohm/sq, 1020 and 1700 at the kit's bcs and wcs
+* resistors, so 33 to 55 kOhm; tc -2300 ppm/K, so about 52 kOhm at -20 C and 39 kOhm at 85 C, typical):
+* with about 36 fF on xa the corner is 1/(2 pi R C) = 100 MHz, about 240 MHz with the loop's duty gain
+* (VDD / (pi x xa's amplitude), about 1.4), under the band's 0.45 GHz. After en rises xa starts high and
+* settles with a time constant of about 0.8 to 1 ns (typical, fast, fast_hot, slow, slow_cold_bcs): within
+* about 20 mV by 3 ns. 30 um (89 kOhm) settles in about 2 ns, within the
 * eight-path bench's window (2 ns after en): phase error worst 5.17 degrees and 2026 uA at typical, code
 * 0, against 4.35 and 2019 with 15 um. The resistor's own DC is zero; running, it carries ya2's square
 * wave into xa, about 3 uA a path from the supply.

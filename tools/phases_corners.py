@@ -10,28 +10,18 @@ the nominal run's f_ghz, idd_ma, idd_held_ma and held phase levels (the least an
 held_ph0_v .. held_ph7_v). A sample whose post.log has no phase_err_deg is a failed run: it is listed and the
 script exits non-zero.
 """
-import glob
 import os
-import re
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import tb_runs  # noqa: E402
 
 rows = []
 bad = []
 for run in sys.argv[1:]:
-    groups = {}
-    for d in sorted(glob.glob(os.path.join(run, "spec", "tb_vco", "*"))):
-        name = os.path.basename(d)
-        base = name.split("_sample_")[0]
-        log = os.path.join(d, "post.log")
-        g = dict(re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+)$", open(log).read())) if os.path.exists(log) else {}
-        groups.setdefault(base, {"nominal": None, "samples": []})
-        if "_sample_" in name:
-            if "phase_err_deg" not in g:
-                bad.append(d)
-            groups[base]["samples"].append(g)
-        else:
-            groups[base]["nominal"] = g
-    rows += sorted(groups.items())
+    for base, grp in tb_runs.grouped(run):
+        bad += [os.path.join(run, "spec", "tb_vco", name) for name, _, g in grp["samples"] if "phase_err_deg" not in g]
+        rows.append((base, {"nominal": grp["nominal"], "samples": [g for _, _, g in grp["samples"]]}))
 
 if not rows:
     sys.exit("phases_corners: no tb_vco runs")

@@ -10,39 +10,31 @@ samples exceed 10, the least swing_min_mv and the range of f_ghz over the sample
 misses, with the reason its post.log gives. A sample with no div_ratio or no phase_gap_pct misses.
 Exits non-zero when a RUN holds no tb_vco run or any sample misses.
 """
-import glob
 import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import tb_runs  # noqa: E402
+
 rows = []
 misses = []
 for run in sys.argv[1:]:
-    groups = {}
-    for d in sorted(glob.glob(os.path.join(run, "spec", "tb_vco", "*"))):
-        name = os.path.basename(d)
-        base = name.split("_sample_")[0]
-        log = os.path.join(d, "post.log")
-        text = open(log).read() if os.path.exists(log) else ""
-        g = {k: float(v) for k, v in re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+)$", text)}
-        grp = groups.setdefault(base, {"nominal": None, "samples": []})
-        if "_sample_" not in name:
-            grp["nominal"] = g
-            continue
-        grp["samples"].append(g)
-        why = []
-        if "div_ratio" not in g:
-            why.append(re.search(r"(?m)^div_ratio: no value.*$", text).group(0) if "div_ratio: no value" in text
-                       else "no div_ratio")
-        elif not 7.99 <= g["div_ratio"] <= 8.01:
-            why.append(f"div_ratio = {g['div_ratio']:.4f}")
-        if "phase_gap_pct" not in g:
-            why.append("no phase_gap_pct")
-        elif g["phase_gap_pct"] > 10:
-            why.append(f"phase_gap_pct = {g['phase_gap_pct']:.1f}")
-        if why:
-            misses.append(f"{name}: " + "; ".join(why))
-    rows += sorted(groups.items())
+    for base, grp in tb_runs.grouped(run):
+        for name, text, g in grp["samples"]:
+            why = []
+            if "div_ratio" not in g:
+                why.append(re.search(r"(?m)^div_ratio: no value.*$", text).group(0) if "div_ratio: no value" in text
+                           else "no div_ratio")
+            elif not 7.99 <= g["div_ratio"] <= 8.01:
+                why.append(f"div_ratio = {g['div_ratio']:.4f}")
+            if "phase_gap_pct" not in g:
+                why.append("no phase_gap_pct")
+            elif g["phase_gap_pct"] > 10:
+                why.append(f"phase_gap_pct = {g['phase_gap_pct']:.1f}")
+            if why:
+                misses.append(f"{name}: " + "; ".join(why))
+        rows.append((base, {"nominal": grp["nominal"], "samples": [g for _, _, g in grp["samples"]]}))
 
 if not rows:
     sys.exit("tune_mc: no tb_vco runs")

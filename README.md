@@ -21,8 +21,9 @@ band search's logic has its self-checking bench around that model, a reset test 
 kit's stock OpenROAD flow. The datasheet is docs/datasheet.md. What is not met or not built is listed in
 `signoff/pending`.
 
-No feedback amplifier and no self-biased block is in this release. The tuning drive vsg is taken from
-VDD and decoupled to it inside the core, and the tails take a supply-independent current mirrored from the
+No feedback amplifier and no self-biased bias block is in this release (the buffers' one self-biased
+gate a path, the ninth cut, is local: it sets a first inverter at its own switching point). The tuning
+drive vsg is taken from VDD and decoupled to it inside the core, and the tails take a supply-independent current mirrored from the
 user's 50 uA iref, so supply moves neither the loads' drive nor the band; the rppd loads hold the load
 resistance within about +40/-22% over the tuning range; and the band search calibrates the process and
 temperature spread at every start-up. A replica-bias loop would add an amplifier whose offset, stability
@@ -378,7 +379,7 @@ near-sines, nominal, 2026-12-26 16:56 UTC, the clamps at 1.6 um): all six pass, 
 | slow_cold 1.7 GHz | 0.012 / 1.035 | 0.063 | 0.194 .. 0.837 | 0.089 .. 1.057 | 2042 | -0.410 |
 | fast_hot 1.7 GHz | 0.044 / 1.329 | 0.088 | 0.560 .. 1.057 | 0.018 .. 1.112 | 2771 | -0.378 |
 
-The eighth cut (this release; issue "phases and div8 stop at the top of the tuning range", docs/failures.md
+The eighth cut (issue "phases and div8 stop at the top of the tuning range", docs/failures.md
 F34) widens the mirror. At ss with bcs passives, 1.08 V and -20 C (the project's corner slow_cold_bcs), at the
 code the search picks there and vsg 1.0 V, the ring gives 0.36 V of differential swing about VDD - 0.125 V,
 and with the seventh cut every phase stayed under 0.30 V and div8 never rose: the first stage is
